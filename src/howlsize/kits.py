@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------------------
+# kits.py : process data for each supported kit
+# ------------------------------------------------------------------------------
+
+import os
+import tomllib
+from pathlib import Path
+
+KIT_FOLDER = Path(__file__).resolve().parents[2] / "kits"
+
+REQUIRED = {
+    "devices": ("nmos", "pmos", "capacitor"),
+    "models": ("library",),
+    "layout": ("grid_um", "finger_w_um", "min_l_um", "max_fingers"),
+}
+
+
+class KitError(Exception):
+    pass
+
+
+def kit_names(folder=KIT_FOLDER):
+    return sorted(path.stem for path in Path(folder).glob("*.toml"))
+
+
+def load_kit(name, folder=KIT_FOLDER):
+    path = Path(folder) / f"{name}.toml"
+    if not path.is_file():
+        raise KitError(f"unknown kit {name!r}; known kits: {', '.join(kit_names(folder)) or 'none'}")
+    try:
+        kit = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path.name}: not valid TOML: {error}") from None
+
+    for table, keys in REQUIRED.items():
+        for key in keys:
+            if key not in kit.get(table, {}):
+                raise KitError(f"{path.name}: [{table}] has no {key}")
+    for key in ("name", "vdd"):
+        if key not in kit:
+            raise KitError(f"{path.name}: no {key}")
+    if kit["name"] != name:
+        raise KitError(f"{path.name}: names itself {kit['name']!r}")
+    return kit
+
+
+def model_library(kit):
+    text = kit["models"]["library"]
+    if "$PDK_ROOT" in text and "PDK_ROOT" not in os.environ:
+        raise KitError("PDK_ROOT is not set, so the model library can't be found")
+    return os.path.expandvars(text)
+
+
+def layer(kit, name, purpose=None):
+    table = kit["layers"] if purpose is None else kit["layers"][purpose]
+    if name not in table:
+        raise KitError(f"kit {kit['name']} has no layer {name!r}" + (f" for {purpose}" if purpose else ""))
+    return tuple(table[name])

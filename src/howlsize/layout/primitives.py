@@ -1,0 +1,314 @@
+# ------------------------------------------------------------------------------
+# primitives.py : own SKY130 MOS, tap ring, MIM and via stack
+# ------------------------------------------------------------------------------
+
+import math
+
+from howlsize.layout.geometry import LayoutError, grow
+
+STACK = ("li", "met1", "met2", "met3", "met4")
+CUTS = {("li", "met1"): "mcon", ("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
+
+
+# ------------------------------------------------------------------------------
+# derived sizes
+# ------------------------------------------------------------------------------
+def strip_width(rules):
+    return max(rules["mcon_size"] + 2 * rules["met1_mcon_enclosure"],
+               rules["via1_size"] + 2 * rules["via1_enclosure"])
+
+
+def column_width(sheet, least):
+    """Smallest diffusion column of at least least um that centres a licon on the grid."""
+    step = 2 * sheet.grid * 1e-3
+    licon = sheet.rules["licon_size"]
+    return round(licon + step * math.ceil((least - licon) / step - 1e-9), 6)
+
+
+def column_widths(sheet, length):
+    rules = sheet.rules
+    licon = rules["licon_size"]
+    inner = column_width(sheet, max(licon + 2 * rules["licon_gate_space"],
+                                    strip_width(rules) + rules["met1_space"] - length))
+    end = column_width(sheet, licon + rules["licon_gate_space"] + rules["licon_diff_enclosure"])
+    wide = column_width(sheet, 2 * (strip_width(rules) + rules["met1_space"]) - length)
+    return inner, end, max(wide, inner, end)
+
+
+def contact_gap(rules):
+    """Diffusion to poly licon; the implant round the diffusion must clear the licon too."""
+    return max(rules["poly_licon_diff_space"], rules["implant_enclosure"] + rules["licon_psdm_space"])
+
+
+def gate_cut_pitch(rules):
+    return rules["licon_size"] + max(rules["licon_space"], rules["mcon_space"])
+
+
+def gate_cut_height(rules):
+    """Height of the stacked licon and mcon rows on one gate bar."""
+    return rules["gate_cut_rows"] * gate_cut_pitch(rules) - max(rules["licon_space"], rules["mcon_space"])
+
+
+def gate_reach(rules):
+    """How far the gate contacts and their NPC reach out of the diffusion."""
+    return contact_gap(rules) + gate_cut_height(rules) + rules["npc_enclosure"]
+
+
+def stack_width(rules):
+    """Width of the met2 and met3 strip that carries a boxed-in drain."""
+    return max(strip_width(rules), rules["via2_size"] + 2 * rules["via2_end"])
+
+
+def sd_margin(rules):
+    return max(rules["licon_diff_enclosure"], rules["li_end"])
+
+
+# ------------------------------------------------------------------------------
+# MOS island
+# ------------------------------------------------------------------------------
+class Island:
+    """One run of diffusion: sds[i] and gates[k] as (net, fingers under one contact).
+
+    With ends=2 every pair of fingers is contacted at both ends, and the drain
+    between them, boxed in by the two gate bars, leaves on met3.
+    """
+
+    def __init__(self, kind, width, length, sds, gates, sd_dirs, gate_dir="down", name="", ends=1):
+        if kind not in ("nmos", "pmos"):
+            raise LayoutError(f"{name}: kind is nmos or pmos, not {kind!r}")
+        if sum(count for _, count in gates) + 1 != len(sds) or len(sd_dirs) != len(sds):
+            raise LayoutError(f"{name}: {len(sds)} diffusion columns do not fit {len(gates)} gate groups")
+        if any(count not in (1, 2) for _, count in gates):
+            raise LayoutError(f"{name}: a gate contact joins one or two fingers")
+        if ends not in (1, 2):
+            raise LayoutError(f"{name}: gates are contacted at one or both ends, not {ends!r}")
+        self.kind, self.width, self.length, self.name = kind, width, length, name
+        self.sds, self.gates, self.sd_dirs, self.gate_dir = list(sds), list(gates), list(sd_dirs), gate_dir
+        self.ends = ends
+
+    def fingers(self):
+        return [net for net, count in self.gates for _ in range(count)]
+
+    def far_side(self):
+        return "up" if self.gate_dir == "down" else "down"
+
+    def boxed(self):
+        """Diffusion columns shut in by the gate bars of a pair contacted at both ends."""
+        found, index = set(), 0
+        for _, count in self.gates:
+            if count == 2 and self.ends == 2:
+                found.add(index + 1)
+            index += count
+        return found
+
+    def columns(self, sheet):
+        inner, end, wide = column_widths(sheet, self.length)
+        single = set()
+        index = 0
+        for _, count in self.gates:
+            if count == 1:
+                single.add(index)
+            index += count
+        widths = []
+        for position, direction in enumerate(self.sd_dirs):
+            width = end if position in (0, len(self.sds) - 1) else inner
+            beside_single = (position - 1) in single or position in single
+            if beside_single and direction == self.gate_dir:
+                width = max(width, wide)
+            widths.append(width)
+        return widths
+
+    def span(self, sheet):
+        return sum(self.columns(sheet)) + self.length * len(self.fingers())
+
+    def nets(self):
+        found = {"up": set(), "down": set()}
+        for net, direction in zip(self.sds, self.sd_dirs):
+            found[direction].add(net)
+        for net, count in self.gates:
+            found[self.gate_dir].add(net)
+            if count == 2 and self.ends == 2:
+                found[self.far_side()].add(net)
+        return found
+
+    def draw(self, sheet, x, y):
+        """Draws the island with its diffusion's lower left corner at (x, y); returns its terminals.
+
+        A terminal is (net, x0, x1, start, direction, layer), its metal ending at start.
+        """
+        rules = sheet.rules
+        width, length = self.width, self.length
+        flip = self.gate_dir == "up"
+        toward = self.gate_dir
+
+        def put(name, x0, y0, x1, y1):
+            if flip:
+                y0, y1 = width - y1, width - y0
+            return sheet.box(name, x + x0, y + y0, x + x1, y + y1)
+
+        licon, strip = rules["licon_size"], strip_width(rules)
+        margin = sd_margin(rules)
+        widths = self.columns(sheet)
+        boxed = self.boxed()
+        terminals = []
+
+        # diffusion columns
+        left, gate_lefts = 0.0, []
+        for position, (net, direction) in enumerate(zip(self.sds, self.sd_dirs)):
+            middle = left + widths[position] / 2
+            column = put("li", middle - licon / 2, margin - rules["li_end"], middle + licon / 2, width - margin + rules["li_end"])
+            sheet.cuts("licon", column, licon, rules["licon_space"], 0, rules["li_end"])
+            sheet.cuts("mcon", column, rules["mcon_size"], rules["mcon_space"], 0, rules["li_end"])
+            low, high = margin - rules["met1_mcon_end"], width - margin + rules["met1_mcon_end"]
+            box = put("met1", middle - strip / 2, low, middle + strip / 2, high)
+            if position in boxed:
+                terminals.append(self.lift(sheet, put, net, middle, low, high, direction))
+            else:
+                start = box[3] if direction == "up" else box[1]
+                terminals.append((net, box[0], box[2], start, direction, "met1"))
+            left += widths[position]
+            if position < len(self.sds) - 1:
+                gate_lefts.append(left)
+                left += length
+        total = left
+        put("diff", 0, 0, total, width)
+        put("psdm" if self.kind == "pmos" else "nsdm", *grow((0, 0, total, width), rules["implant_enclosure"]))
+
+        # gate bars and contacts, near end below the diffusion and far end above
+        near = (-contact_gap(rules) - gate_cut_height(rules), -contact_gap(rules))
+        far = (width + contact_gap(rules), width + contact_gap(rules) + gate_cut_height(rules))
+        pad = max(length, licon + 2 * rules["licon_poly_enclosure"])
+        bottom_poly = near[0] - rules["licon_poly_end"]
+        enclosure = rules["licon_poly_enclosure"]
+        centres = {"near": [], "far": []}
+        finger = 0
+        for net, count in self.gates:
+            first, last = gate_lefts[finger], gate_lefts[finger + count - 1] + length
+            both = count == 2 and self.ends == 2
+            top = far[1] + enclosure if both else width + rules["poly_endcap"]
+            for index in range(finger, finger + count):
+                put("poly", gate_lefts[index], bottom_poly if count == 1 else near[0] - enclosure, gate_lefts[index] + length, top)
+            centre = (first + last) / 2
+            if count == 1:
+                put("poly", centre - pad / 2, bottom_poly, centre + pad / 2, near[1] + rules["licon_poly_end"])
+            else:
+                put("poly", first, near[0] - enclosure, last, near[1] + enclosure)
+            terminals.append(self.gate_contact(sheet, put, net, centre, near, toward))
+            centres["near"].append(centre)
+            if both:
+                put("poly", first, far[0] - enclosure, last, far[1] + enclosure)
+                terminals.append(self.gate_contact(sheet, put, net, centre, far, self.far_side()))
+                centres["far"].append(centre)
+            finger += count
+        reach = rules["npc_enclosure"] + licon / 2
+        for side, (low, high) in (("near", near), ("far", far)):
+            if centres[side]:
+                put("npc", min(centres[side]) - reach, low - rules["npc_enclosure"],
+                    max(centres[side]) + reach, high + rules["npc_enclosure"])
+        self.drawn = (x, y, x + total, y + width)
+        return terminals
+
+    def gate_contact(self, sheet, put, net, centre, rows, direction):
+        """Licon and mcon rows on a gate bar under a met1 pad."""
+        rules = sheet.rules
+        licon, strip = rules["licon_size"], strip_width(rules)
+        low, high = rows
+        li_side = max(rules["li_end"], sheet.snap((rules["li_area"] / (high - low) - licon) / 2 + sheet.grid * 1e-3))
+        for row in range(rules["gate_cut_rows"]):
+            bottom = low + row * gate_cut_pitch(rules)
+            put("licon", centre - licon / 2, bottom, centre + licon / 2, bottom + licon)
+            put("mcon", centre - licon / 2, bottom, centre + licon / 2, bottom + licon)
+        put("li", centre - licon / 2 - li_side, low, centre + licon / 2 + li_side, high)
+        box = put("met1", centre - strip / 2, low - rules["met1_mcon_end"], centre + strip / 2, high + rules["met1_mcon_end"])
+        return (net, box[0], box[2], box[3] if direction == "up" else box[1], direction, "met1")
+
+    def lift(self, sheet, put, net, middle, low, high, direction):
+        """Boxed-in drain: via1 and via2 along the column into a met3 strip that leaves toward direction."""
+        rules = sheet.rules
+        half = stack_width(rules) / 2
+        lower = put("met2", middle - half, low, middle + half, high)
+        sheet.cuts("via1", grow(lower, -(half - strip_width(rules) / 2), 0), rules["via1_size"], rules["via1_space"],
+                   rules["via1_enclosure"], rules["via1_end"])
+        sheet.cuts("via2", lower, rules["via2_size"], rules["via2_space"], rules["via2_end"])
+        box = put("met3", middle - half, low, middle + half, high)
+        return (net, box[0], box[2], box[3] if direction == "up" else box[1], direction, "met3")
+
+
+# ------------------------------------------------------------------------------
+# tap ring
+# ------------------------------------------------------------------------------
+def ring(sheet, kind, outer):
+    """Closed tap ring with outer edge outer; kind "p" to the substrate, "n" in its own nwell."""
+    rules = sheet.rules
+    tap, metal = rules["ring_tap_width"], rules["ring_met1_width"]
+    x0, y0, x1, y1 = outer
+    if x1 - x0 < 4 * tap or y1 - y0 < 4 * tap:
+        raise LayoutError(f"guard ring {outer} is too small")
+    spread = (metal - tap) / 2
+    li_in = (tap - rules["licon_size"]) / 2 - rules["li_end"]
+    bars = {}
+    for side in ("bottom", "top", "left", "right"):
+        flat = side in ("bottom", "top")
+        if flat:
+            low = y0 if side == "bottom" else y1 - tap
+            box = (x0, low, x1, low + tap)
+            li = (x0 + li_in, low + li_in, x1 - li_in, low + tap - li_in)
+            inner = li
+            along = rules["li_end"]
+            bars[side] = sheet.box("met1", x0 - spread, low - spread, x1 + spread, low + tap + spread)
+        else:
+            low = x0 if side == "left" else x1 - tap
+            box = (low, y0 + tap, low + tap, y1 - tap)
+            li = (low + li_in, y0 + li_in, low + tap - li_in, y1 - li_in)
+            inner = (li[0], y0 + tap, li[2], y1 - tap)
+            along = rules["mcon_space"]
+            bars[side] = sheet.box("met1", low - spread, y0 + tap, low + tap + spread, y1 - tap)
+        sheet.box("tap", *box)
+        sheet.box("psdm" if kind == "p" else "nsdm", *grow(box, rules["implant_enclosure"]))
+        sheet.cuts("licon", box, rules["licon_size"], rules["licon_space"], rules["licon_tap_enclosure"],
+                   rules["licon_tap_enclosure"] if flat else rules["licon_space"])
+        sheet.box("li", *li)
+        sheet.cuts("mcon", inner, rules["mcon_size"], rules["mcon_space"], rules["li_end"] if flat else 0, along)
+    if kind == "n":
+        sheet.box("nwell", *grow(outer, rules["nwell_enclosure"]))
+    return bars
+
+
+# ------------------------------------------------------------------------------
+# MIM capacitor
+# ------------------------------------------------------------------------------
+def mim(sheet, x, y, width, length):
+    """cap_mim_m3_1 of capm width x length at (x, y): met3 bottom plate, via3 to a met4 top plate."""
+    rules = sheet.rules
+    capm = sheet.box("capm", x, y, x + width, y + length)
+    plate = sheet.box("met3", *grow(capm, rules["capm_met3_enclosure"]))
+    sheet.cuts("via3", capm, rules["via3_size"], rules["via3_space"], rules["capm_via3_enclosure"])
+    top = sheet.box("met4", *capm)
+    return {"capm": capm, "plate": plate, "top": top}
+
+
+# ------------------------------------------------------------------------------
+# vias
+# ------------------------------------------------------------------------------
+def cut_rules(rules, cut):
+    if cut == "mcon":
+        return rules["mcon_size"], rules["mcon_space"], max(rules["met1_mcon_end"], rules["li_end"])
+    return rules[f"{cut}_size"], rules[f"{cut}_space"], rules[f"{cut}_end"]
+
+
+def via(sheet, lower, upper, area, margin_x=None, margin_y=None):
+    """Cuts between two adjacent layers over area, the metal already drawn; margins default to the end enclosure."""
+    cut = CUTS[(lower, upper)]
+    size, space, end = cut_rules(sheet.rules, cut)
+    margin_x = end if margin_x is None else margin_x
+    return sheet.cuts(cut, area, size, space, margin_x, end if margin_y is None else margin_y)
+
+
+def via_stack(sheet, box, lower="li", upper="met4"):
+    """Metal on every layer from lower to upper over box, with cut arrays between them."""
+    first, last = STACK.index(lower), STACK.index(upper)
+    if last <= first:
+        raise LayoutError(f"a via stack runs upward, not from {lower} to {upper}")
+    for name in STACK[first:last + 1]:
+        sheet.box(name, *box)
+    return sum(via(sheet, below, above, box) for below, above in zip(STACK[first:last], STACK[first + 1:last + 1]))

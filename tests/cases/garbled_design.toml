@@ -1,0 +1,4 @@
+[design]
+cell = "lcosc_core"
+kit = "sky130"
+mode = "upper

@@ -1,0 +1,211 @@
+# ------------------------------------------------------------------------------
+# test_benches.py : rendered testbenches and the tank against a hand calculation
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from howlsize import benches, measure, netlist
+from howlsize.benches import BenchError
+from howlsize.design import load_design
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import waveforms  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "designs" / "lcosc_sky130.toml"
+
+
+@pytest.fixture
+def rendered(tmp_path):
+    netlist.write_cell(DESIGN, tmp_path / "netlist" / "lcosc_core.spice")
+    benches.render_benches(load_design(DESIGN), DESIGN, tmp_path / "benches")
+    return tmp_path / "benches"
+
+
+def deck_lines(path):
+    return [line for line in path.read_text().splitlines() if line and not line.startswith("*")]
+
+
+# -------------------------------------------------------------- rendering -----
+
+def test_every_bench_is_written(rendered):
+    assert sorted(path.name for path in rendered.iterdir()) == sorted(f"{name}.sp" for name in benches.BENCHES)
+
+
+@pytest.mark.parametrize("bench", benches.BENCHES)
+def test_deck_frame(rendered, bench):
+    text = (rendered / f"{bench}.sp").read_text()
+    lines = text.splitlines()
+    assert not lines[0].startswith(("*", "."))
+    assert lines[2].startswith(f"* {bench}.sp : ")
+    assert ".param vdd=1.8\n" in text
+    assert ".param csens=6.206p\n" in text
+    assert re.search(r"^Xdut\s+tankp tankn en ibias vdd 0 lcosc_core$", text, re.MULTILINE)
+    assert lines[-1] == ".end"
+    assert not re.search(r"^\s*\.temp|\btemp\s*=", text, re.MULTILINE | re.IGNORECASE)
+
+    include = next(line.split()[1] for line in lines if line.startswith(".include"))
+    assert not os.path.isabs(include)
+    assert (rendered / include).resolve() == (rendered.parent / "netlist" / "lcosc_core.spice").resolve()
+
+    # own subcircuits never carry m=
+    for line in deck_lines(rendered / f"{bench}.sp"):
+        if line[0] in "Xx":
+            assert not re.search(r"\bm\s*=", line, re.IGNORECASE), line
+
+
+def test_reference_current(rendered):
+    iref = load_design(DESIGN)["bias"]["iref_ua"]
+    assert f".param iref={iref:g}u\n" in (rendered / "startup.sp").read_text()
+    assert "Iref    vdd ibias 0\n" in (rendered / "standby.sp").read_text()
+
+
+def test_startup_kick_and_timing(tmp_path):
+    # hand figures at 3.5 GHz: S_i = 4kT(2.6 mS + 10 mS) = 2.0875e-22 A^2/Hz,
+    # NT = 57.143 ps, sqrt(S_i/2NT) = 1.3515 uA, sinc(0.2)^2 = 0.87514
+    design = load_design(DESIGN)
+    design["design"]["f0_ghz"] = 3.5
+    benches.render_benches(design, DESIGN, tmp_path / "benches")
+    text = (tmp_path / "benches" / "startup.sp").read_text()
+    kick = re.search(r"^Ikick tankn tankp dc 0 trnoise\((\S+) (\S+) 0 0\)$", text, re.MULTILINE)
+    assert kick
+    assert kick.group(1) == "1.54434u"
+    assert kick.group(2) == "57.1429p"
+    assert "\n.tran 17.8571p 125.025n 0 17.8571p\n" in text
+    assert "Ven     en  0 pwl(0 0 5n 0 5.05n {vdd})\n" in text
+    assert "wrdata startup.dat v(tankp) v(tankn) i(vsupply) v(en)" in text
+
+
+def test_startup_uses_the_design_estimate(rendered):
+    f0_hz = load_design(DESIGN)["design"]["f0_ghz"] * 1e9
+    text = (rendered / "startup.sp").read_text()
+    step = re.search(r"trnoise\(\S+ (\S+) 0 0\)", text).group(1)
+    assert step == benches.spice(1 / (5 * f0_hz))
+
+
+def test_kick_moves_with_frequency():
+    low, high = benches.kick(3.0e9), benches.kick(4.0e9)
+    assert low["step_s"] == pytest.approx(1 / 15e9)
+    assert high["step_s"] == pytest.approx(1 / 20e9)
+    assert low["rolloff"] == high["rolloff"] == pytest.approx(0.935489 ** 4, rel=1e-5)
+    assert high["amplitude_a"] == pytest.approx(low["amplitude_a"] * math.sqrt(4 / 3))
+
+
+@pytest.mark.parametrize("f0_hz", [0.0, -3.5e9])
+def test_kick_needs_a_frequency(f0_hz):
+    with pytest.raises(BenchError, match="above 0"):
+        benches.kick(f0_hz)
+
+
+def test_opinfo_probes(rendered):
+    text = (rendered / "opinfo.sp").read_text()
+    assert "@m.xdut.xmn1.msky130_fd_pr__nfet_01v8[gm]" in text
+    assert "@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[gds]" in text
+    assert "@m.xdut.xmt.msky130_fd_pr__nfet_01v8[id]" in text
+    assert "print gm_n_ms gds_n_ms gm_p_ms gds_p_ms id_tail_ma vtail_v" in text
+
+
+def test_opinfo_unknown_kit():
+    design = load_design(DESIGN)
+    with pytest.raises(BenchError, match="no .op probe names"):
+        benches.op_probe({"name": "other", "devices": {"nmos": "n"}}, design, "mn")
+
+
+def test_missing_tank_file(tmp_path):
+    with pytest.raises(BenchError, match="no tank file"):
+        benches.render_benches(load_design(DESIGN), DESIGN, tmp_path, tank_path=tmp_path / "none.toml")
+
+
+# --------------------------------------------------- tank against ngspice -----
+
+def hand_tank(frequency, tank):
+    # the differential admittance of the lumped tank, element by element
+    omega = 2 * math.pi * frequency
+    inductor, bondwire = tank["inductor"], tank["bondwire"]
+    series = 1 / complex(inductor["rs_ohm"], omega * inductor["ls_nh"] * 1e-9)
+    substrate = 1 / complex(1 / inductor["rsub_ohm"], omega * inductor["csub_ff"] * 1e-15)
+    shunt = 1 / (1 / (1j * omega * inductor["cox_pf"] * 1e-12) + substrate)
+    sensor = 1 / (2 * bondwire["rw_ohm"] + 2j * omega * bondwire["lw_nh"] * 1e-9
+                  + 1 / (1j * omega * tank["sensor"]["cs_max_pf"] * 1e-12))
+    # the two shunts are in series across the port through vss
+    return series + shunt / 2 + sensor
+
+
+def hand_resonance(tank, low, high):
+    assert hand_tank(low, tank).imag < 0 < hand_tank(high, tank).imag
+    for _ in range(100):
+        middle = (low + high) / 2
+        if hand_tank(middle, tank).imag < 0:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def test_tank_alone_against_hand_calculation(rendered):
+    (rendered / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "smallsignal.sp"], cwd=rendered, capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert "error" not in (result.stdout + result.stderr).lower()
+
+    tank = tomllib.loads(benches.TANK_FILE.read_text())
+    frequency, _, _, g_tank, b_tank = measure.read_table(rendered / "smallsignal.dat", measure.SMALLSIGNAL_COLUMNS)
+
+    # At 3.5 GHz the inductor gives 0.401 mS, the substrate shunts 0.967 mS and
+    # the sensor branch 1.484 mS, so Re Y_tank is 2.851 mS
+    assert hand_tank(3.5e9, tank).real == pytest.approx(2.851e-3, rel=1e-3)
+
+    # one grid point near the upper mode
+    index = min(range(len(frequency)), key=lambda k: abs(frequency[k] - 3.5e9))
+    hand = hand_tank(frequency[index], tank)
+    assert g_tank[index] == pytest.approx(hand.real, rel=1e-3)
+    assert b_tank[index] == pytest.approx(hand.imag, rel=1e-3)
+
+    # the tank alone resonates once in the sweep, below the sensor's series
+    # resonance, and is found as the bench finds the modes of Y_total
+    wire_nh, sensor_pf = 2 * tank["bondwire"]["lw_nh"], tank["sensor"]["cs_max_pf"]
+    sensor_hz = 1 / (2 * math.pi * math.sqrt(wire_nh * 1e-9 * sensor_pf * 1e-12))
+    lower = hand_resonance(tank, 0.1e9, sensor_hz * 0.99)
+    assert measure.resonances(frequency, b_tank) == pytest.approx([lower], rel=1e-4)
+    assert hand_tank(10e9, tank).imag < 0
+
+
+# ---------------------------------------------------------- limit figures -----
+
+def printed_by(bench, deck, folder):
+    # names the deck prints itself, and those of its post script on synthetic data
+    names = set(re.findall(r"(?m)^print\s+(\w+)", deck.read_text()))
+    writers = {"startup": waveforms.write_startup, "smallsignal": waveforms.write_smallsignal}
+    if bench in writers:
+        writers[bench](folder)
+        names |= set(getattr(measure, bench)(folder))
+    return names
+
+
+@pytest.mark.parametrize("kit", ["sky130"])
+def test_every_limit_figure_is_printed(rendered, tmp_path, kit):
+    limits = tomllib.loads((ROOT / "signoff" / f"lcosc_{kit}.limits.toml").read_text())
+    config = tomllib.loads((ROOT / "signoff" / f"lcosc_{kit}.toml").read_text())
+    posts = {entry["name"]: entry.get("post", "") for entry in config["bench"]}
+    wanted = {}
+    for row in limits["spec"]:
+        bench, name = row["figure"].split(".")
+        wanted.setdefault(bench, set()).add(name)
+
+    for bench in ("smallsignal", "startup", "standby"):
+        assert bench in wanted, f"the limits name no figure of {bench}"
+        folder = tmp_path / bench
+        folder.mkdir()
+        if bench in ("smallsignal", "startup"):
+            assert f"measure.py {bench}" in posts[bench]
+        missing = wanted[bench] - printed_by(bench, rendered / f"{bench}.sp", folder)
+        assert not missing, f"{bench} prints none of {sorted(missing)}"

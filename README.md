@@ -1,0 +1,70 @@
+# howlsize
+
+howlsize sizes complementary cross-coupled LC oscillator cores for a capacitive
+pressure-sensor read-out, on SKY130 at 1.8 V and IHP SG13G2 at 1.2 V. The core,
+`lcosc_core`, drives an LC tank formed by an inductor and a MEMS sensor bonded to
+the chip. A counter counts the tank's frequency against a reference at 1 kS/s, and
+the oscillator is turned off between samples, so start-up time and disabled
+leakage matter as much as amplitude and current.
+
+## 1. The core
+
+The core is a complementary cross-coupled pair on an NMOS tail mirror. The tail is
+switched at its gate through a pass gate, so no switch sits in the current path.
+Cfix is drawn as two equal MIM capacitors in anti-parallel. The pins are listed
+below.
+
+| pin | direction | function |
+|---|---|---|
+| tankp, tankn | inout | tank nodes, where the inductor and the sensor attach |
+| en | input | oscillator on when high, full-swing logic at vdd |
+| ibias | input | reference current into the diode MD |
+| vdd | supply | 1.8 V on SKY130, 1.2 V on SG13G2 |
+| vss | supply | ground and the only substrate tie |
+
+Every size comes from the design file `designs/lcosc_KIT.toml`. The netlist, the
+testbenches and the layout are generated from it, and nothing is typed into them.
+The SKY130 design file of this release is sized by hand, as set out in the note *lcosc_core on SKY130: hand sizing of the first pass*.
+
+## 2. Set-up
+
+Two commands build and test the project from a clean clone.
+
+    make demo      # builds the default SKY130 core and prints its design report
+    make test      # signs off the SKY130 core, prints the open items, runs pytest
+
+Both make their own Python venv in `.venv` with numpy, scipy, jinja2, matplotlib,
+klayout and pytest from PyPI. Every package named in the specification is served
+there, so none is replaced.
+
+## 3. Tools
+
+The flow needs the tools below on PATH, and the kits under `PDK_ROOT`.
+
+| tool | used for |
+|---|---|
+| Python 3.11 | the tool itself |
+| ngspice 45 | every simulation |
+| KLayout 0.30 | layout generation (`klayout -zz -r`) |
+| Magic, Netgen | extraction and LVS, run by sign-off |
+| signoff | the project's sign-off |
+
+`signoff run signoff/lcosc_sky130.toml` judges DRC, LVS, extraction, the LEF and
+every row of the specification over corners and mismatch. Its last line is the
+verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item is listed in `signoff/pending`, which is the one list of what
+is still unmet.
+
+## 4. Layout of the repository
+
+The folders are listed below.
+
+| folder | contents |
+|---|---|
+| kits | process data of each kit |
+| tank | the reference tank, read by every bench |
+| designs | the design files |
+| src/howlsize | the tool, its templates and the layout generator |
+| signoff | sign-off configuration, the crossing runs' configuration, the locked limits and the open items |
+| tests | pytest tests, own cases, fixtures and fault patches |
+| doc | design notes and the design-review table |
