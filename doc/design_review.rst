@@ -5,11 +5,11 @@ lcosc_core design-review findings
 1. Findings
 ===========
 
-The plan of the tool was reviewed once before any design work, and a second
-reading of the plan added one more case. Each finding is listed below with the
-case that fails, its severity, the fix taken or the reason for none, and the test
-or run that covers it. Where that test or run is not built yet, the row names the
-open item in ``signoff/pending`` that holds it.
+The plan's design review, made before any design work, holds twelve findings,
+and a second reading of the plan added one more case. Each finding is listed
+below with the case that fails, its severity, the fix taken or the reason for
+none, and the test or run that covers it. Where that test or run is not built
+yet, the row names the open item in ``signoff/pending`` that holds it.
 
 .. list-table::
    :header-rows: 1

@@ -24,7 +24,8 @@ below.
 
 Every size comes from the design file `designs/lcosc_KIT.toml`. The netlist, the
 testbenches and the layout are generated from it, and nothing is typed into them.
-The SKY130 design file of this release is sized by hand, as set out in the note *lcosc_core on SKY130: hand sizing of the first pass*.
+The SKY130 design file of this release is sized from a hand calculation, set out
+in the note *lcosc_core on SKY130: hand sizing of the first pass*.
 
 ## 2. Set-up
 

@@ -3,9 +3,9 @@
 ## 1. Design
 
 The first SKY130 core is a complementary cross-coupled pair on an NMOS tail
-mirror, sized by hand for the upper mode of the reference tank. The design file
-`designs/lcosc_sky130.toml` holds the result until `howlsize size` replaces it.
-The sizes are listed below.
+mirror, sized from a hand calculation for the upper mode of the reference tank.
+The design file `designs/lcosc_sky130.toml` holds the result until
+`howlsize size` replaces it. The sizes are listed below.
 
 | device | role | W per finger (um) | fingers | L (um) |
 |---|---|---|---|---|
