@@ -6,6 +6,8 @@ KIT     ?= sky130
 PYTHON  ?= python3.11
 VENV    := .venv
 PY      := $(VENV)/bin/python
+# the tree's own sources come first, so a copy of the project runs its own code
+TOOL    := PYTHONPATH=$(CURDIR)/src $(PY) -m howlsize.cli
 DESIGN  := designs/lcosc_$(KIT).toml
 BUILD   := build/$(KIT)
 GDS     := $(BUILD)/gds/lcosc_core.gds
@@ -24,17 +26,21 @@ $(VENV)/.installed: pyproject.toml
 
 # ---------------------------------------------------------------- flow -------
 netlist: venv
-	$(PY) -m howlsize.cli netlist --kit $(KIT)
+	$(TOOL) netlist --kit $(KIT)
 
 layout: venv
 	mkdir -p $(BUILD)/gds
 	klayout -zz -r src/howlsize/layout/build.py -rd design=$(DESIGN) -rd out=$(GDS)
 
+# bash's time counts every ngspice, Magic and KLayout run that sign-off waits for
 signoff: netlist layout
-	signoff run $(CONFIG)
+	@bash -c 'TIMEFORMAT="signoff time: %R s wall, %U s user, %S s system"; time signoff run $(CONFIG)'
+	@$(PY) -c 'import json, sys; checks = json.load(open(sys.argv[1]))["checks"]; \
+	  print("signoff check seconds:", ", ".join("%s %.0f" % (name, check["seconds"]) for name, check in checks.items()))' \
+	  build/signoff/$(basename $(notdir $(CONFIG)))/report.json
 
 demo: netlist layout
-	$(PY) -m howlsize.cli report --kit $(KIT)
+	$(TOOL) report --kit $(KIT)
 
 # ---------------------------------------------------------------- tests ------
 pytest: venv

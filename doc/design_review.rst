@@ -5,11 +5,13 @@ lcosc_core design-review findings
 1. Findings
 ===========
 
-The plan's design review, made before any design work, holds twelve findings,
-and a second reading of the plan added one more case. Each finding is listed
-below with the case that fails, its severity, the fix taken or the reason for
-none, and the test or run that covers it. Where that test or run is not built
-yet, the row names the open item in ``signoff/pending`` that holds it.
+The plan's design review holds seventeen findings. Findings 1 to 12 came from
+the review made before any design work, and findings 13 to 17 from the review of
+the plan as revised after the first SKY130 sign-off. A further case, found on a
+second reading of the plan, stands as finding 18. Each finding is listed below
+with the case that fails, its severity, the fix taken or the reason for none, and
+the test or run that covers it. Where that test or run is not built yet, the row
+names the open item in ``signoff/pending`` that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -36,28 +38,37 @@ yet, the row names the open item in ``signoff/pending`` that holds it.
      - Extracted start-up transients exceed the CI budget because a 10 ps noise
        step forces some 67,000 time points.
      - high
-     - The noise step is a fifth of the period, with its roll-off corrected, and
-       the time step is bounded from f0. The design keeps its fingers under the
-       cap of 96.
+     - Amplitude and current moved to the steady bench (20 ns, one pulse kick),
+       the startup bench runs only at the corners and its kick stops 10 ns after
+       en, and both transient benches run under KLU after it matched the default
+       solver on the extracted deck. The step is bounded from f0 and the design
+       keeps its fingers under the cap of 96.
      - The note *lcosc_core on SKY130: sign-off results and stage times*,
-       section 2, records one timed extracted start-up run and each sign-off
-       stage. The spec stage still takes about eight times its budget on a
-       2-core machine, so the finding stays open there.
+       section 2, gives the spec stage's processor time and one timed run of
+       each bench. CI prints the sign-off's wall and processor time.
    * - 3
      - The trnoise kick does not repeat under a fixed seed, so t90 scatters by
        about 5% and a comparison near its bound would flake.
      - medium
-     - The comparison holds tau and the amplitude, compares t90 with the run's
-       own start level, and uses the mean over the mismatch samples.
-     - Not built yet: ``howlsize:compare:sky130``.
+     - The startup bench no longer uses trnoise. The tool draws the kick with a
+       fixed numpy seed, sized from ``.noise`` at tt, and writes it as a PWL
+       source. The comparison will still hold tau and the amplitude and compare
+       t90 with the run's own start level.
+     - ``tests/test_bench_runs.py`` runs the startup bench twice on the
+       schematic and gets the same figures; ``tests/test_kick.py`` shows that
+       trnoise differs between two runs while the drawn kick does not. The
+       comparison itself is open under ``howlsize:compare:sky130``.
    * - 4
      - Halving MT's width may leave the start margin above 2, so that fault is
        caught by the amplitude row only.
      - medium
-     - The design is never weakened to catch a fault. The sizer reports the
-       halved-tail margin and the fault's margin entry stays listed where the
-       margin holds.
-     - Not built yet: ``howlsize:fault:tail_w_halved/sky130``.
+     - The design is never weakened to catch a fault. On the SKY130 core the
+       halved tail lowers the extracted margin to 1.69 at ss_hot and the
+       amplitude to 0.40 V, so both rows catch it. The sizer will report the
+       halved-tail margin for later designs.
+     - The ``tail_w_halved_margin`` and ``tail_w_halved_amplitude`` faults in
+       every SKY130 sign-off. SG13G2 is open under
+       ``howlsize:fault:tail_w_halved/sg13g2``.
    * - 5
      - A rule that the other mode's ratio stays below 1 rejects good designs.
      - medium
@@ -114,6 +125,50 @@ yet, the row names the open item in ``signoff/pending`` that holds it.
      - A 25 mV grid, five VSB values and float32, with the sweep text deleted.
      - Not built yet: ``howlsize:gmid:sky130``.
    * - 13
+     - Sign-off renumbers extracted devices, so an ``@m...[gm]`` probe voids
+       every run of a sign-off deck, and under a layout fault only nets
+       labelled in the top cell can be probed.
+     - high
+     - Sign-off decks read only ports and labelled nets (``tail`` is labelled).
+       Device gm and gds come from the opinfo bench, run on the schematic only.
+     - Every sign-off run, and the tail faults, whose smallsignal runs print
+       v(tail) on the faulted layout.
+   * - 14
+     - The SKY130 models are binned in width, so a table at one finger width
+       misjudges another by up to 13% in current per micron.
+     - high
+     - Each device is swept at every finger width the sizer may choose, each
+       inside one bin, and the sizer never interpolates across widths.
+     - Not built yet: ``howlsize:gmid:sky130``.
+   * - 15
+     - The distributed gate-resistance formula gives a third of what Magic's
+       extraction carries, so a predicted margin would be some 15% optimistic.
+     - medium
+     - The margin function takes R_g as an input, 0 against the schematic and
+       calibrated once per kit from the extracted netlist.
+     - Not built yet: ``howlsize:equations:core`` and
+       ``howlsize:compare:sky130``.
+   * - 16
+     - At ss and -40 C the tail of the first core is in triode, and saturation
+       would need more pair fingers than the cap allows.
+     - high
+     - The tables cover the crossings' temperatures, the stack is solved with MT
+       in saturation or triode, and every binding row must hold at the
+       crossings instead of a saturation rule.
+     - The crossing runs in the note *lcosc_core on SKY130: runs at the
+       crossings*. The extracted margin at ss_cold is still below 2, open under
+       ``howlsize:crossings:sky130``.
+   * - 17
+     - ngspice 45 refuses ``.noise`` under KLU, and ``[spice] options`` reach
+       every deck, so a noise deck would void. The spec stage's own run counts
+       exceed its budget.
+     - medium
+     - KLU is written into the startup and steady decks only, the steady run is
+       20 ns with its window from 12 to 20 ns, and the kick's ``.noise`` deck
+       never selects KLU.
+     - The kick's ``.noise`` run in every ``make netlist``; the spec stage's
+       processor time in the stage-time note and in every CI log.
+   * - 18
      - The phase-noise bench is undefined. A trnoise source sized from the
        differential noise at f0 leaves out the tail's and the reference's noise,
        which are common mode at the balanced point but reach the frequency

@@ -14,6 +14,7 @@ import pytest
 
 from howlsize import benches, measure, netlist
 from howlsize.benches import BenchError
+from howlsize.tank import TankError
 from howlsize.design import load_design
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
@@ -23,10 +24,14 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "lcosc_sky130.toml"
 
 
+# input noise near the tt figures, so decks render without ngspice
+NOISE = {"s_i": 2.5e-22, "f0_hz": 4.1e9}
+
+
 @pytest.fixture
 def rendered(tmp_path):
     netlist.write_cell(DESIGN, tmp_path / "netlist" / "lcosc_core.spice")
-    benches.render_benches(load_design(DESIGN), DESIGN, tmp_path / "benches")
+    benches.render_benches(load_design(DESIGN), DESIGN, tmp_path / "benches", NOISE)
     return tmp_path / "benches"
 
 
@@ -68,41 +73,74 @@ def test_reference_current(rendered):
     assert "Iref    vdd ibias 0\n" in (rendered / "standby.sp").read_text()
 
 
+def pwl_points(text):
+    body = text[text.index("Ikick tankn tankp dc 0 pwl(") + len("Ikick tankn tankp dc 0 pwl("):]
+    body = body[:body.index(")")]
+    fields = body.replace("+", " ").split()
+    return [benches_number(field) for field in fields[0::2]], [benches_number(field) for field in fields[1::2]]
+
+
+def benches_number(text):
+    scales = {"g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    match = re.fullmatch(r"(-?[0-9.]+(?:e-?[0-9]+)?)(meg|[gkmunpf])?", text)
+    assert match, text
+    return float(match.group(1)) * scales.get(match.group(2), 1.0)
+
+
 def test_startup_kick_and_timing(tmp_path):
-    # hand figures at 3.5 GHz: S_i = 4kT(2.6 mS + 10 mS) = 2.0875e-22 A^2/Hz,
-    # NT = 57.143 ps, sqrt(S_i/2NT) = 1.3515 uA, sinc(0.2)^2 = 0.87514
-    design = load_design(DESIGN)
-    design["design"]["f0_ghz"] = 3.5
-    benches.render_benches(design, DESIGN, tmp_path / "benches")
+    # hand figures at f0 = 4.15 GHz for the step: 1/(16 f0) = 15.0602 ps; en at
+    # 5 to 5.05 ns, so the run ends 110 ns after its middle at 115.025 ns
+    benches.render_benches(load_design(DESIGN), DESIGN, tmp_path / "benches", NOISE)
     text = (tmp_path / "benches" / "startup.sp").read_text()
-    kick = re.search(r"^Ikick tankn tankp dc 0 trnoise\((\S+) (\S+) 0 0\)$", text, re.MULTILINE)
-    assert kick
-    assert kick.group(1) == "1.54434u"
-    assert kick.group(2) == "57.1429p"
-    assert "\n.tran 17.8571p 125.025n 0 17.8571p\n" in text
+    assert "trnoise" not in text
+    assert "\n.tran 15.0602p 115.025n 0 15.0602p\n" in text
     assert "Ven     en  0 pwl(0 0 5n 0 5.05n {vdd})\n" in text
     assert "wrdata startup.dat v(tankp) v(tankn) i(vsupply) v(en)" in text
+    assert "\n.options klu\n" in text
+
+    # NT = 1/(5 x 4.1 GHz) = 48.78 ps, zero at 0 and from 10 ns after en on
+    times, values = pwl_points(text)
+    assert times[1] - times[0] == pytest.approx(1 / (5 * 4.1e9), rel=1e-6)
+    assert values[0] == 0 and values[-1] == 0
+    assert times[-1] >= 15.025e-9 > times[-2]
+    assert all(value != 0 for value in values[1:-1])
+
+    # NA = sqrt(2.5e-22 / (2 x 48.78 ps)) / sinc(0.2)^2 = 1.6008 uA / 0.87514
+    spread = (sum(value ** 2 for value in values[1:-1]) / (len(values) - 2)) ** 0.5
+    assert spread == pytest.approx(1.6008e-6 / 0.87514, rel=0.1)
 
 
-def test_startup_uses_the_design_estimate(rendered):
-    f0_hz = load_design(DESIGN)["design"]["f0_ghz"] * 1e9
-    text = (rendered / "startup.sp").read_text()
-    step = re.search(r"trnoise\(\S+ (\S+) 0 0\)", text).group(1)
-    assert step == benches.spice(1 / (5 * f0_hz))
+def test_startup_kick_repeats(tmp_path):
+    for name in ("one", "two"):
+        benches.render_benches(load_design(DESIGN), DESIGN, tmp_path / name, NOISE)
+    assert (tmp_path / "one" / "startup.sp").read_text() == (tmp_path / "two" / "startup.sp").read_text()
 
 
-def test_kick_moves_with_frequency():
-    low, high = benches.kick(3.0e9), benches.kick(4.0e9)
-    assert low["step_s"] == pytest.approx(1 / 15e9)
-    assert high["step_s"] == pytest.approx(1 / 20e9)
-    assert low["rolloff"] == high["rolloff"] == pytest.approx(0.935489 ** 4, rel=1e-5)
-    assert high["amplitude_a"] == pytest.approx(low["amplitude_a"] * math.sqrt(4 / 3))
+def test_steady_deck(rendered):
+    # one 2 mA pulse of 100 ps at 1 ns, en high from the start, 20 ns run
+    text = (rendered / "steady.sp").read_text()
+    assert "Ikick tankn tankp dc 0 pulse(0 2m 1n 10p 10p 80p 1)\n" in text
+    assert "Ven     en  0 {vdd}\n" in text
+    assert "\n.tran 15.0602p 20n 0 15.0602p\n" in text
+    assert "wrdata steady.dat v(tankp) v(tankn) i(vsupply)" in text
+    assert "echo 3.1 5.2 > steady.band" in text
+    assert "\n.options klu\n" in text
+
+
+def test_default_solver_and_half_step(tmp_path):
+    benches.render_benches(load_design(DESIGN), DESIGN, tmp_path, NOISE, solver="",
+                           steps_per_cycle=2 * benches.STEPS_PER_CYCLE)
+    for bench in ("startup", "steady", "smallsignal", "standby", "opinfo"):
+        assert ".options" not in (tmp_path / f"{bench}.sp").read_text()
+    assert "\n.tran 7.53012p 20n 0 7.53012p\n" in (tmp_path / "steady.sp").read_text()
 
 
 @pytest.mark.parametrize("f0_hz", [0.0, -3.5e9])
-def test_kick_needs_a_frequency(f0_hz):
+def test_timing_needs_a_frequency(f0_hz):
     with pytest.raises(BenchError, match="above 0"):
-        benches.kick(f0_hz)
+        benches.timing(f0_hz)
+    with pytest.raises(BenchError, match="above 0"):
+        benches.steady(f0_hz)
 
 
 def test_opinfo_probes(rendered):
@@ -120,8 +158,8 @@ def test_opinfo_unknown_kit():
 
 
 def test_missing_tank_file(tmp_path):
-    with pytest.raises(BenchError, match="no tank file"):
-        benches.render_benches(load_design(DESIGN), DESIGN, tmp_path, tank_path=tmp_path / "none.toml")
+    with pytest.raises(TankError, match="no tank file"):
+        benches.render_benches(load_design(DESIGN), DESIGN, tmp_path, NOISE, tank_path=tmp_path / "none.toml")
 
 
 # --------------------------------------------------- tank against ngspice -----
@@ -184,7 +222,8 @@ def test_tank_alone_against_hand_calculation(rendered):
 def printed_by(bench, deck, folder):
     # names the deck prints itself, and those of its post script on synthetic data
     names = set(re.findall(r"(?m)^print\s+(\w+)", deck.read_text()))
-    writers = {"startup": waveforms.write_startup, "smallsignal": waveforms.write_smallsignal}
+    writers = {"startup": waveforms.write_startup, "steady": waveforms.write_steady,
+               "smallsignal": waveforms.write_smallsignal}
     if bench in writers:
         writers[bench](folder)
         names |= set(getattr(measure, bench)(folder))
@@ -201,11 +240,11 @@ def test_every_limit_figure_is_printed(rendered, tmp_path, kit):
         bench, name = row["figure"].split(".")
         wanted.setdefault(bench, set()).add(name)
 
-    for bench in ("smallsignal", "startup", "standby"):
+    for bench in ("smallsignal", "startup", "steady", "standby"):
         assert bench in wanted, f"the limits name no figure of {bench}"
         folder = tmp_path / bench
         folder.mkdir()
-        if bench in ("smallsignal", "startup"):
+        if bench in ("smallsignal", "startup", "steady"):
             assert f"measure.py {bench}" in posts[bench]
         missing = wanted[bench] - printed_by(bench, rendered / f"{bench}.sp", folder)
         assert not missing, f"{bench} prints none of {sorted(missing)}"

@@ -71,7 +71,7 @@ def test_settled_just_outside(tmp_path, scale):
 
 
 def test_run_ends_early(tmp_path):
-    waveforms.write_startup(tmp_path, after_en_ns=119.9)
+    waveforms.write_startup(tmp_path, after_en_ns=109.9)
     with pytest.raises(MeasureError, match="run ends"):
         measure.startup(tmp_path)
 
@@ -98,6 +98,96 @@ def test_en_never_rises(tmp_path):
     waveforms.write_startup(tmp_path, vdd=0.0)
     with pytest.raises(MeasureError, match="en never"):
         measure.startup(tmp_path)
+
+
+# ------------------------------------------------------------- steady run -----
+
+def test_steady_recovers_known_figures(tmp_path):
+    case = waveforms.write_steady(tmp_path)
+    figures = measure.steady(tmp_path)
+    assert figures["vdiff_pk_v"] == pytest.approx(case["final_v"], rel=2e-3)
+    assert figures["idd_ma"] == pytest.approx(case["idd_ma"], rel=5e-3)
+    assert figures["f_ghz"] == pytest.approx(case["f_ghz"], rel=1e-3)
+
+
+@pytest.mark.parametrize("scale", [settled_scale(0.009), 1 / settled_scale(0.009)])
+def test_steady_settled_just_inside(tmp_path, scale):
+    waveforms.write_steady(tmp_path, second_half_scale=scale)
+    assert measure.steady(tmp_path)["vdiff_pk_v"] == pytest.approx(0.95 * (1 + scale) / 2, rel=2e-3)
+
+
+@pytest.mark.parametrize("scale", [settled_scale(0.011), 1 / settled_scale(0.011)])
+def test_steady_settled_just_outside(tmp_path, scale):
+    waveforms.write_steady(tmp_path, second_half_scale=scale)
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.steady(tmp_path)
+
+
+@pytest.mark.parametrize("band", [(3.84, 5.2), (3.1, 3.86)])
+def test_steady_band_just_inside(tmp_path, band):
+    waveforms.write_steady(tmp_path, band_ghz=band)
+    assert measure.steady(tmp_path)["f_ghz"] == pytest.approx(3.85, rel=1e-3)
+
+
+@pytest.mark.parametrize("band", [(3.86, 5.2), (3.1, 3.84)])
+def test_steady_band_just_outside(tmp_path, band):
+    waveforms.write_steady(tmp_path, band_ghz=band)
+    with pytest.raises(MeasureError, match="outside the intended mode's band"):
+        measure.steady(tmp_path)
+
+
+def test_steady_lower_mode_fails(tmp_path):
+    waveforms.write_steady(tmp_path, f_ghz=0.8)
+    with pytest.raises(MeasureError, match="0.8 GHz, outside"):
+        measure.steady(tmp_path)
+
+
+def test_steady_run_ends_early(tmp_path):
+    waveforms.write_steady(tmp_path, stop_ns=19.9)
+    with pytest.raises(MeasureError, match="run ends at 19.900 ns"):
+        measure.steady(tmp_path)
+
+
+def test_steady_no_band_file(tmp_path):
+    waveforms.write_steady(tmp_path)
+    (tmp_path / "steady.band").unlink()
+    with pytest.raises(MeasureError, match="no band file"):
+        measure.steady(tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [("", "two frequencies"), ("3.1\n", "two frequencies"),
+                                           ("3.1 5.2 6\n", "two frequencies"), ("low high\n", "two frequencies"),
+                                           ("5.2 3.1\n", "no band"), ("0 5.2\n", "no band")])
+def test_steady_garbled_band(tmp_path, text, message):
+    waveforms.write_steady(tmp_path)
+    (tmp_path / "steady.band").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        measure.steady(tmp_path)
+
+
+def test_steady_missing_data(tmp_path):
+    waveforms.write_steady(tmp_path)
+    (tmp_path / "steady.dat").unlink()
+    with pytest.raises(MeasureError, match="no data file"):
+        measure.steady(tmp_path)
+
+
+def test_steady_garbled_data(tmp_path):
+    waveforms.write_steady(tmp_path)
+    path = tmp_path / "steady.dat"
+    lines = path.read_text().splitlines()
+    lines[700] = lines[700].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.steady(tmp_path)
+
+
+def test_steady_startup_columns_refused(tmp_path):
+    waveforms.write_startup(tmp_path)
+    (tmp_path / "startup.dat").rename(tmp_path / "steady.dat")
+    (tmp_path / "steady.band").write_text("3.1 5.2\n")
+    with pytest.raises(MeasureError, match="columns"):
+        measure.steady(tmp_path)
 
 
 # ----------------------------------------------------------- small signal -----
@@ -240,6 +330,13 @@ def test_command_prints_figures(tmp_path):
     assert names == ["t90_ns", "vdiff_pk_v", "tau_ns", "v0_mv", "idd_ma", "f_ghz"]
     for line in result.stdout.splitlines():
         assert math.isfinite(float(line.split(" = ")[1]))
+
+
+def test_command_prints_steady_figures(tmp_path):
+    waveforms.write_steady(tmp_path)
+    result = run_script("steady", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == ["vdiff_pk_v", "idd_ma", "f_ghz"]
 
 
 def test_command_reads_signoff_dir(tmp_path):

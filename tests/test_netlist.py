@@ -97,6 +97,27 @@ def test_missing_key_fails(design, table, key):
         check(broken)
 
 
+@pytest.mark.parametrize("band, message", [(None, "two numbers"), ([3.1], "two numbers"), ("3.1 5.2", "two numbers"),
+                                           ([3.1, "5.2"], "band_ghz"), ([0, 5.2], "above 0"),
+                                           ([4.16, 5.2], "must hold"), ([3.1, 4.14], "must hold"),
+                                           ([5.2, 3.1], "must hold")])
+def test_bad_band_fails(design, band, message):
+    broken = copy.deepcopy(design)
+    if band is None:
+        del broken["design"]["band_ghz"]
+    else:
+        broken["design"]["band_ghz"] = band
+    with pytest.raises(DesignError, match=message):
+        check(broken)
+
+
+@pytest.mark.parametrize("band", [[4.14, 5.2], [3.1, 4.16]])
+def test_band_just_holds_the_estimate(design, band):
+    changed = copy.deepcopy(design)
+    changed["design"]["band_ghz"] = band
+    check(changed)
+
+
 def test_missing_device_key_fails(design):
     broken = copy.deepcopy(design)
     del broken["devices"]["mn"]["fingers"]

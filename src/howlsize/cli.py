@@ -3,12 +3,16 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import shutil
 import sys
 from pathlib import Path
 
 from . import ROOT
-from .design import DesignError, finger_count, load_design, mirror_ratio, device_width
+from .design import DesignError, load_design
 from .benches import BenchError
+from .kick import KickError
+from .spice import SpiceError
+from .tank import TankError
 from .kits import KitError, load_kit
 
 
@@ -20,19 +24,32 @@ def build_folder(kit):
     return ROOT / "build" / kit
 
 
+def shown(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def command_netlist(options):
-    from . import benches, netlist
+    from . import benches, kick, netlist
 
     load_kit(options.kit)
     path = Path(options.design) if options.design else design_path(options.kit)
     out = build_folder(options.kit)
     cell = netlist.write_cell(path, out / "netlist" / "lcosc_core.spice")
-    print(f"wrote {cell.relative_to(ROOT) if cell.is_relative_to(ROOT) else cell}")
+    print(f"wrote {shown(cell)}")
+
+    # the kick is sized on this cell's schematic before the startup bench is written
+    noise_folder = out / "kick"
+    shutil.rmtree(noise_folder, ignore_errors=True)
+    noise = kick.input_noise(path, noise_folder, cell)
+    print(f"kick: f0 {noise['f0_hz'] / 1e9:.4f} GHz, S_i {noise['s_i']:.4g} A^2/Hz at tt")
+
     design = load_design(path)
-    for bench in benches.render_benches(design, path, out / "benches"):
-        print(f"wrote {bench.relative_to(ROOT) if bench.is_relative_to(ROOT) else bench}")
-
-
+    bench_folder = Path(options.out) if options.out else out / "benches"
+    steps = benches.STEPS_PER_CYCLE * (2 if options.half_step else 1)
+    solver = "" if options.solver == "default" else options.solver
+    for bench in benches.render_benches(design, path, bench_folder, noise, cell_path=cell, solver=solver,
+                                        steps_per_cycle=steps):
+        print(f"wrote {shown(bench)}")
 def command_report(options):
     from .report import design_report
 
@@ -49,11 +66,16 @@ def main(argv=None):
         sub.add_argument("--kit", default="sky130")
         sub.add_argument("--design", help="design file (default designs/lcosc_KIT.toml)")
         sub.set_defaults(function=function)
+        if name == "netlist":
+            sub.add_argument("--out", help="bench folder (default build/KIT/benches)")
+            sub.add_argument("--solver", choices=("klu", "default"), default="klu",
+                             help="solver of the transient benches")
+            sub.add_argument("--half-step", action="store_true", help="halve the transient step bound")
 
     options = parser.parse_args(argv)
     try:
         options.function(options)
-    except (KitError, DesignError, BenchError) as error:
+    except (KitError, DesignError, BenchError, KickError, SpiceError, TankError) as error:
         print(f"howlsize: {error}", file=sys.stderr)
         return 2
     return 0

@@ -44,7 +44,13 @@ def check(design, name="design"):
             raise DesignError(f"{name}: [design] has no {key}")
     if design["design"]["mode"] not in ("upper", "lower"):
         raise DesignError(f"{name}: mode is upper or lower, not {design['design']['mode']!r}")
-    _number(design["design"].get("f0_ghz"), f"{name}: [design] f0_ghz")
+    f0 = _number(design["design"].get("f0_ghz"), f"{name}: [design] f0_ghz")
+    band = design["design"].get("band_ghz")
+    if not isinstance(band, list) or len(band) != 2:
+        raise DesignError(f"{name}: [design] band_ghz must be two numbers, not {band!r}")
+    low, high = (_number(value, f"{name}: [design] band_ghz") for value in band)
+    if not low < f0 < high:
+        raise DesignError(f"{name}: [design] band_ghz {low:g} to {high:g} GHz must hold f0_ghz {f0:g}")
     _number(design["bias"].get("iref_ua"), f"{name}: [bias] iref_ua")
     for key in ("w_um", "l_um"):
         _number(design["cfix"].get(key), f"{name}: [cfix] {key}")

@@ -11,9 +11,9 @@ import sys
 from pathlib import Path
 
 # ----------------------------------------------------------- start-up run -----
-RUN_AFTER_EN_NS   = 120.0
-FINAL_START_NS    = 100.0
-FINAL_SPLIT_NS    = 110.0
+RUN_AFTER_EN_NS   = 110.0
+FINAL_START_NS    = 90.0
+FINAL_SPLIT_NS    = 100.0
 SETTLED_LIMIT     = 0.02
 T90_LEVEL         = 0.9
 FIT_LOW           = 0.01
@@ -22,7 +22,14 @@ FIT_MIN_PEAKS     = 5
 HALF_MIN_PEAKS    = 4
 END_TOLERANCE_NS  = 0.001
 
+# ------------------------------------------------------------- steady run -----
+STEADY_START_NS   = 12.0
+STEADY_SPLIT_NS   = 16.0
+STEADY_END_NS     = 20.0
+STEADY_LIMIT      = 0.01
+
 STARTUP_COLUMNS     = ("time", "v(tankp)", "v(tankn)", "i(vsupply)", "v(en)")
+STEADY_COLUMNS      = ("time", "v(tankp)", "v(tankn)", "i(vsupply)")
 SMALLSIGNAL_COLUMNS = ("frequency", "ytotal", "ytotal", "ytank", "ytank")
 MODES               = ("upper", "lower")
 
@@ -166,6 +173,35 @@ def fit_growth(peaks, origin):
     return slope, y_mean - slope * x_mean
 
 
+def settled_amplitude(peaks, start, split, end, limit, marks_ns, since):
+    # mean peak of a window whose two halves agree within the limit
+    first_half = [value for moment, value in peaks if start <= moment < split]
+    second_half = [value for moment, value in peaks if split <= moment <= end]
+    if len(first_half) < HALF_MIN_PEAKS or len(second_half) < HALF_MIN_PEAKS:
+        raise MeasureError(f"too few peaks in the final window ({len(first_half)} and {len(second_half)}, "
+                           f"at least {HALF_MIN_PEAKS} in each half)")
+    first_mean = sum(first_half) / len(first_half)
+    second_mean = sum(second_half) / len(second_half)
+    apart = abs(second_mean - first_mean) / ((first_mean + second_mean) / 2)
+    if apart > limit:
+        begin, middle, finish = marks_ns
+        after = f" {since}" if since else ""
+        raise MeasureError(f"the amplitude is not settled: {first_mean:.4g} V from {begin:g} to {middle:g} ns"
+                           f"{after} and {second_mean:.4g} V from {middle:g} to {finish:g} ns, "
+                           f"{100 * apart:.2f}% apart (at most {100 * limit:g}%)")
+    return sum(first_half + second_half) / (len(first_half) + len(second_half))
+
+
+def cycle_figures(time, vdiff, supply, start, end):
+    # mean supply current and frequency over the whole cycles in the window
+    rising = [moment for moment, up in zero_crossings(time, vdiff) if up and start <= moment <= end]
+    if len(rising) < 3:
+        raise MeasureError(f"{max(len(rising) - 1, 0)} whole cycles in the final window, at least 2 needed")
+    cycles = len(rising) - 1
+    idd = -mean_between(time, supply, rising[0], rising[-1])
+    return idd, cycles / (rising[-1] - rising[0])
+
+
 # --------------------------------------------------------------- start-up -----
 
 def startup(folder):
@@ -184,20 +220,8 @@ def startup(folder):
 
     # final amplitude
     peaks = [(moment, value) for moment, value in half_cycle_peaks(time, vdiff) if moment > en_time]
-    first_half = [value for moment, value in peaks if window_start <= moment < window_split]
-    second_half = [value for moment, value in peaks if window_split <= moment <= window_end]
-    if len(first_half) < HALF_MIN_PEAKS or len(second_half) < HALF_MIN_PEAKS:
-        raise MeasureError(f"too few peaks in the final window ({len(first_half)} and {len(second_half)}, "
-                           f"at least {HALF_MIN_PEAKS} in each half)")
-    # the half means, apart by their difference over their mean
-    first_mean = sum(first_half) / len(first_half)
-    second_mean = sum(second_half) / len(second_half)
-    apart = abs(second_mean - first_mean) / ((first_mean + second_mean) / 2)
-    if apart > SETTLED_LIMIT:
-        raise MeasureError(f"the amplitude is not settled: {first_mean:.4g} V from {FINAL_START_NS:g} to "
-                           f"{FINAL_SPLIT_NS:g} ns after en and {second_mean:.4g} V from {FINAL_SPLIT_NS:g} to "
-                           f"{RUN_AFTER_EN_NS:g} ns, {100 * apart:.2f}% apart (at most {100 * SETTLED_LIMIT:g}%)")
-    final = sum(first_half + second_half) / (len(first_half) + len(second_half))
+    final = settled_amplitude(peaks, window_start, window_split, window_end, SETTLED_LIMIT,
+                              (FINAL_START_NS, FINAL_SPLIT_NS, RUN_AFTER_EN_NS), "after en")
 
     # start-up time
     reached = [moment for moment, value in peaks if value >= T90_LEVEL * final]
@@ -216,21 +240,54 @@ def startup(folder):
     if not slope > 0:
         raise MeasureError("the envelope does not grow between 1% and 30% of its final amplitude")
 
-    # current and frequency over whole cycles
-    rising = [moment for moment, up in zero_crossings(time, vdiff) if up and window_start <= moment <= window_end]
-    if len(rising) < 3:
-        raise MeasureError(f"{max(len(rising) - 1, 0)} whole cycles in the final window, at least 2 needed")
-    cycles = len(rising) - 1
-    idd = -mean_between(time, supply, rising[0], rising[-1])
-
+    idd, frequency = cycle_figures(time, vdiff, supply, window_start, window_end)
     return {
         "t90_ns": t90 / ns,
         "vdiff_pk_v": final,
         "tau_ns": 1 / slope / ns,
         "v0_mv": math.exp(intercept) * 1e3,
         "idd_ma": idd * 1e3,
-        "f_ghz": cycles / (rising[-1] - rising[0]) / 1e9,
+        "f_ghz": frequency / 1e9,
     }
+
+
+# ------------------------------------------------------------- steady run -----
+
+def read_band(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no band file {path}")
+    fields = path.read_text().split()
+    try:
+        low, high = (float(field) for field in fields)
+    except ValueError:
+        raise MeasureError(f"{path.name}: expected two frequencies in GHz, not {' '.join(fields)!r}") from None
+    if not 0 < low < high:
+        raise MeasureError(f"{path.name}: {low:g} to {high:g} GHz is no band")
+    return low, high
+
+
+def steady(folder):
+    folder = Path(folder)
+    low, high = read_band(folder / "steady.band")
+    time, tankp, tankn, supply = read_table(folder / "steady.dat", STEADY_COLUMNS)
+    vdiff = [p - n for p, n in zip(tankp, tankn)]
+    ns = 1e-9
+
+    start, split, end = STEADY_START_NS * ns, STEADY_SPLIT_NS * ns, STEADY_END_NS * ns
+    if time[-1] < end - END_TOLERANCE_NS * ns:
+        raise MeasureError(f"the run ends at {time[-1] / ns:.3f} ns, before the {STEADY_END_NS:g} ns "
+                           f"the window needs")
+    end = min(end, time[-1])
+
+    peaks = half_cycle_peaks(time, vdiff)
+    amplitude = settled_amplitude(peaks, start, split, end, STEADY_LIMIT,
+                                  (STEADY_START_NS, STEADY_SPLIT_NS, STEADY_END_NS), "")
+    idd, frequency = cycle_figures(time, vdiff, supply, start, end)
+    if not low <= frequency / 1e9 <= high:
+        raise MeasureError(f"the core oscillates at {frequency / 1e9:.4g} GHz, outside the intended mode's "
+                           f"band of {low:g} to {high:g} GHz")
+    return {"vdiff_pk_v": amplitude, "idd_ma": idd * 1e3, "f_ghz": frequency / 1e9}
 
 
 # ----------------------------------------------------------- small signal -----
@@ -279,7 +336,7 @@ def smallsignal(folder):
 
 # ---------------------------------------------------------------- command -----
 
-BENCHES = {"startup": startup, "smallsignal": smallsignal}
+BENCHES = {"startup": startup, "steady": steady, "smallsignal": smallsignal}
 
 
 def main(arguments):

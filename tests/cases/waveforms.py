@@ -7,6 +7,7 @@ import random
 from pathlib import Path
 
 STARTUP_HEADER     = ("time", "v(tankp)", "v(tankn)", "i(vsupply)", "v(en)")
+STEADY_HEADER      = ("time", "v(tankp)", "v(tankn)", "i(vsupply)")
 SMALLSIGNAL_HEADER = ("frequency", "ytotal", "ytotal", "ytank", "ytank")
 
 # ----------------------------------------------------------- start-up run -----
@@ -22,7 +23,7 @@ STARTUP = {
     "en_start_ns": 5.0,
     "en_rise_ns":  0.05,
     "vdd":         1.8,
-    "after_en_ns": 120.0,
+    "after_en_ns": 110.0,
     "step_ps":     15.0,
     "seed":        7,
 }
@@ -70,7 +71,7 @@ def startup_rows(case):
         since = moment - half
         half_cycle = math.floor(2 * frequency * moment)
         centre = (half_cycle + 0.5) / (2 * frequency) - half
-        scale = case.get("second_half_scale", 1.0) if centre >= 110e-9 else 1.0
+        scale = case.get("second_half_scale", 1.0) if centre >= 100e-9 else 1.0
         vdiff = scale * startup_envelope(since, case) * math.sin(2 * math.pi * frequency * moment)
         if moment <= en_start:
             en = 0.0
@@ -94,6 +95,61 @@ def write_table(path, header, rows):
 def write_startup(folder, **changes):
     case = dict(STARTUP, **changes)
     write_table(Path(folder) / "startup.dat", STARTUP_HEADER, startup_rows(case))
+    return case
+
+
+# ------------------------------------------------------------- steady run -----
+# One pulse at 1 ns, growth with tau and a flat amplitude from 8 ns on; the
+# second half of the 12 to 20 ns window can be scaled to break settling.
+STEADY = {
+    "tau_ns":      0.8,
+    "final_v":     0.95,
+    "start_v":     0.05,
+    "kick_ns":     1.0,
+    "f_ghz":       3.85,
+    "idd_ma":      2.25,
+    "ripple_ma":   1.2,
+    "stop_ns":     20.0,
+    "step_ps":     15.0,
+    "band_ghz":    (3.1, 5.2),
+    "seed":        11,
+}
+
+
+def steady_envelope(moment, case):
+    since = moment - case["kick_ns"] * 1e-9
+    if since <= 0:
+        return 0.0
+    tau = case["tau_ns"] * 1e-9
+    final, start = case["final_v"], case["start_v"]
+    return final / (1 + (final / start - 1) * math.exp(-since / tau))
+
+
+def steady_rows(case):
+    frequency = case["f_ghz"] * 1e9
+    stop = case["stop_ns"] * 1e-9
+    step = case["step_ps"] * 1e-12
+    jitter = random.Random(case["seed"])
+    times = [0.0]
+    while times[-1] < stop:
+        times.append(times[-1] + step * jitter.uniform(0.7, 1.3))
+    times = [moment for moment in times if moment < stop] + [stop]
+
+    rows = []
+    for moment in times:
+        half_cycle = math.floor(2 * frequency * moment)
+        centre = (half_cycle + 0.5) / (2 * frequency)
+        scale = case.get("second_half_scale", 1.0) if centre >= 16e-9 else 1.0
+        vdiff = scale * steady_envelope(moment, case) * math.sin(2 * math.pi * frequency * moment)
+        supply = (case["idd_ma"] + case["ripple_ma"] * math.sin(2 * math.pi * frequency * moment + 0.3)) * 1e-3
+        rows.append((moment, 0.9 + vdiff / 2, 0.9 - vdiff / 2, -supply))
+    return rows
+
+
+def write_steady(folder, **changes):
+    case = dict(STEADY, **changes)
+    write_table(Path(folder) / "steady.dat", STEADY_HEADER, steady_rows(case))
+    (Path(folder) / "steady.band").write_text(" ".join(f"{value:g}" for value in case["band_ghz"]) + "\n")
     return case
 
 

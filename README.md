@@ -27,7 +27,25 @@ testbenches and the layout are generated from it, and nothing is typed into them
 The SKY130 design file of this release is sized from a hand calculation, set out
 in the note *lcosc_core on SKY130: hand sizing of the first pass*.
 
-## 2. Set-up
+## 2. Testbenches
+
+Every testbench is generated from the design file with the reference tank
+attached. The benches and the figures they print are listed below.
+
+| bench | run | figures |
+|---|---|---|
+| smallsignal | `.op` and `.ac` with en high | start margin, f0, the other mode's ratio |
+| startup | en rises at 5 ns, run to 110 ns after en | t90, growth time constant, start level |
+| steady | en high from the start, one 2 mA, 100 ps pulse at 1 ns, run to 20 ns | amplitude, supply current, frequency |
+| standby | `.op` with en low and the reference off | disabled leakage |
+
+The startup bench is kicked only by a noise current across the tank, sized from a
+`.noise` run of the schematic at tt and written into the deck as a PWL source
+drawn with a fixed seed. It is not an ngspice trnoise source, because trnoise
+gives a different sequence on every run even with a fixed seed, so the start-up
+time would not repeat.
+
+## 3. Set-up
 
 Two commands build and test the project from a clean clone.
 
@@ -38,7 +56,7 @@ Both make their own Python venv in `.venv` with numpy, scipy, jinja2, matplotlib
 klayout and pytest from PyPI. Every package named in the specification is served
 there, so none is replaced.
 
-## 3. Tools
+## 4. Tools
 
 The flow needs the tools below on PATH, and the kits under `PDK_ROOT`.
 
@@ -56,7 +74,7 @@ verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is listed in `signoff/pending`, which is the one list of what
 is still unmet.
 
-## 4. Layout of the repository
+## 5. Layout of the repository
 
 The folders are listed below.
 

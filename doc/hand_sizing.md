@@ -13,7 +13,7 @@ The design file `designs/lcosc_sky130.toml` holds the result until
 | MN1, MN2 | NMOS pair, each | 8.0 | 12 | 0.15 |
 | MT | tail | 12.0 | 24 | 0.30 |
 | MD | reference diode | 12.0 | 2 | 0.30 |
-| MPASSN, MPASSP | pass gate | 1.0 | 1 | 0.15 |
+| MPASSN, MPASSP | pass gate | 4.0 | 1 | 0.15 |
 | MOFF | tail hold-off | 1.0 | 1 | 0.15 |
 | MINVN, MINVP | enable inverter | 1.0, 2.0 | 1 | 0.15 |
 | C1, C2 | Cfix, each MIM | 15.6 x 15.6 | | |
@@ -66,17 +66,27 @@ The tail was then raised to 24 fingers and the reference lowered to 190 uA, for 
 tail of about 1.85 mA at the DC point. Narrower fingers would cut the gate
 resistance further, but they raise the finger count and the extracted run time.
 
+The pass gate was first drawn 1 um wide. In the steady bench the tail's swing
+at twice f0 couples through MT's gate-drain capacitance into vg, and vg then
+relaxes through the pass gate and MD with a time constant near 4 ns. The
+amplitude kept falling through the 12 to 20 ns window, and on the extracted
+layout at tt its two halves differed by 1.44%, more than the bench's 1%. At
+4 um the pass gate's resistance is a quarter as large, and on the schematic at
+tt the two halves then agree within 0.03% (0.63% at 1 um).
+
 ## 4. Checks
 
-The schematic was run with `signoff sim signoff/lcosc_sky130.toml smallsignal
-startup opinfo --schematic --samples 0 --corner tt,ss_hot,ff_cold`. The figures
-below are from that run at Cs = 5.838 pF.
+The schematic was run with `signoff sim signoff/lcosc_sky130.toml BENCH
+--schematic --samples 0 --corner tt,ss_hot,ff_cold` for the smallsignal, startup,
+steady and opinfo benches, with the 4 um pass gate and the drawn kick. The figures
+below are from those runs at Cs = 5.838 pF. The amplitude and the current are the
+steady bench's, and t90 is the startup bench's.
 
 | corner | margin | t90 (ns) | amplitude (V) | idd (mA) | f (GHz) | v(tail) (V) | MT current (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | 4.25 | 12.4 | 1.30 | 2.32 | 4.11 | 0.167 | 1.85 |
-| ss_hot | 3.83 | 14.4 | 1.24 | 2.34 | 3.94 | 0.182 | 1.88 |
-| ff_cold | 5.45 | 10.0 | 1.37 | 2.29 | 4.30 | 0.146 | 1.78 |
+| tt | 4.25 | 8.23 | 1.32 | 2.31 | 4.09 | 0.167 | 1.85 |
+| ss_hot | 3.83 | 9.87 | 1.26 | 2.33 | 3.92 | 0.182 | 1.88 |
+| ff_cold | 5.45 | 7.02 | 1.38 | 2.28 | 4.28 | 0.146 | 1.78 |
 
 The opinfo bench is an ngspice `.op` of the schematic, and it also prints MT's
 saturation voltage (BSIM's vdsat). Run alone at the five corners

@@ -3,47 +3,107 @@
 ## 1. Results
 
 The SKY130 core was signed off from a clean build with
-`signoff run signoff/lcosc_sky130.toml` on the extracted layout of this release (Magic, parasitics
-"rc"). DRC, LVS and extraction passed, and every binding row of the specification
-was met at the five corners and over 30 mismatch samples at tt. The worst figures
-of that run are listed below.
+`signoff run signoff/lcosc_sky130.toml` on the extracted layout of this release
+(Magic, parasitics "rc"). DRC, LVS and extraction passed, every binding row of the
+specification was met at the five corners and over 30 mismatch samples at tt, and
+both tail faults were caught. The worst figures of that run are listed below.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| start_margin | at least 2 | 2.79 | ss_hot, Cs = 5.838 pF |
-| start_margin_mc | at least 2 | 2.95 | tt, Cs = 5.838 pF, sample 3 |
-| startup_time | at most 100 ns | 21.1 ns | fs, Cs = 5.838 pF |
-| core_current | at most 4 mA | 2.23 mA | ss_hot, Cs = 6.206 pF |
-| tank_amplitude | at least 0.6 V | 0.902 V | ss_hot, Cs = 5.838 pF |
-| tank_amplitude_mc | at least 0.6 V | 0.908 V | tt, Cs = 5.838 pF, sample 3 |
-| disabled_leakage | at most 1 uA | 0.15 nA | tt |
+| row | bench | limit | worst | where |
+|---|---|---|---|---|
+| start_margin | smallsignal | at least 2 | 2.79 | ss_hot, Cs = 5.838 pF |
+| start_margin_mc | smallsignal | at least 2 | 2.95 | tt, Cs = 5.838 pF, sample 3 |
+| startup_time | startup | at most 100 ns | 14.7 ns | ss_hot, Cs = 6.206 pF |
+| core_current | steady | at most 4 mA | 2.27 mA | ss_hot, Cs = 6.206 pF |
+| tank_amplitude | steady | at least 0.6 V | 0.926 V | ss_hot, Cs = 5.838 pF |
+| tank_amplitude_mc | steady | at least 0.6 V | 0.934 V | tt, Cs = 5.838 pF, sample 3 |
+| disabled_leakage | standby | at most 1 uA | 0.15 nA | tt |
 
 The phase-noise and supply-pushing rows are stretch rows with no bench yet. The
 extracted margin is about two thirds of the schematic's (4.25 at tt), mostly
 because of the pair's gate resistance. The cell measures 49.0 um by 90.2 um.
 
+The two tail faults halve MT's width and rebuild the netlist and the layout. On
+that copy the extracted margin falls to 1.69 (ss_hot, 5.838 pF) and the steady
+amplitude to 0.396 V (ss_hot, 5.838 pF), so start_margin and tank_amplitude both
+fail, as the faults require. These figures are from
+`signoff sim signoff/lcosc_sky130.toml smallsignal` and `steady` on a copy of the
+project with the fault's patch applied.
+
 ## 2. Stage times
 
-The times below come from the same run, on the 8-core development machine with
-eight ngspice runs side by side, one thread each. The budget column is the plan's
-figure for a 2-core machine.
+The times below come from the same run on the 8-core development machine, with
+eight ngspice runs side by side and one thread each. The spec stage was also run
+alone with `signoff run signoff/lcosc_sky130.toml --only spec` under bash's
+`time`, which gives its processor time. The budget column is the plan's figure
+in processor-minutes.
 
-| stage | runs | wall time | processor time | budget on 2 cores |
+| stage | runs | wall time | processor time | budget |
 |---|---|---|---|---|
-| drc | KLayout deck and Magic | 5 s | | 4 min with lvs and pex |
-| lvs | Magic and Netgen | 2 s | | |
-| pex | Magic, rc | 5 s | | |
-| spec | 70 startup, 70 smallsignal, 1 standby | 1,193 s | 8,889 s startup, 258 s smallsignal | 9 min |
-| whole run | | 19 min 54 s | 152 min | |
+| drc, lvs, pex | KLayout deck, Magic and Netgen | 14 s | | 2 min |
+| spec | 10 startup, 70 steady, 70 smallsignal, 1 standby | 112 s | 13.7 min (799 s user, 26 s system) | 32 min |
+| faults | 2 tail faults, 10 smallsignal and 10 steady | 32 s | | 5 min |
+| whole run | | 156 s | 17.2 min (995 s user, 38 s system) | 47 min |
 
-One extracted startup run took 126 s (median of 70, from 110 to 154 s) for
-15,581 time points. The extracted netlist holds 95 devices, 3,927 resistors and
-120 capacitors. That is about 8 ms per time point, or 85 us per point per
-device, ten times the plan's figure of 8 us, because the rc netlist carries some
-4,000 resistors beside the devices. The runs shared the machine eight at a time,
-so a run alone may be somewhat faster. On a 2-core machine the spec stage would take
-about 75 minutes, eight times its budget, and the whole SKY130 run would exceed
-the 60-minute limit for both kits on its own. This is an open miss of the budget,
-not of the specification. The count of resistors follows the layout's wiring,
-and the time points follow the noise step, so both are where a later issue can
-cut the time.
+The spec stage of the first release took 1,193 s wall and about 152 processor-
+minutes (8,889 s in 70 startup runs and 258 s in 70 smallsignal runs), so it now
+costs about one eleventh of that. The run of each bench is listed below, as the wall
+time from deck to log with eight runs sharing the machine.
+
+| bench | runs | time points | median run | range |
+|---|---|---|---|---|
+| startup | 10 | 8,513 | 20.0 s | 18.5 to 25.8 s |
+| steady | 70 | 1,353 | 5.3 s | 3.8 to 6.6 s |
+| smallsignal | 70 | | 3.1 s | 2.6 to 5.7 s |
+| standby | 1 | | 0.8 s | |
+
+Three changes made the cut. The amplitude and current rows moved to the steady
+bench, which needs a sixth of the startup bench's time points. The startup bench
+runs only at the five corners, and its kick stops 10 ns after en, so no
+breakpoint falls after that. Both transient benches carry `.options klu`
+(section 3). CI prints the whole sign-off's wall and processor time and each
+check's wall seconds.
+
+## 3. Solver and time step
+
+KLU was held against ngspice's default solver on the extracted netlist at tt
+before it went into the startup and steady decks. The benches were written with
+`howlsize netlist --kit sky130 --solver default --out build/sky130/checks/default`
+and `--out build/sky130/checks/klu`, and run with
+`signoff sim signoff/checks_sky130.toml steady --corner tt --samples 0 -D variant=default`
+(and `startup`, and `variant=klu`). Every printed figure agreed to its five
+significant digits, as listed below for Cs = 5.838 pF.
+
+| figure | default solver | KLU | half step bound, KLU |
+|---|---|---|---|
+| steady amplitude | 0.9676 V | 0.9676 V | 0.96754 V |
+| steady current | 2.2488 mA | 2.2488 mA | 2.2491 mA |
+| steady frequency | 3.8591 GHz | 3.8591 GHz | 3.8920 GHz |
+| startup t90 | 12.124 ns | 12.124 ns | 12.085 ns |
+| startup amplitude | 0.96739 V | 0.96739 V | 0.96733 V |
+| one startup run | 107 s | 24 s | |
+| one steady run | 22 s | 6.5 s | |
+
+The run times are processor seconds per run, with sign-off's own work included,
+from two runs side by side. The
+half-step column comes from `howlsize netlist --kit sky130 --half-step --out
+build/sky130/checks/halfstep` and `-D variant=halfstep`. The amplitude moves by
+0.006%, well inside 1%. The frequency moves by 0.85%, because the trapezoidal
+rule at 16 steps a cycle shortens the period slightly. No row reads the frequency,
+and the steady bench's band is far wider, but a comparison of f0 against the tool
+must allow for it.
+
+## 4. One-point checks
+
+The steady bench's amplitude and current were held against the startup bench's
+own final figures at tt, on the extracted netlist in the runs of section 3. At
+Cs = 5.838 pF the steady bench gives 0.9676 V and 2.2488 mA and the startup bench
+0.96739 V and 2.2482 mA, within 0.03%. The same checks run in pytest on the
+schematic (`tests/test_bench_runs.py`), with the half-step amplitude held within
+1% and two startup runs held to the same t90 within 1 ps.
+
+The kick is checked in pytest too (`tests/test_kick.py`). Its drawn source, run
+for 0.5 us into the reference tank with the core's capacitance at f0 across it,
+gives a voltage variance of 2.056e-8 V^2 against 2.091e-8 V^2 from the `.noise`
+integral of the same network, a ratio of 0.983 at the bench's seed. Over four
+other seeds the ratio ranged from 1.00 to 1.17. With NA doubled the ratio is 3.93,
+and without the roll-off correction 0.753, both outside the check's 20%.
