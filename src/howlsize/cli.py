@@ -50,6 +50,8 @@ def command_netlist(options):
     for bench in benches.render_benches(design, path, bench_folder, noise, cell_path=cell, solver=solver,
                                         steps_per_cycle=steps):
         print(f"wrote {shown(bench)}")
+
+
 def command_report(options):
     from .report import design_report
 
