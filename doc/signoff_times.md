@@ -63,8 +63,8 @@ breakpoint falls after that. Both transient benches carry `.options klu`
 (section 3). CI prints the whole sign-off's wall and processor time and each
 check's wall seconds.
 
-The same commit's CI was also run from a clean clone on two cores (`taskset -c
-0,1`, an empty HOME), with the result below. Sign-off passed in 408 s wall and
+The CI of commit 3db2b72 was also run from a clean clone on two cores
+(`taskset -c 0,1`, an empty HOME). Sign-off passed in 408 s wall and
 13.3 processor-minutes (772 s user, 29 s system), the spec stage took 360 s wall
 and the faults 47 s, and the whole of `.ci/run`, pytest included, took 8 min 9 s.
 The processor time is lower than on eight cores because the runs share fewer
