@@ -19,6 +19,7 @@ from howlsize.design import load_design
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import waveforms  # noqa: E402
+from decktext import parse_pwl  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "lcosc_sky130.toml"
@@ -74,17 +75,8 @@ def test_reference_current(rendered):
 
 
 def pwl_points(text):
-    body = text[text.index("Ikick tankn tankp dc 0 pwl(") + len("Ikick tankn tankp dc 0 pwl("):]
-    body = body[:body.index(")")]
-    fields = body.replace("+", " ").split()
-    return [benches_number(field) for field in fields[0::2]], [benches_number(field) for field in fields[1::2]]
-
-
-def benches_number(text):
-    scales = {"g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    match = re.fullmatch(r"(-?[0-9.]+(?:e-?[0-9]+)?)(meg|[gkmunpf])?", text)
-    assert match, text
-    return float(match.group(1)) * scales.get(match.group(2), 1.0)
+    body = text[text.index("Ikick tankn tankp dc 0 pwl(\n") + len("Ikick tankn tankp dc 0 pwl(\n"):]
+    return parse_pwl(body[:body.index(")")].strip())
 
 
 def test_startup_kick_and_timing(tmp_path):

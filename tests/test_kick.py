@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
-import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -13,23 +13,11 @@ from howlsize import kick, netlist, spice
 from howlsize.kick import KickError
 from howlsize.spice import SpiceError
 
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+from decktext import parse_pwl  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "lcosc_sky130.toml"
-
-SCALES = {"g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def parse_number(text):
-    match = re.fullmatch(r"(-?[0-9.]+(?:e-?[0-9]+)?)(meg|[gkmunpf])?", text)
-    assert match, text
-    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
-
-
-def parse_pwl(text):
-    assert all(line.startswith("+ ") for line in text.splitlines())
-    fields = [parse_number(field) for field in text.replace("+ ", " ").split()]
-    return np.array(fields[0::2]), np.array(fields[1::2])
-
 
 # ------------------------------------------------------------------- draw -----
 

@@ -173,7 +173,7 @@ def fit_growth(peaks, origin):
     return slope, y_mean - slope * x_mean
 
 
-def settled_amplitude(peaks, start, split, end, limit, marks_ns, since):
+def settled_amplitude(peaks, start, split, end, limit):
     # mean peak of a window whose two halves agree within the limit
     first_half = [value for moment, value in peaks if start <= moment < split]
     second_half = [value for moment, value in peaks if split <= moment <= end]
@@ -184,10 +184,9 @@ def settled_amplitude(peaks, start, split, end, limit, marks_ns, since):
     second_mean = sum(second_half) / len(second_half)
     apart = abs(second_mean - first_mean) / ((first_mean + second_mean) / 2)
     if apart > limit:
-        begin, middle, finish = marks_ns
-        after = f" {since}" if since else ""
-        raise MeasureError(f"the amplitude is not settled: {first_mean:.4g} V from {begin:g} to {middle:g} ns"
-                           f"{after} and {second_mean:.4g} V from {middle:g} to {finish:g} ns, "
+        ns = 1e-9
+        raise MeasureError(f"the amplitude is not settled: {first_mean:.4g} V from {start / ns:.2f} to "
+                           f"{split / ns:.2f} ns and {second_mean:.4g} V from {split / ns:.2f} to {end / ns:.2f} ns, "
                            f"{100 * apart:.2f}% apart (at most {100 * limit:g}%)")
     return sum(first_half + second_half) / (len(first_half) + len(second_half))
 
@@ -220,8 +219,7 @@ def startup(folder):
 
     # final amplitude
     peaks = [(moment, value) for moment, value in half_cycle_peaks(time, vdiff) if moment > en_time]
-    final = settled_amplitude(peaks, window_start, window_split, window_end, SETTLED_LIMIT,
-                              (FINAL_START_NS, FINAL_SPLIT_NS, RUN_AFTER_EN_NS), "after en")
+    final = settled_amplitude(peaks, window_start, window_split, window_end, SETTLED_LIMIT)
 
     # start-up time
     reached = [moment for moment, value in peaks if value >= T90_LEVEL * final]
@@ -281,8 +279,7 @@ def steady(folder):
     end = min(end, time[-1])
 
     peaks = half_cycle_peaks(time, vdiff)
-    amplitude = settled_amplitude(peaks, start, split, end, STEADY_LIMIT,
-                                  (STEADY_START_NS, STEADY_SPLIT_NS, STEADY_END_NS), "")
+    amplitude = settled_amplitude(peaks, start, split, end, STEADY_LIMIT)
     idd, frequency = cycle_figures(time, vdiff, supply, start, end)
     if not low <= frequency / 1e9 <= high:
         raise MeasureError(f"the core oscillates at {frequency / 1e9:.4g} GHz, outside the intended mode's "
