@@ -13,7 +13,7 @@ BUILD   := build/$(KIT)
 GDS     := $(BUILD)/gds/lcosc_core.gds
 CONFIG  := signoff/lcosc_$(KIT).toml
 
-.PHONY: venv netlist layout signoff demo test pytest clean
+.PHONY: venv gmid netlist layout signoff demo test pytest clean
 
 # ---------------------------------------------------------------- venv -------
 venv: $(VENV)/.installed
@@ -25,6 +25,9 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # ---------------------------------------------------------------- flow -------
+gmid: venv
+	$(TOOL) gmid --kit $(KIT)
+
 netlist: venv
 	$(TOOL) netlist --kit $(KIT)
 

@@ -208,7 +208,7 @@ def test_run_writes_the_spiceinit(tmp_path):
     spice.run(RESISTOR_DECK.format(commands="op\nwrdata out.dat v(out)"), tmp_path / "run", outputs=("out.dat",),
               kit={"models": {"spiceinit": ["set ngbehavior=hsa", "set ngdebug=0"]}})
     lines = (tmp_path / "run" / ".spiceinit").read_text().splitlines()
-    assert lines == ["set ngbehavior=hsa", "set num_threads=1", "set ngdebug=0"]
+    assert lines == ["set num_threads=1", "set ngbehavior=hsa", "set ngdebug=0"]
 
 
 def test_run_fails_on_a_missing_output(tmp_path):

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import json
 import shutil
 import sys
 from pathlib import Path
@@ -14,6 +15,7 @@ from .kick import KickError
 from .spice import SpiceError
 from .tank import TankError
 from .kits import KitError, load_kit
+from .gmid import GmidError
 
 
 def design_path(kit):
@@ -59,11 +61,69 @@ def command_report(options):
     print(design_report(load_kit(options.kit), load_design(path), path))
 
 
+def command_gmid(options):
+    from . import gmid
+
+    kit = load_kit(options.kit)
+    if options.at:
+        point = gmid.parse_point(options.at)
+        tables = gmid.Tables(options.kit)
+        width = point.get("w", kit["gmid"]["finger_widths_um"][0])
+        where = dict(L=point["L"], vgs=point["vgs"], vds=point["vds"], vsb=point.get("vsb", 0.0), w=width,
+                     fingers=point.get("fingers", 1), corner=point.get("corner", "tt"), temp=point.get("temp", 27))
+        print(f"{kit['devices'][point['device']]} on {options.kit}: " +
+              ", ".join(f"{key} {value:g}" if not isinstance(value, str) else f"{key} {value}"
+                        for key, value in where.items()))
+        for name in gmid.QUANTITIES + gmid.RATIOS:
+            print(f"  {name:<7} {tables.lookup(point['device'], name, **where):12.5g}  {gmid.UNITS[name]}")
+        return
+
+    result = gmid.build(options.kit, jobs=options.jobs)
+    folder = result["folder"]
+    print(f"gm/ID tables of {options.kit} in {shown(folder)}")
+    print(f"  {'corner':<8}{'wall s':>8}{'processor s':>13}{'tables':>8}")
+    for corner in result["corners"]:
+        print(f"  {corner['corner']:<8}{corner['wall_s']:8.1f}{corner['processor_s']:13.1f}{len(corner['tables']):8d}")
+    processor = sum(corner["processor_s"] for corner in result["corners"])
+    print(f"  all {len(result['corners'])} corners: {result['wall_s']:.1f} s wall, {processor:.1f} s processor in "
+          f"ngspice, {result['bytes'] / 1e6:.1f} MB")
+
+    tables = gmid.Tables(options.kit)
+    rows = gmid.check_points(options.kit, gmid.check_specs(kit), folder / "check", tables)
+    print("off-grid points against a direct .op (tt, 27 C)")
+    failed = []
+    for spec, name, looked, direct, error, tolerance in rows:
+        where = f"{spec['device']} x{spec.get('fingers', 1)}"
+        mark = "" if abs(error) <= tolerance else "  MISS"
+        print(f"  {where:<9}{name:<10}{looked:12.5g}{direct:12.5g}{100 * error:+8.2f} %  (within "
+              f"{100 * tolerance:g} %){mark}")
+        if mark:
+            failed.append(f"{where} {name}")
+
+    for path in gmid.plot(options.kit):
+        print(f"wrote {shown(path)}")
+
+    report = gmid.physics_report(options.kit)
+    print(f"physics check of {len(tables.listing())} tables: {len(report)} findings")
+    for entry in report:
+        print(f"  {entry['device']} w={entry['width_um']:g} {entry['corner']} {entry['temp_c']:+d} C: "
+              f"{entry['rule']} at {entry['count']} points, {entry['region']}")
+    (folder / "physics.json").write_text(json.dumps(report, indent=1) + "\n")
+    found, listed = gmid.physics_keys(options.kit, report), gmid.pending_keys(options.kit)
+    for key in sorted(set(found) - set(listed)):
+        failed.append(f"{key} breaks a rule but is not in signoff/pending")
+    for key in sorted(set(listed) - set(found)):
+        failed.append(f"{key} is in signoff/pending but breaks no rule")
+    if failed:
+        raise gmid.GmidError("gm/ID tables: " + "; ".join(failed))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="howlsize")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function, text in (("netlist", command_netlist, "render the cell and its testbenches"),
-                                 ("report", command_report, "print the design report")):
+                                 ("report", command_report, "print the design report"),
+                                 ("gmid", command_gmid, "build the gm/ID tables, or look up one point")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--kit", default="sky130")
         sub.add_argument("--design", help="design file (default designs/lcosc_KIT.toml)")
@@ -73,11 +133,14 @@ def main(argv=None):
             sub.add_argument("--solver", choices=("klu", "default"), default="klu",
                              help="solver of the transient benches")
             sub.add_argument("--half-step", action="store_true", help="halve the transient step bound")
+        if name == "gmid":
+            sub.add_argument("--at", help="look up one point, as 'device=nmos L=0.15 vgs=0.8 vds=0.9 vsb=0'")
+            sub.add_argument("--jobs", type=int, help="ngspice runs side by side (default: the processors)")
 
     options = parser.parse_args(argv)
     try:
         options.function(options)
-    except (KitError, DesignError, BenchError, KickError, SpiceError, TankError) as error:
+    except (KitError, DesignError, BenchError, KickError, SpiceError, TankError, GmidError) as error:
         print(f"howlsize: {error}", file=sys.stderr)
         return 2
     return 0
