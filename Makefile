@@ -25,8 +25,9 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # ---------------------------------------------------------------- flow -------
+# bash's time adds the Python work to the processor time of the ngspice runs
 gmid: venv
-	$(TOOL) gmid --kit $(KIT)
+	@bash -c 'TIMEFORMAT="gmid $(KIT) time: %R s wall, %U s user, %S s system"; time $(TOOL) gmid --kit $(KIT)'
 
 netlist: venv
 	$(TOOL) netlist --kit $(KIT)
@@ -51,6 +52,9 @@ pytest: venv
 
 # pytest runs last, so its summary closes the log
 test: venv
+	$(MAKE) --no-print-directory gmid KIT=sky130
+	$(MAKE) --no-print-directory gmid KIT=sg13g2
+	@du -sh build/gmid/sky130 build/gmid/sg13g2
 	$(MAKE) --no-print-directory signoff KIT=sky130
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending

@@ -67,7 +67,7 @@ def command_gmid(options):
     kit = load_kit(options.kit)
     if options.at:
         point = gmid.parse_point(options.at)
-        tables = gmid.Tables(options.kit)
+        tables = gmid.Tables(options.kit, options.folder)
         width = point.get("w", kit["gmid"]["finger_widths_um"][0])
         where = dict(L=point["L"], vgs=point["vgs"], vds=point["vds"], vsb=point.get("vsb", 0.0), w=width,
                      fingers=point.get("fingers", 1), corner=point.get("corner", "tt"), temp=point.get("temp", 27))
@@ -78,7 +78,7 @@ def command_gmid(options):
             print(f"  {name:<7} {tables.lookup(point['device'], name, **where):12.5g}  {gmid.UNITS[name]}")
         return
 
-    result = gmid.build(options.kit, jobs=options.jobs)
+    result = gmid.build(options.kit, out=options.folder, jobs=options.jobs)
     folder = result["folder"]
     print(f"gm/ID tables of {options.kit} in {shown(folder)}")
     print(f"  {'corner':<8}{'wall s':>8}{'processor s':>13}{'tables':>8}")
@@ -88,7 +88,7 @@ def command_gmid(options):
     print(f"  all {len(result['corners'])} corners: {result['wall_s']:.1f} s wall, {processor:.1f} s processor in "
           f"ngspice, {result['bytes'] / 1e6:.1f} MB")
 
-    tables = gmid.Tables(options.kit)
+    tables = gmid.Tables(options.kit, folder)
     rows = gmid.check_points(options.kit, gmid.check_specs(kit), folder / "check", tables)
     print("off-grid points against a direct .op (tt, 27 C)")
     failed = []
@@ -100,10 +100,10 @@ def command_gmid(options):
         if mark:
             failed.append(f"{where} {name}")
 
-    for path in gmid.plot(options.kit):
+    for path in gmid.plot(options.kit, folder):
         print(f"wrote {shown(path)}")
 
-    report = gmid.physics_report(options.kit)
+    report = gmid.physics_report(options.kit, folder)
     print(f"physics check of {len(tables.listing())} tables: {len(report)} findings")
     for entry in report:
         print(f"  {entry['device']} w={entry['width_um']:g} {entry['corner']} {entry['temp_c']:+d} C: "
@@ -136,6 +136,7 @@ def main(argv=None):
         if name == "gmid":
             sub.add_argument("--at", help="look up one point, as 'device=nmos L=0.15 vgs=0.8 vds=0.9 vsb=0'")
             sub.add_argument("--jobs", type=int, help="ngspice runs side by side (default: the processors)")
+            sub.add_argument("--folder", help="table folder (default build/gmid/KIT)")
 
     options = parser.parse_args(argv)
     try:

@@ -760,6 +760,7 @@ def plot(kit_name, folder=None, width=None, corner="tt", temp=27):
         panels[1].set_ylabel("gm/gds")
         panels[2].set_xlabel("gm/ID (1/V)")
         panels[2].set_ylabel("fT (Hz)")
+        panels[2].set_ylim(bottom=1e7)
         for panel in panels:
             panel.grid(True, which="both", alpha=0.3)
         panels[0].legend(fontsize=8)
