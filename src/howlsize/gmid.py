@@ -12,7 +12,6 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
 from . import ROOT
@@ -400,14 +399,6 @@ class Table:
             if values.shape != shape or values.dtype != np.float32 or not np.all(np.isfinite(values)):
                 raise GmidError(f"{self.path.name}: {name} is not a finite float32 array of shape {shape}")
             self.values[name] = values.astype(np.float64)
-        self._interpolators = {}
-
-    def interpolator(self, name):
-        if name not in self._interpolators:
-            points = [self.axes[axis] for axis in self.axes]
-            self._interpolators[name] = RegularGridInterpolator(points, self.values[name], method="linear",
-                                                                bounds_error=True)
-        return self._interpolators[name]
 
     def inside(self, point):
         for axis, value in point.items():
@@ -433,9 +424,10 @@ class Table:
         return nearest(same, lengths, l_um)
 
     def value(self, name, l_um, vgs, vds, vsb=0.0):
-        """One quantity, linear in VDS and by local cubics in VGS, VSB and 1/L.
+        """One quantity by local cubic interpolation on the four nearest nodes of every axis.
 
-        The currents and conductances are taken on a log scale wherever every node used is
+        The length axis runs in 1/L and uses only lengths of the point's model bin. The
+        currents and conductances are taken on a log scale wherever every node used is
         positive, because they grow about exponentially with the gate drive below threshold.
         """
         point = {"l_um": l_um, "vds": vds, "vgs": vgs}
@@ -446,25 +438,22 @@ class Table:
         self.inside(point)
 
         lengths = self.length_nodes(l_um)
-        gates = nearest(range(len(self.axes["vgs"])), self.axes["vgs"], vgs)
-        bodies = nearest(range(len(self.axes["vsb"])), self.axes["vsb"], vsb) if self.device == "nmos" else [None]
-        points = []
-        for length in lengths:
-            for body in bodies:
-                for gate in gates:
-                    middle = [self.axes["vsb"][body]] if body is not None else []
-                    points.append([self.axes["l_um"][length]] + middle + [vds, self.axes["vgs"][gate]])
-        nodes = self.interpolator(name)(points).reshape(len(lengths), len(bodies), len(gates))
-        logarithmic = name in GEOMETRIC and np.all(nodes > 0)
-        if logarithmic:
-            nodes = np.log(nodes)
+        selections = [lengths]
+        abscissae = [1.0 / self.axes["l_um"][lengths]]
+        coordinates = [1.0 / l_um]
+        for axis in AXES[self.device][1:]:
+            nodes = window(self.axes[axis], point[axis])
+            selections.append(nodes)
+            abscissae.append(self.axes[axis][nodes])
+            coordinates.append(point[axis])
 
-        along_gate = [[lagrange(self.axes["vgs"][gates], row, vgs) for row in plane] for plane in nodes]
-        along_body = [lagrange(self.axes["vsb"][bodies], column, vsb) if self.device == "nmos" else column[0]
-                      for column in along_gate]
-        inverse = 1.0 / self.axes["l_um"][lengths]
-        result = lagrange(inverse, along_body, 1.0 / l_um)
-        return float(np.exp(result) if logarithmic else result)
+        block = self.values[name][np.ix_(*selections)]
+        logarithmic = name in GEOMETRIC and np.all(block > 0)
+        if logarithmic:
+            block = np.log(block)
+        for nodes, coordinate in zip(reversed(abscissae), reversed(coordinates)):
+            block = block @ lagrange_weights(nodes, coordinate)
+        return float(np.exp(block) if logarithmic else block)
 
 
 def nearest(indices, axis, value, count=4):
@@ -473,13 +462,20 @@ def nearest(indices, axis, value, count=4):
     return sorted(indices, key=lambda index: axis[index])
 
 
-def lagrange(xs, ys, x):
-    xs = np.asarray(xs, dtype=float)
-    total = 0.0
-    for index, y in enumerate(ys):
-        others = np.delete(xs, index)
-        total += y * np.prod((x - others) / (xs[index] - others))
-    return total
+def window(axis, value, count=4):
+    """Indices of count neighbouring nodes around value on a rising axis."""
+    start = int(np.searchsorted(axis, value)) - count // 2
+    start = min(max(start, 0), len(axis) - count) if len(axis) >= count else 0
+    return list(range(start, min(start + count, len(axis))))
+
+
+def lagrange_weights(nodes, x):
+    nodes = np.asarray(nodes, dtype=float)
+    differences = nodes[:, None] - nodes[None, :]
+    np.fill_diagonal(differences, 1.0)
+    factors = (x - nodes)[None, :] / differences
+    np.fill_diagonal(factors, 1.0)
+    return np.prod(factors, axis=1)
 
 
 class Tables:
