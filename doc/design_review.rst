@@ -8,7 +8,8 @@ lcosc_core design-review findings
 The plan's design review holds seventeen findings. Findings 1 to 12 came from
 the review made before any design work, and findings 13 to 17 from the review of
 the plan as revised after the first SKY130 sign-off. A further case, found on a
-second reading of the plan, stands as finding 18. Each finding is listed below
+second reading of the plan, stands as finding 18, and findings 19 to 21 were found
+while the gm/ID tables were built. Each finding is listed below
 with the case that fails, its severity, the fix taken or the reason for none, and
 the test or run that covers it. Where that test or run is not built yet, the row
 names the open item in ``signoff/pending`` that holds it.
@@ -123,7 +124,8 @@ names the open item in ``signoff/pending`` that holds it.
      - A fine gm/ID grid makes tables larger than sign-off's copy rule allows.
      - low
      - A 25 mV grid, five VSB values and float32, with the sweep text deleted.
-     - Not built yet: ``howlsize:gmid:sky130``.
+     - ``make gmid`` prints the size of each kit's tables (106 MB on SKY130 and
+       93 MB on SG13G2), and CI prints the size of ``build/gmid``.
    * - 13
      - Sign-off renumbers extracted devices, so an ``@m...[gm]`` probe voids
        every run of a sign-off deck, and under a layout fault only nets
@@ -139,7 +141,9 @@ names the open item in ``signoff/pending`` that holds it.
      - high
      - Each device is swept at every finger width the sizer may choose, each
        inside one bin, and the sizer never interpolates across widths.
-     - Not built yet: ``howlsize:gmid:sky130``.
+     - The off-grid ``.op`` check of ``make gmid`` at a listed width, one finger
+       and four, on both kits. The sizer's own use of the widths is not built
+       yet (``howlsize:sizing:sky130``).
    * - 15
      - The distributed gate-resistance formula gives a third of what Magic's
        extraction carries, so a predicted margin would be some 15% optimistic.
@@ -179,3 +183,34 @@ names the open item in ``signoff/pending`` that holds it.
        MT and MD included, with its conversion to phase, and be checked once with
        a known tail-noise source against a hand calculation.
      - Not built yet: ``howlsize:stretch:pnoise/sky130``.
+   * - 19
+     - The SKY130 models are binned in length too, and the current jumps or bends
+       at the bin edges. At VGS = 0.8 V and VDS = 0.9 V a spline through the
+       first listed lengths gives 13% more current than an nfet of L = 0.17 um
+       carries, and 22% more at VGS = 0.6 V.
+     - high
+     - The kit lists its length bins. A look-up interpolates only between
+       lengths of one bin, no listed length sits on an edge, and a point between
+       two bins is refused.
+     - The short tests of the look-up, and the off-grid check at L = 0.375 um,
+       between three lengths of the bin from 0.25 to 0.5 um.
+   * - 20
+     - Linear interpolation of the tables, as a RegularGridInterpolator gives
+       it, is poor at the knee between triode and saturation. At VDS = 0.125 V
+       gds was off by up to 37%, and the current by up to 12% across lengths.
+     - medium
+     - Look-ups use local cubic interpolation on the four nearest nodes of each
+       axis, on a log scale for the currents and conductances, in 1/L across
+       lengths. The worst error over a spread of 40 off-grid points per device
+       fell to 4.3% in gds and 3.1% in the current.
+     - The off-grid check in every ``make gmid``, and the spread in the note
+       *gm/ID tables of SKY130 and SG13G2*.
+   * - 21
+     - The capacitances that ngspice reports at an operating point leave out the
+       overlap and junction parts, on both kits, so a gate capacitance read
+       straight from them is 40% low on SKY130 and 77% low on SG13G2.
+     - high
+     - Each kit lists the operating-point values that make up each table
+       quantity, and the gate capacitance is held against an ``.ac`` of the
+       same device.
+     - The ``cgg (ac)`` rows of the off-grid check in every ``make gmid``.

@@ -112,7 +112,7 @@ def test_negative_conductance_is_listed(tmp_path, name, rule):
     assert gmid.physics(gmid.Table(synthetic.write(tmp_path, values=values))) == {rule: [coordinates(INDEX)]}
 
 
-# ---------------------------------------------------------- table choice -----
+# ----------------------------------------------------------- table choice -----
 
 @pytest.fixture(scope="module")
 def spread(tmp_path_factory):
@@ -156,10 +156,10 @@ def test_pmos_has_no_body_axis(tables):
         tables.lookup("pmos", "id", w=1.0, **{**point, "vsb": 0.3})
 
 
-# ------------------------------------------------------- analytic device -----
+# -------------------------------------------------------- analytic device -----
 
 def quadratic_current(l_um, vsb, vds, vgs, width_um=1.0, temp_c=27):
-    return 1e-9 * width_um * np.exp(12 * vgs - 3 * vgs ** 2 - 2 * vsb + 0.1 / l_um) * (1 + 0.2 * vds)
+    return 1e-9 * width_um * np.exp(12 * vgs - 3 * vgs ** 2 - 2 * vsb + 0.2 * vds + 0.1 / l_um)
 
 
 @pytest.fixture(scope="module")
@@ -170,13 +170,14 @@ def analytic(tmp_path_factory):
 
 
 def test_lookup_follows_the_analytic_current(analytic):
-    # The look-up is linear in VDS and cubic in VGS, VSB and 1/L on log(id), so
-    # this current comes back to the float32 rounding of its nodes (6e-8). For gm
-    # the cubic also leaves the remainder of log(12 - 6 VGS), about 2e-7 here.
+    # The look-up is cubic in VGS, VDS, VSB and 1/L on log(id), so this current
+    # comes back to the float32 rounding of its nodes (6e-8). For gm the cubic
+    # also leaves the remainder of log(12 - 6 VGS), about 2e-7 here.
     current = quadratic_current(POINT["L"], POINT["vsb"], POINT["vds"], POINT["vgs"], 2.0)
     found = {name: analytic.lookup("nmos", name, w=2.0, **POINT) for name in gmid.QUANTITIES + gmid.RATIOS}
     assert found["id"] == pytest.approx(current, rel=1e-6)
     assert found["gm"] == pytest.approx(current * (12 - 6 * POINT["vgs"]), rel=1e-6)
+    assert found["gds"] == pytest.approx(0.2 * current, rel=1e-6)
 
     assert found["gm_id"] == pytest.approx(found["gm"] / found["id"], rel=1e-12)
     assert found["gm_gds"] == pytest.approx(found["gm"] / found["gds"], rel=1e-12)
@@ -252,7 +253,7 @@ def test_broken_raw_file_fails(tmp_path, change, message):
         gmid.read_raw(raw_file(tmp_path / "sweep.raw", **change))
 
 
-# --------------------------------------------------------------- --at text -----
+# ------------------------------------------------------------- point text -----
 
 def test_point_text_parses():
     assert gmid.parse_point("device=nmos L=0.15 vgs=0.8 vds=0.9 vsb=0") == {
@@ -265,6 +266,7 @@ def test_point_text_parses():
     ("device=nmos L=0.15 vgs=0.8 vsb=0",             "needs vds"),
     ("device=nmos L=0.15 vgs=high vds=0.9",          "not a number"),
     ("device=nmos L=0.15 vgs=0.8 vds=0.9 vbs=0",     "unknown key vbs"),
+    ("device=nmos L=0.15 vgs=0.8 vds=0.9 vgs=0.7",   "vgs is given twice"),
 ])
 def test_bad_point_text_fails(text, message):
     with pytest.raises(GmidError, match=message):
@@ -284,6 +286,11 @@ def test_nearest_ignores_the_order_of_its_candidates(axis, value, picked):
     assert gmid.nearest(list(range(len(axis)))[::-1], axis, value) == picked
 
 
+@pytest.mark.parametrize("value", [0.32, 0.58])
+def test_window_is_the_same_across_one_interval(value):
+    assert gmid.window(np.array([0.0, 0.1, 0.3, 0.6, 1.0, 1.5]), value) == [1, 2, 3, 4]
+
+
 def test_vgs_for_takes_the_crossing_on_the_strong_side(tmp_path):
     # a leakage floor makes gm/ID rise and then fall, so 15 /V is met twice
     def floored(**point):
@@ -292,11 +299,26 @@ def test_vgs_for_takes_the_crossing_on_the_strong_side(tmp_path):
     synthetic.write(tmp_path, current=floored)
     tables = gmid.Tables(KIT, tmp_path)
     bias = {"L": 0.5, "vds": 0.9, "vsb": 0.0, "w": 1.0}
-    sweep = np.linspace(0.05, 1.8, 351)
+    sweep = np.linspace(0.05, 1.8, 71)
     curve = np.array([tables.lookup("nmos", "gm_id", vgs=vgs, **bias) for vgs in sweep])
     crossings = sweep[1:][np.diff(np.sign(curve - 15)) != 0]
     assert len(crossings) == 2
 
     found = tables.vgs_for("nmos", gm_id=15, **bias)
-    assert crossings[1] - 0.005 <= found <= crossings[1]
+    assert crossings[1] - 0.025 <= found <= crossings[1]
     assert tables.lookup("nmos", "gm_id", vgs=found, **bias) == pytest.approx(15, rel=1e-6)
+
+
+def test_vgs_for_searches_the_first_step(analytic):
+    # gm/ID of the analytic current is 12 at VGS = 0 and falls from there
+    bias = {"L": POINT["L"], "vds": POINT["vds"], "vsb": POINT["vsb"], "w": 2.0}
+    target = analytic.lookup("nmos", "gm_id", vgs=0.02, **bias)
+    assert analytic.vgs_for("nmos", gm_id=target, **bias) == pytest.approx(0.02, abs=1e-4)
+
+
+def test_two_files_of_one_table_fail(tmp_path):
+    synthetic.write(tmp_path, "nmos")
+    name = gmid.table_name("nmos", 1.0, "tt", 27)
+    (tmp_path / name.replace("_w1_", "_w1.0_")).write_bytes((tmp_path / name).read_bytes())
+    with pytest.raises(GmidError, match="are the same table"):
+        gmid.Tables(KIT, tmp_path).lookup("nmos", "id", w=1.0, **POINT)

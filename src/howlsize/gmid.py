@@ -494,7 +494,10 @@ class Tables:
             parsed = re.fullmatch(r"(nmos|pmos)_w([0-9.]+)_(\w+)_t([+-]\d+)\.npz", path.name)
             if parsed:
                 device, width, corner, temp = parsed.groups()
-                found[(device, float(width), corner, int(temp))] = path
+                key = (device, float(width), corner, int(temp))
+                if key in found:
+                    raise GmidError(f"{found[key].name} and {path.name} are the same table")
+                found[key] = path
         return found
 
     def table(self, device, w_um, corner, temp):
@@ -551,12 +554,18 @@ class Tables:
 
         # gm/ID falls and the current rises with VGS, so the bracket is searched from the strong side
         grid = table.axes["vgs"]
-        values = [error(vgs) for vgs in grid[1:]]
-        for index in range(len(values) - 1, 0, -1):
-            if values[index - 1] * values[index] <= 0:
+        values = []
+        for vgs in grid:
+            try:
+                values.append(error(vgs))
+            except GmidError:
+                # gm/ID has no value where the current is zero
+                values.append(math.nan)
+        for index in range(len(grid) - 2, -1, -1):
+            if values[index] * values[index + 1] <= 0:
                 return brentq(error, grid[index], grid[index + 1], xtol=1e-6)
         raise GmidError(f"{device} at L = {L:g} um never reaches {name} = {target:g} between VGS "
-                        f"{grid[1]:g} and {grid[-1]:g} V")
+                        f"{grid[0]:g} and {grid[-1]:g} V")
 
 
 def ratio(top, bottom, name):
@@ -777,6 +786,8 @@ def parse_point(text):
         key, separator, value = item.partition("=")
         if not separator or not value:
             raise GmidError(f"--at: {item!r} is not key=value")
+        if key in point:
+            raise GmidError(f"--at: {key} is given twice")
         if key in ("device", "corner"):
             point[key] = value
         else:

@@ -45,18 +45,33 @@ drawn with a fixed seed. It is not an ngspice trnoise source, because trnoise
 gives a different sequence on every run even with a fixed seed, so the start-up
 time would not repeat.
 
-## 3. Set-up
+## 3. gm/ID tables
+
+The sizer reads every device from gm/ID tables of nfet_01v8 and pfet_01v8 at
+1.8 V and of sg13_lv_nmos and sg13_lv_pmos at 1.2 V, at the five process corners
+and at -40, 27 and 85 C. `make gmid KIT=sky130` (or `KIT=sg13g2`) builds them
+into `build/gmid/KIT/` with one ngspice process per corner, checks one off-grid
+point per device against a direct `.op`, checks the physics of every table and
+plots gm/ID, gm/gds and fT. One point is printed by
+
+    howlsize gmid --kit sky130 --at 'device=nmos L=0.15 vgs=0.8 vds=0.9 vsb=0'
+
+The grid, the look-up and the checks are set out in the note *gm/ID tables of
+SKY130 and SG13G2*.
+
+## 4. Set-up
 
 Two commands build and test the project from a clean clone.
 
     make demo      # builds the default SKY130 core and prints its design report
-    make test      # signs off the SKY130 core, prints the open items, runs pytest
+    make test      # builds both kits' gm/ID tables, signs off the SKY130 core,
+                   # prints the open items and runs pytest
 
 Both make their own Python venv in `.venv` with numpy, scipy, jinja2, matplotlib,
 klayout and pytest from PyPI. Every package named in the specification is served
 there, so none is replaced.
 
-## 4. Tools
+## 5. Tools
 
 The flow needs the tools below on PATH, and the kits under `PDK_ROOT`.
 
@@ -74,7 +89,7 @@ verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is listed in `signoff/pending`, which is the one list of what
 is still unmet.
 
-## 5. Layout of the repository
+## 6. Layout of the repository
 
 The folders are listed below.
 
