@@ -237,8 +237,9 @@ def raw_file(path, points=3, binary=True, cut=0):
 
 
 def test_raw_file_reads_back(tmp_path):
-    vectors = gmid.read_raw(raw_file(tmp_path / "sweep.raw"))
+    vectors, fields = gmid.read_raw(raw_file(tmp_path / "sweep.raw"))
     assert sorted(vectors) == ["@m.x1.mfoo[id]", "v(v-sweep)"]
+    assert fields["Plotname"] == "DC transfer characteristic"
     assert list(vectors["v(v-sweep)"]) == SWEEP
     assert list(vectors["@m.x1.mfoo[id]"]) == CURRENT
 

@@ -27,7 +27,7 @@ DEVICES    = ("nmos", "pmos")
 AXES       = {"nmos": ["l_um", "vsb", "vds", "vgs"], "pmos": ["l_um", "vds", "vgs"]}
 
 # these grow about exponentially with VGS below threshold, so they are
-# interpolated geometrically along VGS wherever both neighbours are positive
+# interpolated on a log scale wherever every node used is positive
 GEOMETRIC = ("id", "gm", "gds", "gmb")
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
@@ -182,7 +182,7 @@ def sweep_deck(kit, grid, corner):
 # ---------------------------------------------------------------- raw files ---
 
 def read_raw(path):
-    """Vectors of one binary ngspice raw file, by name."""
+    """Vectors of one binary ngspice raw file, by name, and its header fields."""
     path = Path(path)
     try:
         data = path.read_bytes()
@@ -214,7 +214,7 @@ def read_raw(path):
     values = np.frombuffer(body, dtype="<f8").reshape(points, count)
     # ngspice wraps a device value in i() or v() by its unit
     names = [re.sub(r"^[iv]\((@.*)\)$", r"\1", name.lower()) for name in names]
-    return {name: values[:, index] for index, name in enumerate(names)}
+    return {name: values[:, index] for index, name in enumerate(names)}, fields
 
 
 def vector(vectors, name, source):
@@ -242,13 +242,15 @@ def convert(kit, grid, corner, folder):
              "pmos": (len(grid["lengths_um"]), len(grid["vds"]), len(vgs))}
     tables = {(device, width, temp): {name: np.zeros(shape[device], dtype=np.float64) for name in QUANTITIES}
               for device in DEVICES for width in grid["widths_um"] for temp in grid["temps"]}
+    command = None
 
     for temp_index, temp in enumerate(grid["temps"]):
         for vsb_index, vsb in enumerate(grid["vsb"]):
             offset = 0
             for part, vds in enumerate(grid["vds_parts"]):
                 path = Path(folder) / raw_name(temp_index, vsb_index, part)
-                vectors = read_raw(path)
+                vectors, fields = read_raw(path)
+                command = command or fields.get("Command", "unknown")
                 source = f"{corner} {path.name}"
                 points = len(vds) * len(vgs)
                 expected = {"v(gn)": np.tile(vgs, len(vds)), "v(dn)": np.repeat(vds, len(vgs)),
@@ -280,7 +282,7 @@ def convert(kit, grid, corner, folder):
         full = table["id"][..., -1, -1]
         if np.any(full <= 0):
             raise GmidError(f"{corner}: {device} w={width:g} at {temp} C carries no positive current at full drive")
-    return tables
+    return tables, command.split(",")[0]
 
 
 # ------------------------------------------------------------------ writing ---
@@ -300,22 +302,17 @@ def axes_of(device, grid):
     return {axis: source[axis] for axis in AXES[device]}
 
 
-def ngspice_version(log):
-    found = re.search(r"ngspice-(\d+)", log)
-    return found.group(0) if found else "unknown"
-
-
 def build_corner(kit, grid, corner, folder):
     started = time.monotonic()
-    log, seconds = run_timed(sweep_deck(kit, grid, corner), folder, "sweep.sp", (), kit)
-    tables = convert(kit, grid, corner, folder)
+    _, seconds = run_timed(sweep_deck(kit, grid, corner), folder, "sweep.sp", (), kit)
+    tables, simulator = convert(kit, grid, corner, folder)
     library = model_file(kit)
     written = []
     for (device, width, temp), values in tables.items():
         meta = {"kit": kit["name"], "model": kit["devices"][device], "corner": corner,
                 "section": kit["models"]["sections"][corner], "temp_c": temp, "width_um": width,
                 "model_file": str(library), "model_file_bytes": library.stat().st_size,
-                "ngspice": ngspice_version(log), "built_by": "howlsize gmid",
+                "simulator": simulator, "built_by": "howlsize gmid",
                 "length_bins_um": grid["length_bins_um"]}
         path = Path(folder).parent / table_name(device, width, corner, temp)
         write_table(path, device, axes_of(device, grid), values, meta)
@@ -566,6 +563,24 @@ class Tables:
                 return brentq(error, grid[index], grid[index + 1], xtol=1e-6)
         raise GmidError(f"{device} at L = {L:g} um never reaches {name} = {target:g} between VGS "
                         f"{grid[0]:g} and {grid[-1]:g} V")
+
+
+_opened = {}
+
+
+def tables_of(kit_name):
+    if kit_name not in _opened:
+        _opened[kit_name] = Tables(kit_name)
+    return _opened[kit_name]
+
+
+def lookup(device, quantity, *, kit, **point):
+    """Tables.lookup on the kit's tables in build/gmid."""
+    return tables_of(kit).lookup(device, quantity, **point)
+
+
+def vgs_for(device, *, kit, **point):
+    return tables_of(kit).vgs_for(device, **point)
 
 
 def ratio(top, bottom, name):

@@ -32,7 +32,8 @@ Each table is one `.npz` file per device, finger width, corner and temperature
 (for example `nmos_w4_ss_t-40.npz`). It holds id, gm, gds, gmb, cgg, cgs, cgd,
 cdd, vth and vdsat in float32 over the axes L, VSB (NMOS only), VDS and VGS, and a
 record of the device, the kit, the corner and its model section, the temperature,
-the finger width, the model file's path and size, and the length bins.
+the finger width, the model file's path and size, the ngspice version and the
+length bins.
 
 The SKY130 models are binned in width and in length. Each finger width lies inside
 one width bin (3 to 5 um and from 7 um up), and a look-up names one of the swept
@@ -173,6 +174,11 @@ processor-minutes per kit.
 | sf | 16.9 s | 16.6 s | 15.9 s | 15.6 s |
 | fs | 18.6 s | 18.4 s | 15.2 s | 14.9 s |
 | `make gmid` | 59.6 s | 94.0 s (1.57 min) | 50.6 s | 84.1 s (1.40 min) |
+
+The clean-clone CI of commit 327c54f, on two cores with an empty HOME, built the
+tables in 58.1 s wall and 92.7 processor-seconds (1.55 min) on SKY130 and in
+49.6 s wall and 83.0 processor-seconds (1.38 min) on SG13G2, and `du` gave 102 MB
+and 90 MB.
 
 Loading the SKY130 library takes about 4.7 s of each corner's time, and SG13G2's
 0.1 s. Every PMOS is evaluated in all fifteen sweeps of its corner, though only

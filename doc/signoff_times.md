@@ -70,6 +70,13 @@ and the faults 47 s, and the whole of `.ci/run`, pytest included, took 8 min 9 s
 The processor time is lower than on eight cores because the runs share fewer
 cores and caches.
 
+Since then `make test` builds the gm/ID tables of both kits before sign-off. In
+the clean-clone CI of commit 327c54f on two cores the tables took 1.55
+processor-minutes on SKY130 and 1.38 on SG13G2, against two each (the note *gm/ID
+tables of SKY130 and SG13G2*, section 4). Sign-off passed in 392 s wall and 12.8
+processor-minutes (741 s user, 27 s system), with the spec stage at 342 s and the
+faults at 50 s, and the whole of `.ci/run` took 9 min 57 s.
+
 ## 3. Solver and time step
 
 KLU was held against ngspice's default solver on the extracted netlist at tt
