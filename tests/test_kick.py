@@ -270,3 +270,15 @@ def test_engineering_numbers():
     assert spice.engineering(0.0) == "0"
     with pytest.raises(SpiceError):
         spice.engineering(math.inf)
+
+
+def test_run_stops_a_run_past_its_guard(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "RUN_GUARD_S", 1)
+    deck = RESISTOR_DECK.format(commands="tran 1p 10m\nwrdata out.dat v(out)")
+    with pytest.raises(SpiceError, match="still running after 1 s"):
+        spice.run(deck, tmp_path / "run", outputs=("out.dat",))
+
+
+def test_run_counts_the_processor_time_of_its_own_run(tmp_path):
+    _, seconds = spice.run_timed(RESISTOR_DECK.format(commands="op"), tmp_path / "run")
+    assert 0 < seconds < 5

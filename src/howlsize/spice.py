@@ -5,7 +5,6 @@
 import math
 import os
 import re
-import signal
 import subprocess
 import threading
 from pathlib import Path
@@ -84,7 +83,13 @@ def run_timed(deck, folder, name="deck.sp", outputs=(), kit=None):
         raise SpiceError("ngspice is not on PATH") from None
 
     # wait4 gives the child's own processor time, which stays apart from other runs in parallel
-    guard = threading.Timer(RUN_GUARD_S, process.kill)
+    expired = threading.Event()
+
+    def stop():
+        expired.set()
+        process.kill()
+
+    guard = threading.Timer(RUN_GUARD_S, stop)
     guard.start()
     try:
         _, status, usage = os.wait4(process.pid, 0)
@@ -94,7 +99,7 @@ def run_timed(deck, folder, name="deck.sp", outputs=(), kit=None):
     log = log_path.read_text(errors="replace")
     seconds = usage.ru_utime + usage.ru_stime
 
-    if process.returncode == -signal.SIGKILL:
+    if expired.is_set():
         raise SpiceError(f"{name}: ngspice still running after {RUN_GUARD_S} s")
     if process.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited with {process.returncode}\n{tail(log)}")
