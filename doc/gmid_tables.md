@@ -181,7 +181,7 @@ tables in 58.1 s wall and 92.7 processor-seconds (1.55 min) on SKY130 and in
 and 90 MB.
 
 Loading the SKY130 library takes about 4.7 s of each corner's time, and SG13G2's
-0.1 s. Every PMOS is evaluated in all fifteen sweeps of its corner, though only
+0.1 s. Every PMOS is evaluated at all fifteen steps of temperature and VSB, though only
 the three at VSB = 0 are kept, because a second load of the SKY130 library would
 cost as much. A third finger width or a denser VDS grid would take SKY130 past its
 budget. The plots `nmos_tt_27C.png` and `pmos_tt_27C.png` beside the tables show
