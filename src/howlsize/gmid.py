@@ -226,11 +226,11 @@ def vector(vectors, name, source):
     return values
 
 
-def quantity(vectors, probe, terms, source):
+def summed(terms, value_of):
+    """One table quantity from the operating-point values its kit lists, a leading - negating one."""
     total = 0.0
     for term in terms:
-        sign = -1.0 if term.startswith("-") else 1.0
-        total = total + sign * vector(vectors, f"@{probe}[{term.lstrip('-')}]", source)
+        total = total + (-1.0 if term.startswith("-") else 1.0) * value_of(term.lstrip("-"))
     return total
 
 
@@ -270,7 +270,9 @@ def convert(kit, grid, corner, folder):
                     table = tables[(device, width, temp)]
                     length_index = grid["lengths_um"].index(length)
                     for name in QUANTITIES:
-                        values = quantity(vectors, probe, grid["terms"][name], source).reshape(len(vds), len(vgs))
+                        values = summed(grid["terms"][name],
+                                        lambda value: vector(vectors, f"@{probe}[{value}]", source))
+                        values = values.reshape(len(vds), len(vgs))
                         if device == "nmos":
                             table[name][length_index, vsb_index, span, :] = values
                         else:
@@ -364,10 +366,8 @@ class Table:
         try:
             with np.load(self.path, allow_pickle=False) as data:
                 contents = {name: data[name] for name in data.files}
-        except (OSError, ValueError, EOFError, KeyError) as error:
-            raise GmidError(f"{self.path.name}: not a readable table ({error})") from None
         except Exception as error:
-            # zipfile raises its own errors for a cut or garbled archive
+            # numpy and zipfile raise many kinds of error for a cut or garbled archive
             raise GmidError(f"{self.path.name}: not a readable table ({type(error).__name__}: {error})") from None
         if "meta" not in contents:
             raise GmidError(f"{self.path.name}: no meta record")
@@ -707,8 +707,7 @@ def direct_points(kit, specs, folder, corner="tt", temp=27):
             if not match:
                 raise GmidError(f"direct point {index}: ngspice printed no {value}")
             found[value] = float(match.group(1))
-        result = {name: sum((-1.0 if term.startswith("-") else 1.0) * found[term.lstrip("-")] for term in terms)
-                  for name, terms in grid["terms"].items()}
+        result = {name: summed(terms, found.__getitem__) for name, terms in grid["terms"].items()}
         match = re.search(rf"imag\(i\(vg{index}\)\)/\(2\*pi\*\S+\) = (\S+)", log)
         if not match:
             raise GmidError(f"direct point {index}: ngspice printed no gate current")
