@@ -13,7 +13,7 @@ BUILD   := build/$(KIT)
 GDS     := $(BUILD)/gds/lcosc_core.gds
 CONFIG  := signoff/lcosc_$(KIT).toml
 
-.PHONY: venv gmid netlist layout signoff demo test pytest clean
+.PHONY: venv gmid predict tank netlist layout signoff demo test pytest clean
 
 # ---------------------------------------------------------------- venv -------
 venv: $(VENV)/.installed
@@ -28,6 +28,12 @@ $(VENV)/.installed: pyproject.toml
 # bash's time adds the Python work to the processor time of the ngspice runs
 gmid: venv
 	@bash -c 'TIMEFORMAT="gmid $(KIT) time: %R s wall, %U s user, %S s system"; time $(TOOL) gmid --kit $(KIT)'
+
+predict: venv
+	$(TOOL) predict --kit $(KIT)
+
+tank: venv
+	$(TOOL) tank --kit $(KIT)
 
 netlist: venv
 	$(TOOL) netlist --kit $(KIT)
@@ -45,6 +51,8 @@ signoff: netlist layout
 
 demo: netlist layout
 	$(TOOL) report --kit $(KIT)
+	@echo
+	$(TOOL) predict --kit $(KIT)
 
 # ---------------------------------------------------------------- tests ------
 pytest: venv
@@ -55,6 +63,8 @@ test: venv
 	$(MAKE) --no-print-directory gmid KIT=sky130
 	$(MAKE) --no-print-directory gmid KIT=sg13g2
 	@du -sh build/gmid/sky130 build/gmid/sg13g2
+	$(MAKE) --no-print-directory tank KIT=sky130
+	$(MAKE) --no-print-directory predict KIT=sky130
 	$(MAKE) --no-print-directory signoff KIT=sky130
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending

@@ -16,6 +16,7 @@ from .spice import SpiceError
 from .tank import TankError
 from .kits import KitError, load_kit
 from .gmid import GmidError
+from .core import CoreError
 
 
 def design_path(kit):
@@ -59,6 +60,48 @@ def command_report(options):
 
     path = Path(options.design) if options.design else design_path(options.kit)
     print(design_report(load_kit(options.kit), load_design(path), path))
+
+
+def prediction_model(options):
+    from . import core
+
+    kit = load_kit(options.kit)
+    path = Path(options.design) if options.design else design_path(options.kit)
+    design = load_design(path)
+    if design["design"]["kit"] != kit["name"]:
+        raise DesignError(f"{path.name} is a design on {design['design']['kit']}, not on {kit['name']}")
+    return core.Core(design), path
+
+
+def command_predict(options):
+    from . import core, report
+
+    model, path = prediction_model(options)
+    limits = core.read_limits(model.kit["name"])
+    corner_list = core.corners(model.kit, limits)
+    points, rows = core.predictions(model, corner_list, tank_sensor_ends(model.tank))
+    tt = next(corner for corner in corner_list if corner.name == "tt")
+    bound = core.binding(limits, rows, model.leakage(tt))
+    print(f"design {shown(path)}")
+    print(report.prediction_report(model, limits, points, rows, bound, corner_list))
+
+
+def tank_sensor_ends(tank):
+    return tuple(tank["sensor"][key] * 1e-12 for key in ("cs_min_pf", "cs_max_pf"))
+
+
+def command_tank(options):
+    from . import core, tank
+
+    model, path = prediction_model(options)
+    tt = core.corners(model.kit, core.read_limits(model.kit["name"]), crossings=False)[0]
+    core_f = model.small_signal(tt, model.dc(tt))["c_core_f"]
+    parallel = model.cfix_f + core_f
+    print(f"design {shown(path)}: Cfix {model.cfix_f * 1e12:.3f} pF and the core's {core_f * 1e12:.3f} pF at "
+          f"{tt.name} across the port")
+    print("\n".join(tank.report_lines(model.tank, parallel, options.gate_us * 1e-6)))
+    for written in tank.plot(model.tank, parallel, build_folder(options.kit) / "tank"):
+        print(f"wrote {shown(Path(written))}")
 
 
 def command_gmid(options):
@@ -123,7 +166,9 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function, text in (("netlist", command_netlist, "render the cell and its testbenches"),
                                  ("report", command_report, "print the design report"),
-                                 ("gmid", command_gmid, "build the gm/ID tables, or look up one point")):
+                                 ("gmid", command_gmid, "build the gm/ID tables, or look up one point"),
+                                 ("predict", command_predict, "print the equations' figures at every corner"),
+                                 ("tank", command_tank, "print the tank and sensor figures")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--kit", default="sky130")
         sub.add_argument("--design", help="design file (default designs/lcosc_KIT.toml)")
@@ -137,11 +182,14 @@ def main(argv=None):
             sub.add_argument("--at", help="look up one point, as 'device=nmos L=0.15 vgs=0.8 vds=0.9 vsb=0'")
             sub.add_argument("--jobs", type=int, help="ngspice runs side by side (default: the processors)")
             sub.add_argument("--folder", help="table folder (default build/gmid/KIT)")
+        if name == "tank":
+            sub.add_argument("--gate-us", type=float, default=500.0,
+                             help="counter gate time in us (default half the 1 ms sample period)")
 
     options = parser.parse_args(argv)
     try:
         options.function(options)
-    except (KitError, DesignError, BenchError, KickError, SpiceError, TankError, GmidError) as error:
+    except (KitError, DesignError, BenchError, KickError, SpiceError, TankError, GmidError, CoreError) as error:
         print(f"howlsize: {error}", file=sys.stderr)
         return 2
     return 0

@@ -94,3 +94,10 @@ def mirror_ratio(design):
 
 def finger_count(design):
     return sum(device["fingers"] * len(device["names"]) for device in design["devices"].values())
+
+
+def cfix_pf(design, kit):
+    capacitor = kit.get("capacitor", {})
+    grow = capacitor.get("grow_um", 0.0)
+    area = (design["cfix"]["w_um"] + grow) * (design["cfix"]["l_um"] + grow)
+    return 2 * area * capacitor.get("ff_per_um2", 0.0) / 1000.0

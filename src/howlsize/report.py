@@ -2,14 +2,10 @@
 # report.py : design report of one core
 # ------------------------------------------------------------------------------
 
-from .design import ROLES, device_width, finger_count, mirror_ratio
+import math
 
-
-def cfix_pf(design, kit):
-    capacitor = kit.get("capacitor", {})
-    grow = capacitor.get("grow_um", 0.0)
-    area = (design["cfix"]["w_um"] + grow) * (design["cfix"]["l_um"] + grow)
-    return 2 * area * capacitor.get("ff_per_um2", 0.0) / 1000.0
+from .core import misses
+from .design import ROLES, cfix_pf, device_width, finger_count, mirror_ratio
 
 
 def design_report(kit, design, path):
@@ -29,3 +25,87 @@ def design_report(kit, design, path):
               f"Cfix, two MIMs      {cfix_pf(design, kit):8.3f} pF",
               f"drawn fingers       {finger_count(design):8d}   (cap {kit['layout']['max_fingers']}, dummies extra)"]
     return "\n".join(lines)
+
+
+# ------------------------------------------------------------ predictions -----
+
+PREDICTED = (
+    # heading, key, format, width
+    ("f0 GHz",    "f0_ghz",            ".3f", 8),
+    ("Rp ohm",    "rp_ohm",            ".0f", 7),
+    ("C_eff pF",  "c_eff_pf",          ".3f", 9),
+    ("Gneg mS",   "gneg_ms",           ".2f", 8),
+    ("margin",    "margin",            ".2f", 7),
+    ("margin Rg", "margin_extracted",  ".2f", 10),
+    ("tau ns",    "tau_ns",            ".3f", 7),
+    ("t90 ns",    "t90_ns",            ".2f", 7),
+    ("A V",       "amplitude_v",       ".3f", 7),
+    ("idd mA",    "idd_ma",            ".3f", 7),
+)
+
+# the specification figure each column is judged by
+JUDGED = {"margin_extracted": "smallsignal.gneg_over_gtank", "t90_ns": "startup.t90_ns",
+          "amplitude_v": "steady.vdiff_pk_v", "idd_ma": "steady.idd_ma"}
+
+
+def limit_text(spec):
+    return f">= {spec['min']:g}" if "min" in spec else f"<= {spec['max']:g}"
+
+
+def prediction_report(model, limits, points, rows, bound, corner_list):
+    kit, design = model.kit, model.design
+    specs = {spec["figure"]: spec for spec in limits["spec"] if not spec.get("samples") and not spec.get("stretch")}
+    lines = [f"Predictions of lcosc_core on {kit['name']}, {design['design']['mode']} mode, from the gm/ID tables "
+             f"and the tank equations", ""]
+    gate = ", ".join(f"{kind} {value:.1f} ohm" for kind, value in model.gate_r.items())
+    lines.append(f"gate resistance of each pair device in 'margin Rg': {gate}"
+                 + ("" if any(model.gate_r.values()) else " (no calibration for this kit, so equal to 'margin')"))
+    for device in model.scaled():
+        lines.append(f"{device.role.upper():<7} {device.finger_w_um:g} um fingers read from the {device.table_w_um:g} um "
+                     f"table, scaled by {device.scale:g}")
+
+    lines += ["", "DC point with en high (crossings marked x)",
+              f"{'corner':<10}{'vb V':>7}{'vtail V':>9}{'vmid V':>8}{'I_tail mA':>11}{'vdsat MT V':>12}"
+              f"{'spare V':>9}  MT"]
+    for corner in corner_list:
+        point = points[corner.name]
+        name = corner.name + (" x" if corner.crossing else "")
+        lines.append(f"{name:<10}{point['vb_v']:>7.3f}{point['vtail_v']:>9.3f}{point['vmid_v']:>8.3f}"
+                     f"{point['i_tail_a'] * 1e3:>11.3f}{point['vdsat_t_v']:>12.3f}{point['spare_v']:>9.3f}  "
+                     f"{point['region']}")
+
+    heading = f"{'corner':<10}{'Cs pF':>7}" + "".join(f"{title:>{width}}" for title, _, _, width in PREDICTED)
+    limits_line = f"{'limit':<17}" + "".join(
+        f"{limit_text(specs[JUDGED[key]]) if JUDGED.get(key) in specs else '':>{width}}"
+        for _, key, _, width in PREDICTED)
+    lines += ["", "Predictions per corner and sensor value; '!' marks a figure past its limit", heading, limits_line]
+    for row in rows:
+        cells = []
+        for _, key, form, width in PREDICTED:
+            spec = specs.get(JUDGED.get(key))
+            mark = "!" if spec and misses(row[key], spec) else ""
+            cells.append(f"{format(row[key], form) + mark:>{width}}")
+        name = row["corner"] + (" x" if row["crossing"] else "")
+        lines.append(f"{name:<10}{row['cs_pf']:>7.3f}" + "".join(cells))
+
+    lines += ["", "Both modes: ratio of G_neg to G_tank and net growth rate",
+              f"{'corner':<10}{'Cs pF':>7}{'lower':>8}{'1/us':>9}{'upper':>8}{'1/us':>9}  dominant"]
+    for row in rows:
+        growth = row["growth"]
+        cells = "".join(f"{growth[name]['ratio']:>8.2f}{growth[name]['rate_per_s'] / 1e6:>9.0f}"
+                        for name in ("lower", "upper"))
+        mark = "" if row["dominant"] == design["design"]["mode"] else "  !"
+        name = row["corner"] + (" x" if row["crossing"] else "")
+        lines.append(f"{name:<10}{row['cs_pf']:>7.3f}{cells}  {row['dominant']}{mark}")
+
+    lines += ["", "Binding rows of the specification, worst corner (crossings excluded)",
+              f"{'row':<20}{'figure':<30}{'limit':>9}{'predicted':>11}  where"]
+    for entry in bound:
+        spec, row = entry["spec"], entry["row"]
+        where = row["corner"] + ("" if math.isnan(row["cs_pf"]) else f", Cs {row['cs_pf']:.3f} pF")
+        if entry["samples"]:
+            where += ", nominal (no mismatch)"
+        lines.append(f"{spec['name']:<20}{spec['figure']:<30}{limit_text(spec):>9}{entry['value']:>11.4g}  {where}"
+                     + ("  MISS" if entry["missed"] else ""))
+    return "\n".join(lines)
+

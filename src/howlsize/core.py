@@ -1,0 +1,372 @@
+# ------------------------------------------------------------------------------
+# core.py : DC stack, start margin and start-up of lcosc_core
+# ------------------------------------------------------------------------------
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from scipy.optimize import brentq
+
+from . import ROOT
+from . import tank as tanks
+from .design import cfix_pf
+from .gmid import GmidError, Tables
+from .kits import load_kit
+
+BOLTZMANN = 1.380649e-23
+KELVIN    = 273.15
+
+# channel noise factor of the pair, for the kick's density only
+GAMMA = 1.0
+
+# the envelope is read at this share of its final amplitude
+T90_LEVEL = 0.9
+
+# crossings of the corner ranges, solved beside the specification's corners
+CROSSINGS = ({"name": "ss_cold", "process": "ss", "temp": -40}, {"name": "ff_hot", "process": "ff", "temp": 85})
+
+# prediction name of each specification figure, and whether the least or the greatest is worst
+FIGURES = {
+    "smallsignal.gneg_over_gtank": ("margin_extracted", "least"),
+    "startup.t90_ns":              ("t90_ns", "greatest"),
+    "steady.idd_ma":               ("idd_ma", "greatest"),
+    "steady.vdiff_pk_v":           ("amplitude_v", "least"),
+    "standby.ileak_ua":            ("ileak_ua", "greatest"),
+}
+
+SOLVE_TOLERANCE_V = 1e-6
+
+
+class CoreError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    crossing: bool = False
+
+
+def limits_path(kit_name):
+    return ROOT / "signoff" / f"lcosc_{kit_name}.limits.toml"
+
+
+def read_limits(kit_name, path=None):
+    path = Path(path) if path else limits_path(kit_name)
+    if not path.is_file():
+        raise CoreError(f"no limits file {path}")
+    try:
+        limits = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CoreError(f"{path.name}: not valid TOML: {error}") from None
+    if not limits.get("corner") or not limits.get("spec"):
+        raise CoreError(f"{path.name}: no [[corner]] or no [[spec]] entries")
+    return limits
+
+
+def corners(kit, limits, crossings=True):
+    found = []
+    for entry in limits["corner"]:
+        try:
+            found.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"])))
+        except (KeyError, TypeError, ValueError):
+            raise CoreError(f"corner {entry.get('name', '?')}: needs name, process, temp and vdd") from None
+    if crossings:
+        found += [Corner(entry["name"], entry["process"], entry["temp"], float(kit["vdd"]), True)
+                  for entry in CROSSINGS]
+    return found
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + KELVIN) / 1.602176634e-19
+
+
+# ----------------------------------------------------------------- devices ----
+
+def table_width(kit, finger_w_um):
+    """The swept finger width a device is read at, and the factor that scales it to its own."""
+    widths = sorted(kit["gmid"]["finger_widths_um"])
+    if any(abs(width - finger_w_um) < 1e-9 for width in widths):
+        return finger_w_um, 1.0
+    below = [width for width in widths if width < finger_w_um]
+    width = below[-1] if below else widths[0]
+    return width, finger_w_um / width
+
+
+class Device:
+    """One role of the design, read from the tables as a whole device."""
+
+    def __init__(self, tables, kit, design, role):
+        device = design["devices"][role]
+        self.role = role
+        self.kind = device["kind"]
+        self.l_um = device["l_um"]
+        self.fingers = device["fingers"]
+        self.finger_w_um = device["finger_w_um"]
+        self.table_w_um, self.scale = table_width(kit, device["finger_w_um"])
+        self.tables = tables
+
+    def __call__(self, quantity, corner, vgs, vds, vsb=0.0):
+        value = self.tables.lookup(self.kind, quantity, L=self.l_um, vgs=vgs, vds=vds, vsb=vsb, w=self.table_w_um,
+                                   fingers=self.fingers, corner=corner.process, temp=corner.temp)
+        return value * self.scale if quantity not in ("vth", "vdsat") else value
+
+
+# -------------------------------------------------------------------- core ----
+
+class Core:
+    def __init__(self, design, tables=None, tank=None, gate_r=None):
+        self.design = design
+        self.kit = load_kit(design["design"]["kit"])
+        self.tables = tables or Tables(self.kit["name"])
+        self.tank = tank or tanks.load_tank()
+        self.mode = design["design"]["mode"]
+        self.iref = design["bias"]["iref_ua"] * 1e-6
+        self.cfix_f = cfix_pf(design, self.kit) * 1e-12
+        self.devices = {role: Device(self.tables, self.kit, design, role) for role in design["devices"]}
+        self.gate_r = gate_r if gate_r is not None else gate_resistance(self.kit, design)
+
+    def scaled(self):
+        return [device for device in self.devices.values() if device.scale != 1.0]
+
+    # ----------------------------------------------------------- DC point -----
+
+    def bias(self, corner):
+        """The diode MD's gate voltage at the reference current; the pass gate adds no drop."""
+        md = self.devices["md"]
+
+        def error(vgs):
+            return math.log(max(md("id", corner, vgs, vgs), 1e-30)) - math.log(self.iref)
+
+        return solve(error, 0.05, corner.vdd, "MD at the reference current")
+
+    def stack(self, corner, vg):
+        """Tail and pair solved together at the symmetric point, MT at its own drain voltage."""
+        mt, mn, mp = self.devices["mt"], self.devices["mn"], self.devices["mp"]
+        vdd = corner.vdd
+        vsb_max = self.tables.table("nmos", mn.table_w_um, corner.process, corner.temp).axes["vsb"][-1]
+
+        def pmos_vsg(current):
+            if mp("id", corner, vdd, vdd) < current:
+                return None
+            return solve(lambda vsg: math.log(max(mp("id", corner, vsg, vsg), 1e-30)) - math.log(current),
+                         0.0, vdd, "the PMOS pair at half the tail current")
+
+        def error(vtail):
+            tail = mt("id", corner, vg, vtail)
+            vsg = pmos_vsg(tail / 2)
+            if vsg is None or vdd - vsg <= vtail:
+                return -50.0
+            vgs = vdd - vsg - vtail
+            return math.log(max(mn("id", corner, vgs, vgs, vtail), 1e-30)) - math.log(tail / 2)
+
+        vtail = solve(error, 1e-3, vsb_max, "the tail voltage")
+        tail = mt("id", corner, vg, vtail)
+        vsg = pmos_vsg(tail / 2)
+        return {"vtail_v": vtail, "vmid_v": vdd - vsg, "i_tail_a": tail, "vgs_n_v": vdd - vsg - vtail,
+                "vsg_p_v": vsg}
+
+    def dc(self, corner):
+        vb = self.bias(corner)
+        point = self.stack(corner, vb)
+        mt = self.devices["mt"]
+        vdsat = mt("vdsat", corner, vb, point["vtail_v"])
+        point.update(vb_v=vb, vdsat_t_v=vdsat, spare_v=point["vtail_v"] - vdsat,
+                     region="saturation" if point["vtail_v"] >= vdsat else "triode")
+        return point
+
+    # ------------------------------------------------------- small signal -----
+
+    def small_signal(self, corner, point):
+        mn, mp = self.devices["mn"], self.devices["mp"]
+        vgs, vsg, vtail = point["vgs_n_v"], point["vsg_p_v"], point["vtail_v"]
+        values = {}
+        for name, device, bias in (("n", mn, (vgs, vgs, vtail)), ("p", mp, (vsg, vsg, 0.0))):
+            for quantity in ("gm", "gds", "cgg", "cgd", "cdd", "vth"):
+                values[f"{quantity}_{name}"] = device(quantity, corner, *bias)
+        # a cross-coupled device's drain and gate swing in opposite senses
+        values["c_core_f"] = sum((values[f"cdd_{name}"] + values[f"cgg_{name}"]) / 2 + values[f"cgd_{name}"]
+                                 for name in ("n", "p"))
+        values["vov_n_v"] = vgs - values["vth_n"]
+        values["vov_p_v"] = vsg - values["vth_p"]
+        return values
+
+    def conductance(self, values, f_hz, gate_r):
+        """The core's negative differential conductance, each gate behind its series resistance."""
+        omega = 2 * math.pi * f_hz
+        total = 0.0
+        for name, kind in (("n", "nmos"), ("p", "pmos")):
+            rc = omega * gate_r[kind] * values[f"cgg_{name}"]
+            gm = values[f"gm_{name}"] / (1 + rc * rc)
+            gate_loss = omega * rc * values[f"cgg_{name}"] / (1 + rc * rc)
+            total += gm - values[f"gds_{name}"] - gate_loss
+        return total / 2
+
+    # -------------------------------------------------------- predictions -----
+
+    def predict(self, corner, cs_f, point=None):
+        point = point or self.dc(corner)
+        values = self.small_signal(corner, point)
+        parallel = self.cfix_f + values["c_core_f"]
+        modes = {mode.name: mode for mode in tanks.modes(self.tank, cs_f, parallel)}
+        if self.mode not in modes:
+            raise CoreError(f"the tank has no {self.mode} mode at Cs = {cs_f * 1e12:.4g} pF")
+        zero = {"nmos": 0.0, "pmos": 0.0}
+
+        growth = {}
+        for name, mode in modes.items():
+            g_neg = self.conductance(values, mode.f0_hz, self.gate_r)
+            growth[name] = {"f0_hz": mode.f0_hz, "ratio": g_neg / mode.g_tank_s,
+                            "rate_per_s": (g_neg - mode.g_tank_s) / (2 * mode.c_eff_f)}
+        dominant = max(growth, key=lambda name: growth[name]["rate_per_s"])
+        mode = modes[self.mode]
+
+        g_neg_schematic = self.conductance(values, mode.f0_hz, zero)
+        g_neg = self.conductance(values, mode.f0_hz, self.gate_r)
+        tail = point["i_tail_a"]
+        current_limit = 4 / math.pi * tail * mode.rp_ohm
+        voltage_limit = corner.vdd - max(point["vdsat_t_v"], 0.0) - values["vov_n_v"] - values["vov_p_v"]
+        amplitude = min(current_limit, voltage_limit)
+
+        figures = {
+            "f0_ghz": mode.f0_hz / 1e9, "g_tank_ms": mode.g_tank_s * 1e3, "rp_ohm": mode.rp_ohm,
+            "c_eff_pf": mode.c_eff_f * 1e12, "c_core_pf": values["c_core_f"] * 1e12,
+            "gneg_ms": g_neg_schematic * 1e3, "gneg_extracted_ms": g_neg * 1e3,
+            "margin": margin(values["gm_n"], values["gm_p"], values["gds_n"], values["gds_p"], mode.g_tank_s),
+            "margin_extracted": g_neg / mode.g_tank_s,
+            "amplitude_v": amplitude, "amplitude_current_v": current_limit, "amplitude_voltage_v": voltage_limit,
+            "idd_ma": (tail + self.iref) * 1e3,
+            "dominant": dominant, "growth": growth,
+        }
+        figures.update(self.startup(corner, point, values, mode, g_neg, amplitude))
+        return figures
+
+    def startup(self, corner, point, values, mode, g_neg, amplitude):
+        if not g_neg > mode.g_tank_s:
+            return {"tau_ns": math.inf, "t90_ns": math.inf, "t_bias_ns": math.nan, "v0_mv": math.nan}
+        tau = 2 * mode.c_eff_f / (g_neg - mode.g_tank_s)
+
+        # MT's gate charges from 0 to vb on the reference current through the pass gate
+        mt = self.devices["mt"]
+        c_gate = mt("cgg", corner, point["vb_v"], point["vtail_v"])
+        t_gate = c_gate * point["vb_v"] / self.iref
+
+        # the tank's common mode falls from vdd to its DC point on the tail current
+        c_node = self.tank["inductor"]["cox_pf"] * 1e-12 + sum(values[f"{quantity}_{name}"]
+                                                              for quantity in ("cdd", "cgg") for name in ("n", "p"))
+        t_common = 2 * c_node * (corner.vdd - point["vmid_v"]) / point["i_tail_a"]
+
+        # the kick's density at f0, tank loss and pair channel noise, and the envelope it
+        # starts from once the net conductance is negative
+        four_kt = 4 * BOLTZMANN * (corner.temp + KELVIN)
+        density = four_kt * (mode.g_tank_s + GAMMA * (values["gm_n"] + values["gm_p"]) / 2)
+        v0 = math.sqrt(density * tau) / (2 * mode.c_eff_f)
+        t90 = t_gate + t_common + tau * math.log(T90_LEVEL * amplitude / v0)
+        return {"tau_ns": tau * 1e9, "t90_ns": t90 * 1e9, "t_bias_ns": (t_gate + t_common) * 1e9,
+                "t_gate_ns": t_gate * 1e9, "t_common_ns": t_common * 1e9, "v0_mv": v0 * 1e3,
+                "kick_a2_hz": density}
+
+    def leakage(self, corner):
+        """Off-currents at VGS = 0 of the devices that hold the supply off with en low.
+
+        MT blocks the stack and MINVN the inverter. Each is read at the whole supply
+        across it, so the stack's own drop only makes the real figure lower.
+        """
+        total = 0.0
+        for role in ("mt", "minv_n"):
+            total += self.devices[role]("id", corner, 0.0, corner.vdd)
+        return total
+
+
+def margin(gm_n, gm_p, gds_n, gds_p, g_tank):
+    """The start margin: the pair's net negative conductance over the tank's loss."""
+    if not g_tank > 0:
+        raise CoreError(f"the tank's conductance must be above 0 S, not {g_tank!r}")
+    return (gm_n + gm_p - gds_n - gds_p) / (2 * g_tank)
+
+
+def solve(error, low, high, what):
+    try:
+        low_error, high_error = error(low), error(high)
+    except GmidError as failure:
+        raise CoreError(f"{what}: {failure}") from None
+    if low_error * high_error > 0:
+        raise CoreError(f"{what} has no solution between {low:g} and {high:g} V")
+    try:
+        return brentq(error, low, high, xtol=SOLVE_TOLERANCE_V)
+    except GmidError as failure:
+        raise CoreError(f"{what}: {failure}") from None
+
+
+def gate_resistance(kit, design):
+    """The pair's gate resistance in the extracted layout, per whole device, from the kit's calibration."""
+    calibration = kit.get("gate", {})
+    found = {}
+    for role, kind in (("mn", "nmos"), ("mp", "pmos")):
+        factor = calibration.get(f"{kind}_factor")
+        sheet = calibration.get("poly_ohm_per_square")
+        if factor is None or sheet is None:
+            found[kind] = 0.0
+            continue
+        device = design["devices"][role]
+        found[kind] = factor * sheet * device["finger_w_um"] / (12 * device["l_um"] * device["fingers"])
+    return found
+
+
+# ---------------------------------------------------------------- worst case --
+
+def worst(rows, figure, sense):
+    """The row whose figure is least or greatest; equal figures keep the first."""
+    if sense not in ("least", "greatest"):
+        raise CoreError(f"sense is least or greatest, not {sense!r}")
+    if not rows:
+        raise CoreError(f"no rows to pick the {sense} {figure} from")
+    pick = min if sense == "least" else max
+    return pick(rows, key=lambda row: row[figure])
+
+
+def misses(value, spec):
+    if "min" not in spec and "max" not in spec:
+        raise CoreError(f"the row {spec.get('name', '?')} has no min or max")
+    if "min" in spec and value < spec["min"]:
+        return True
+    if "max" in spec and value > spec["max"]:
+        return True
+    return False
+
+
+# ------------------------------------------------------------------ tables ----
+
+def predictions(model, corner_list, cs_values):
+    """DC points per corner and predictions per corner and sensor value."""
+    points, rows = {}, []
+    for corner in corner_list:
+        points[corner.name] = model.dc(corner)
+        for cs_f in cs_values:
+            figures = model.predict(corner, cs_f, points[corner.name])
+            rows.append(dict(figures, corner=corner.name, crossing=corner.crossing, cs_pf=cs_f * 1e12))
+    return points, rows
+
+
+def binding(limits, rows, leakage_a):
+    """Each specification row the equations predict, with its worst corner among the specification's corners."""
+    found = []
+    for spec in limits["spec"]:
+        if spec.get("figure") not in FIGURES or spec.get("stretch"):
+            continue
+        name, sense = FIGURES[spec["figure"]]
+        if name == "ileak_ua":
+            row = {"corner": "tt", "cs_pf": math.nan, name: leakage_a * 1e6}
+        elif spec.get("samples"):
+            # the equations hold no mismatch, so a sampled row is read at tt alone
+            row = worst([row for row in rows if row["corner"] == "tt"], name, sense)
+        else:
+            row = worst([row for row in rows if not row["crossing"]], name, sense)
+        found.append({"spec": spec, "row": row, "value": row[name], "missed": misses(row[name], spec),
+                      "samples": spec.get("samples", 0)})
+    return found

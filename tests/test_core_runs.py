@@ -1,0 +1,106 @@
+# ------------------------------------------------------------------------------
+# test_core_runs.py : core equations against ngspice on the schematic
+# ------------------------------------------------------------------------------
+
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from howlsize import benches, core, measure, netlist, spice
+from howlsize.design import load_design
+from howlsize.kits import load_kit, model_library
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "designs" / "lcosc_sky130.toml"
+WORKERS = 2
+
+# the stack is tightest at sf and at the slow, cold crossing
+STACK_CORNERS = (core.Corner("sf", "sf", 27.0, 1.8), core.Corner("ss_cold", "ss", -40.0, 1.8, True))
+TAIL_TOLERANCE  = 0.05
+VTAIL_TOLERANCE = 0.010
+MARGIN_TOLERANCE = 0.05
+
+# input noise near the tt figures; neither bench here reads the kick
+NOISE = {"s_i": 2.5e-22, "f0_hz": 4.1e9}
+
+
+def printed(log, names):
+    values = {}
+    for name in names:
+        found = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
+        assert found, f"ngspice printed no {name}"
+        values[name] = float(found.group(1))
+    return values
+
+
+def op_deck(kit, design, cell, corner):
+    # DC only, so the tank is its coil's series resistance
+    probe = benches.op_probe(kit, design, "mt")
+    return "\n".join([
+        f"lcosc_core DC point at {corner.name}",
+        f".lib {model_library(kit)} {kit['models']['sections'][corner.process]}",
+        f".include {cell}",
+        f".temp {corner.temp:g}",
+        f"Vsupply vdd 0 {corner.vdd:g}",
+        f"Iref vdd ibias {design['bias']['iref_ua']:g}u",
+        f"Ven en 0 {corner.vdd:g}",
+        f"Xdut tankp tankn en ibias vdd 0 {design['design']['cell']}",
+        "Rcoil tankp tankn 2.8",
+        ".control",
+        "op",
+        "let vtail_v = v(xdut.tail)",
+        f"let id_tail_a = @{probe}[id]",
+        "print vtail_v id_tail_a",
+        ".endc",
+        ".end", ""])
+
+
+def bench_run(deck, folder):
+    text = re.sub(r"(?m)^\.include (\S+)$", lambda match: f".include {(deck.parent / match.group(1)).resolve()}",
+                  deck.read_text())
+    return spice.run(text, folder, deck.name, (), load_kit("sky130"))
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    top = tmp_path_factory.mktemp("core")
+    design = load_design(DESIGN)
+    kit = load_kit("sky130")
+    cell = netlist.write_cell(DESIGN, top / "netlist" / "lcosc_core.spice")
+    benches.render_benches(design, DESIGN, top / "benches", NOISE, cell_path=cell)
+
+    jobs = {corner.name: (spice.run, op_deck(kit, design, cell, corner), top / corner.name, "op.sp", (), kit)
+            for corner in STACK_CORNERS}
+    jobs["opinfo"] = (bench_run, top / "benches" / "opinfo.sp", top / "opinfo")
+    jobs["smallsignal"] = (bench_run, top / "benches" / "smallsignal.sp", top / "smallsignal")
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {name: pool.submit(function, *arguments) for name, (function, *arguments) in jobs.items()}
+        logs = {name: future.result() for name, future in futures.items()}
+    return {"logs": logs, "smallsignal": measure.smallsignal(top / "smallsignal"), "design": design}
+
+
+# ------------------------------------------------------------------ stack -----
+
+@pytest.mark.parametrize("corner", STACK_CORNERS, ids=[corner.name for corner in STACK_CORNERS])
+def test_dc_stack_against_an_op(runs, corner):
+    direct = printed(runs["logs"][corner.name], ("vtail_v", "id_tail_a"))
+    point = core.Core(runs["design"], gate_r={"nmos": 0.0, "pmos": 0.0}).dc(corner)
+    print(f"\n{corner.name}: tail {point['i_tail_a'] * 1e3:.4f} mA against {direct['id_tail_a'] * 1e3:.4f} mA, "
+          f"v(tail) {point['vtail_v']:.4f} V against {direct['vtail_v']:.4f} V")
+    assert point["i_tail_a"] == pytest.approx(direct["id_tail_a"], rel=TAIL_TOLERANCE)
+    assert point["vtail_v"] == pytest.approx(direct["vtail_v"], abs=VTAIL_TOLERANCE)
+
+
+# ----------------------------------------------------------------- margin -----
+
+def test_margin_formula_against_the_smallsignal_bench(runs):
+    # ngspice's own gm and gds of the pair, in mS per device, and the bench's Re Y_tank
+    op = printed(runs["logs"]["opinfo"], ("gm_n_ms", "gds_n_ms", "gm_p_ms", "gds_p_ms"))
+    bench = runs["smallsignal"]
+    formula = core.margin(op["gm_n_ms"], op["gm_p_ms"], op["gds_n_ms"], op["gds_p_ms"], bench["gtank_ms"])
+    print(f"\ntt: formula {formula:.4f} from gm_n {op['gm_n_ms']:.4g}, gm_p {op['gm_p_ms']:.4g}, gds_n "
+          f"{op['gds_n_ms']:.4g}, gds_p {op['gds_p_ms']:.4g} mS and Re Y_tank {bench['gtank_ms']:.4g} mS; "
+          f"bench {bench['gneg_over_gtank']:.4f} at {bench['f0_ghz']:.4f} GHz")
+    assert formula == pytest.approx(bench["gneg_over_gtank"], rel=MARGIN_TOLERANCE)
