@@ -12,6 +12,7 @@ DESIGN  := designs/lcosc_$(KIT).toml
 BUILD   := build/$(KIT)
 GDS     := $(BUILD)/gds/lcosc_core.gds
 CONFIG  := signoff/lcosc_$(KIT).toml
+TABLES  := build/gmid/$(KIT)/physics.json
 
 .PHONY: venv gmid predict tank netlist layout signoff demo test pytest clean
 
@@ -29,10 +30,14 @@ $(VENV)/.installed: pyproject.toml
 gmid: venv
 	@bash -c 'TIMEFORMAT="gmid $(KIT) time: %R s wall, %U s user, %S s system"; time $(TOOL) gmid --kit $(KIT)'
 
-predict: venv
+# the physics record is written last, so it stands for a finished set of tables
+$(TABLES):
+	$(MAKE) --no-print-directory gmid KIT=$(KIT)
+
+predict: venv $(TABLES)
 	$(TOOL) predict --kit $(KIT)
 
-tank: venv
+tank: venv $(TABLES)
 	$(TOOL) tank --kit $(KIT)
 
 netlist: venv
@@ -49,7 +54,7 @@ signoff: netlist layout
 	  print("signoff check seconds:", ", ".join("%s %.0f" % (name, check["seconds"]) for name, check in checks.items()))' \
 	  build/signoff/$(basename $(notdir $(CONFIG)))/report.json
 
-demo: netlist layout
+demo: netlist layout $(TABLES)
 	$(TOOL) report --kit $(KIT)
 	@echo
 	$(TOOL) predict --kit $(KIT)

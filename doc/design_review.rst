@@ -8,8 +8,9 @@ lcosc_core design-review findings
 The plan's design review holds seventeen findings. Findings 1 to 12 came from
 the review made before any design work, and findings 13 to 17 from the review of
 the plan as revised after the first SKY130 sign-off. A further case, found on a
-second reading of the plan, stands as finding 18, and findings 19 to 21 were found
-while the gm/ID tables were built. Each finding is listed below
+second reading of the plan, stands as finding 18, findings 19 to 21 were found
+while the gm/ID tables were built, and findings 22 to 24 while the design
+equations were written. Each finding is listed below
 with the case that fails, its severity, the fix taken or the reason for none, and
 the test or run that covers it. Where that test or run is not built yet, the row
 names the open item in ``signoff/pending`` that holds it.
@@ -32,8 +33,10 @@ names the open item in ``signoff/pending`` that holds it.
        0.3 um so MT stays in saturation at every corner of the specification.
      - The opinfo bench (an ``.op`` of the schematic) at ss_hot and ff_cold,
        which prints v(tail), MT's current and its saturation voltage, and the
-       smallsignal bench, which prints v(tail) on the extracted netlist. The DC-stack solver and its test
-       are open under ``howlsize:equations:core``, the crossing runs under
+       smallsignal bench, which prints v(tail) on the extracted netlist. The
+       DC-stack solver of ``howlsize predict``, held against an ``.op`` of the
+       schematic at sf and at ss, -40 C within 0.5% in the tail current
+       (``tests/test_core_runs.py``). The crossing runs are open under
        ``howlsize:crossings:sky130``.
    * - 2
      - Extracted start-up transients exceed the CI budget because a 10 ps noise
@@ -83,7 +86,9 @@ names the open item in ``signoff/pending`` that holds it.
      - medium
      - The judge feeds ngspice's own gm, gds and Re Y_tank into the tool's margin
        function and holds it to the bench within 5%.
-     - Not built yet: ``howlsize:fault:tank_loss_factor/sky130``.
+     - The one-point check runs in ``tests/test_core_runs.py`` (4.33 against
+       4.27 at tt). The planted fault is not entered yet:
+       ``howlsize:fault:tank_loss_factor/sky130``.
    * - 7
      - A fault command that reads the current sign-off run fails on sign-off's
        clean copy.
@@ -112,8 +117,9 @@ names the open item in ``signoff/pending`` that holds it.
      - The smallsignal bench computes Y_core = Y_total - Y_tank, so gds stays on
        the core's side. The tool's margin function and t_bias follow the same
        definitions.
-     - The smallsignal bench in CI. The tool's side is open under
-       ``howlsize:equations:core``.
+     - The smallsignal bench in CI, and the tool's margin function held against
+       ngspice's own gm, gds and Re Y_tank at tt within 5% (1.5% found) in
+       ``tests/test_core_runs.py``.
    * - 11
      - A disabled current of a few tenths of a nanoampere reads as a figure with
        a missing unit prefix.
@@ -150,7 +156,10 @@ names the open item in ``signoff/pending`` that holds it.
      - medium
      - The margin function takes R_g as an input, 0 against the schematic and
        calibrated once per kit from the extracted netlist.
-     - Not built yet: ``howlsize:equations:core`` and
+     - The SKY130 calibration in the kit file, made by ``python -m
+       howlsize.gate`` from the extracted netlist (factors 3.65 and 3.60), with
+       hand-solved networks in ``tests/test_gate.py``. SG13G2 is open under
+       ``howlsize:equations:core/sg13g2`` and the comparison under
        ``howlsize:compare:sky130``.
    * - 16
      - At ss and -40 C the tail of the first core is in triode, and saturation
@@ -214,3 +223,31 @@ names the open item in ``signoff/pending`` that holds it.
        quantity, and the gate capacitance is held against an ``.ac`` of the
        same device.
      - The ``cgg (ac)`` rows of the off-grid check in every ``make gmid``.
+   * - 22
+     - The hand-sized SKY130 design uses 9 um and 12 um fingers, which the tables
+       do not hold, so its predictions can't be read at a listed width.
+     - medium
+     - ``howlsize predict`` reads an unlisted finger width from the widest listed
+       width below it, inside the same width bin, scaled by the width ratio, and
+       prints each scaled device. The sizer chooses listed widths only.
+     - The DC check at sf and at ss, -40 C, where MT and MD are read from the
+       8 um table at 1.5 times its width (tail current within 0.5%).
+   * - 23
+     - The equations hold no layout capacitance across the tank, so the
+       extracted margin is predicted 25% to 34% high on the first SKY130 core
+       (3.88 against 3.04 at tt).
+     - medium
+     - None yet. 0.30 pF more across the port reproduces the extracted f0 and
+       G_tank and brings the margin to 3.43. The comparison must hold each figure
+       within 20%.
+     - Open under ``howlsize:compare:sky130``. The figures are in the note
+       *Design equations of lcosc_core*.
+   * - 24
+     - The disabled leakage from the tables' off-currents (32.9 pA at tt) is 4.6
+       times below the standby bench (149.9 pA), where the junction leakage of
+       the pair's and MT's diffusions at the raised tail node sets the current.
+     - low
+     - None. Both figures lie more than 6,000 times below the 1 uA limit, and the
+       tables hold no junction currents.
+     - The failing case in ``tests/test_core_runs.py``, listed as
+       ``howlsize:tests:core/leakage_against_standby``.

@@ -21,6 +21,11 @@ STACK_CORNERS = (core.Corner("sf", "sf", 27.0, 1.8), core.Corner("ss_cold", "ss"
 TAIL_TOLERANCE  = 0.05
 VTAIL_TOLERANCE = 0.010
 MARGIN_TOLERANCE = 0.05
+LEAKAGE_FACTOR   = 2.0
+
+# a hand-written SG13G2 stack until the sizer writes that kit's design
+TRIAL = Path(__file__).parent / "cases" / "sg13g2_trial_design.toml"
+TRIAL_CORNERS = (core.Corner("tt", "tt", 27.0, 1.2), core.Corner("ss_cold", "ss", -40.0, 1.2, True))
 
 # input noise near the tt figures; neither bench here reads the kick
 NOISE = {"s_i": 2.5e-22, "f0_hz": 4.1e9}
@@ -57,6 +62,31 @@ def op_deck(kit, design, cell, corner):
         ".end", ""])
 
 
+def stack_deck(kit, design, corner):
+    # the pair, MT and MD one finger an instance, MT's gate on MD's as through a closed pass gate
+    template = kit["gmid"]["instance"]
+    connections = {"mn": (("tankp", "tankn", "tail", "0"), ("tankn", "tankp", "tail", "0")),
+                   "mp": (("tankp", "tankn", "vdd", "vdd"), ("tankn", "tankp", "vdd", "vdd")),
+                   "mt": (("meter", "ibias", "0", "0"),), "md": (("ibias", "ibias", "0", "0"),)}
+    lines = [f"lcosc_core stack of a trial design at {corner.name}",
+             f".lib {model_library(kit)} {kit['models']['sections'][corner.process]}",
+             f".temp {corner.temp:g}",
+             f"Vsupply vdd 0 {corner.vdd:g}",
+             f"Iref vdd ibias {design['bias']['iref_ua']:g}u",
+             "Vmeter tail meter 0",
+             "Rcoil tankp tankn 2.8"]
+    for role, nets in connections.items():
+        device = design["devices"][role]
+        model = kit["devices"][device["kind"]]
+        for name, nodes in zip(device["names"], nets):
+            for finger in range(device["fingers"]):
+                lines.append(template.format(name=f"{name}_{finger}", nodes=" ".join(nodes), model=model,
+                                             l_um=f"{device['l_um']:g}", w_um=f"{device['finger_w_um']:g}"))
+    lines += [".control", "op", "let vtail_v = v(tail)", "let id_tail_a = i(vmeter)", "print vtail_v id_tail_a",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def bench_run(deck, folder):
     text = re.sub(r"(?m)^\.include (\S+)$", lambda match: f".include {(deck.parent / match.group(1)).resolve()}",
                   deck.read_text())
@@ -73,12 +103,18 @@ def runs(tmp_path_factory):
 
     jobs = {corner.name: (spice.run, op_deck(kit, design, cell, corner), top / corner.name, "op.sp", (), kit)
             for corner in STACK_CORNERS}
+    trial = load_design(TRIAL)
+    second = load_kit("sg13g2")
+    for corner in TRIAL_CORNERS:
+        jobs[f"trial_{corner.name}"] = (spice.run, stack_deck(second, trial, corner), top / f"trial_{corner.name}",
+                                        "stack.sp", (), second)
     jobs["opinfo"] = (bench_run, top / "benches" / "opinfo.sp", top / "opinfo")
     jobs["smallsignal"] = (bench_run, top / "benches" / "smallsignal.sp", top / "smallsignal")
+    jobs["standby"] = (bench_run, top / "benches" / "standby.sp", top / "standby")
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {name: pool.submit(function, *arguments) for name, (function, *arguments) in jobs.items()}
         logs = {name: future.result() for name, future in futures.items()}
-    return {"logs": logs, "smallsignal": measure.smallsignal(top / "smallsignal"), "design": design}
+    return {"logs": logs, "smallsignal": measure.smallsignal(top / "smallsignal"), "design": design, "trial": trial}
 
 
 # ------------------------------------------------------------------ stack -----
@@ -89,6 +125,17 @@ def test_dc_stack_against_an_op(runs, corner):
     point = core.Core(runs["design"], gate_r={"nmos": 0.0, "pmos": 0.0}).dc(corner)
     print(f"\n{corner.name}: tail {point['i_tail_a'] * 1e3:.4f} mA against {direct['id_tail_a'] * 1e3:.4f} mA, "
           f"v(tail) {point['vtail_v']:.4f} V against {direct['vtail_v']:.4f} V")
+    assert point["i_tail_a"] == pytest.approx(direct["id_tail_a"], rel=TAIL_TOLERANCE)
+    assert point["vtail_v"] == pytest.approx(direct["vtail_v"], abs=VTAIL_TOLERANCE)
+
+
+@pytest.mark.parametrize("corner", TRIAL_CORNERS, ids=[corner.name for corner in TRIAL_CORNERS])
+def test_dc_stack_of_a_trial_sg13g2_core_against_an_op(runs, corner):
+    direct = printed(runs["logs"][f"trial_{corner.name}"], ("vtail_v", "id_tail_a"))
+    point = core.Core(runs["trial"]).dc(corner)
+    print(f"\nsg13g2 trial {corner.name}: tail {point['i_tail_a'] * 1e3:.4f} mA against "
+          f"{direct['id_tail_a'] * 1e3:.4f} mA, v(tail) {point['vtail_v']:.4f} V against {direct['vtail_v']:.4f} V, "
+          f"MT in {point['region']}")
     assert point["i_tail_a"] == pytest.approx(direct["id_tail_a"], rel=TAIL_TOLERANCE)
     assert point["vtail_v"] == pytest.approx(direct["vtail_v"], abs=VTAIL_TOLERANCE)
 
@@ -104,3 +151,14 @@ def test_margin_formula_against_the_smallsignal_bench(runs):
           f"{op['gds_n_ms']:.4g}, gds_p {op['gds_p_ms']:.4g} mS and Re Y_tank {bench['gtank_ms']:.4g} mS; "
           f"bench {bench['gneg_over_gtank']:.4f} at {bench['f0_ghz']:.4f} GHz")
     assert formula == pytest.approx(bench["gneg_over_gtank"], rel=MARGIN_TOLERANCE)
+
+
+# ---------------------------------------------------------------- leakage -----
+
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as howlsize:tests:core/leakage_against_standby")
+def test_leakage_within_a_factor_of_two_of_the_standby_bench(runs):
+    bench = printed(runs["logs"]["standby"], ("ileak_ua",))["ileak_ua"] * 1e-6
+    tt = core.Corner("tt", "tt", 27.0, 1.8)
+    predicted = core.Core(runs["design"]).leakage(tt)
+    print(f"\ntt: leakage {predicted * 1e12:.1f} pA against the standby bench's {bench * 1e12:.1f} pA")
+    assert bench / LEAKAGE_FACTOR <= predicted <= bench * LEAKAGE_FACTOR

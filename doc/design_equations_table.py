@@ -1,0 +1,50 @@
+# ------------------------------------------------------------------------------
+# design_equations_table.py : predictions beside a sign-off run, as Markdown
+# ------------------------------------------------------------------------------
+# .venv/bin/python doc/design_equations_table.py [VALUES_CSV]   prints the table
+# of section 4 of the note *Design equations of lcosc_core*
+
+import csv
+import sys
+from pathlib import Path
+
+from howlsize import core
+from howlsize.design import load_design
+
+ROOT = Path(__file__).resolve().parents[1]
+VALUES = ROOT / "build" / "signoff" / "lcosc_sky130" / "spec" / "values.csv"
+ROWS = (("start_margin", "margin_extracted", "{:.2f}"), ("startup_time", "t90_ns", "{:.1f}"),
+        ("tank_amplitude", "amplitude_v", "{:.3f}"), ("core_current", "idd_ma", "{:.2f}"))
+
+
+def signed_off(path):
+    found = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if "sample" in record["where"]:
+                continue
+            corner, _, cs = record["where"].partition(" csens=")
+            found[(record["row"], corner, cs.rstrip("p"))] = float(record["value"])
+    return found
+
+
+def main(arguments):
+    values = signed_off(arguments[0] if arguments else VALUES)
+    model = core.Core(load_design(ROOT / "designs" / "lcosc_sky130.toml"))
+    corners = core.corners(model.kit, core.read_limits("sky130"), crossings=False)
+    cs_values = tuple(model.tank["sensor"][key] * 1e-12 for key in ("cs_min_pf", "cs_max_pf"))
+    _, rows = core.predictions(model, corners, cs_values)
+
+    heading = ["corner", "Cs (pF)"] + [f"{row} ({side})" for row, _, _ in ROWS for side in ("tool", "sign-off")]
+    print("| " + " | ".join(heading) + " |")
+    print("|" + "---|" * len(heading))
+    for row in rows:
+        cells = [row["corner"], f"{row['cs_pf']:.3f}"]
+        for name, key, form in ROWS:
+            cells += [form.format(row[key]), form.format(values[(name, row["corner"], f"{row['cs_pf']:.3f}")])]
+        print("| " + " | ".join(cells) + " |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

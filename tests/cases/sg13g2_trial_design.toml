@@ -1,0 +1,84 @@
+# ------------------------------------------------------------------------------
+# sg13g2_trial_design.toml : hand-written SG13G2 core for the DC check
+# ------------------------------------------------------------------------------
+# Not a sized design. Its sizes only keep the stack inside the gm/ID tables at
+# 1.2 V, so the DC solver can be held against an .op on the second kit before
+# the sizer writes designs/lcosc_sg13g2.toml.
+
+[design]
+cell    = "lcosc_core"
+kit     = "sg13g2"
+mode    = "upper"
+origin  = "hand"
+f0_ghz  = 4.0
+band_ghz = [3.0, 5.0]
+
+[bias]
+iref_ua = 100.0
+
+[cfix]
+w_um = 15.0
+l_um = 15.0
+
+[devices.mn]
+kind        = "nmos"
+names       = ["MN1", "MN2"]
+l_um        = 0.13
+finger_w_um = 4.0
+fingers     = 12
+
+[devices.mp]
+kind        = "pmos"
+names       = ["MP1", "MP2"]
+l_um        = 0.13
+finger_w_um = 4.0
+fingers     = 24
+
+[devices.mt]
+kind        = "nmos"
+names       = ["MT"]
+l_um        = 0.25
+finger_w_um = 4.0
+fingers     = 24
+
+[devices.md]
+kind        = "nmos"
+names       = ["MD"]
+l_um        = 0.25
+finger_w_um = 4.0
+fingers     = 2
+
+[devices.mpass_n]
+kind        = "nmos"
+names       = ["MPASSN"]
+l_um        = 0.13
+finger_w_um = 2.0
+fingers     = 1
+
+[devices.mpass_p]
+kind        = "pmos"
+names       = ["MPASSP"]
+l_um        = 0.13
+finger_w_um = 2.0
+fingers     = 1
+
+[devices.moff]
+kind        = "nmos"
+names       = ["MOFF"]
+l_um        = 0.13
+finger_w_um = 2.0
+fingers     = 1
+
+[devices.minv_n]
+kind        = "nmos"
+names       = ["MINVN"]
+l_um        = 0.13
+finger_w_um = 2.0
+fingers     = 1
+
+[devices.minv_p]
+kind        = "pmos"
+names       = ["MINVP"]
+l_um        = 0.13
+finger_w_um = 2.0
+fingers     = 1

@@ -59,19 +59,32 @@ plots gm/ID, gm/gds and fT. One point is printed by
 The grid, the look-up and the checks are set out in the note *gm/ID tables of
 SKY130 and SG13G2*.
 
-## 4. Set-up
+## 4. Design equations
+
+`howlsize tank --kit sky130` prints the tank's two modes at both ends of the
+sensor range, with Rp, C_eff, Q, df/dC, the span and the counter resolution,
+beside the reference paper's figures as comparison only. `howlsize predict --kit
+sky130` solves the core's DC stack from the gm/ID tables at every corner of the
+specification and at the crossings, and prints the start margin, amplitude,
+current, growth time and leakage with the limits above them and a mark on each
+miss. The equations and their one-point checks against ngspice are set out in
+the note *Design equations of lcosc_core*.
+
+## 5. Set-up
 
 Two commands build and test the project from a clean clone.
 
     make demo      # builds the default SKY130 core and prints its design report
-    make test      # builds both kits' gm/ID tables, signs off the SKY130 core,
-                   # prints the open items and runs pytest
+                   # and the tool's predictions
+    make test      # builds both kits' gm/ID tables, prints the SKY130 tank and
+                   # predictions, signs off the SKY130 core, prints the open
+                   # items and runs pytest
 
 Both make their own Python venv in `.venv` with numpy, scipy, jinja2, matplotlib,
 klayout and pytest from PyPI. Every package named in the specification is served
 there, so none is replaced.
 
-## 5. Tools
+## 6. Tools
 
 The flow needs the tools below on PATH, and the kits under `PDK_ROOT`.
 
@@ -89,7 +102,7 @@ verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is listed in `signoff/pending`, which is the one list of what
 is still unmet.
 
-## 6. Layout of the repository
+## 7. Layout of the repository
 
 The folders are listed below.
 
