@@ -108,7 +108,9 @@ tail current (2 (Cox + the pair's node capacitance) (vdd - vmid) / I_tail). The
 start level v0 = sqrt(S_i tau)/(2 C_eff) is the envelope that white noise of
 density S_i leaves in a tank whose net conductance is negative. S_i is the
 tank's and the pair's channel noise, 4kT (G_tank + (gm_n + gm_p)/2), with a
-channel noise factor of 1.
+channel noise factor of 1. At tt this gives 2.11e-22 A²/Hz, 18% below the
+2.57e-22 A²/Hz that ngspice's `.noise` gives for the startup bench's kick, which
+moves t90 by about 0.1 tau.
 
 **Leakage.** With en low, MT and the inverter's NMOS hold the supply off, so the
 disabled leakage is their off-currents at VGS = 0 with the whole supply across
