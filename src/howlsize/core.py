@@ -82,10 +82,6 @@ def corners(kit, limits, crossings=True):
     return found
 
 
-def thermal_voltage(temp_c):
-    return BOLTZMANN * (temp_c + KELVIN) / 1.602176634e-19
-
-
 # ----------------------------------------------------------------- devices ----
 
 def table_width(kit, finger_w_um):
