@@ -158,7 +158,7 @@ names the open item in ``signoff/pending`` that holds it.
        calibrated once per kit from the extracted netlist.
      - The SKY130 calibration in the kit file, made by ``python -m
        howlsize.gate`` from the extracted netlist (factors 3.65 and 3.60), with
-       hand-solved networks in ``tests/test_gate.py``. SG13G2 is open under
+       networks solved in closed form in ``tests/test_gate.py``. SG13G2 is open under
        ``howlsize:equations:core/sg13g2`` and the comparison under
        ``howlsize:compare:sky130``.
    * - 16

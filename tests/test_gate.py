@@ -8,14 +8,20 @@ from pathlib import Path
 
 import pytest
 
-from howlsize import gate
+from howlsize import core, gate
+from howlsize.design import load_design
 from howlsize.gate import GateError
+from howlsize.kits import load_kit
 
+ROOT      = Path(__file__).resolve().parents[1]
 CASES     = Path(__file__).parent / "cases"
 PAIR      = CASES / "extracted_pair.spice"
 NMOS      = gate.KINDS["nmos"]
 PMOS      = gate.KINDS["pmos"]
-EXTRACTED = Path(__file__).parents[1] / "build" / "signoff" / "lcosc_sky130" / "netlists" / "lcosc_core.spice"
+
+# the kit holds its factors to three digits
+CALIBRATION_TOLERANCE = 0.01
+EXTRACTED = ROOT / "build" / "signoff" / "lcosc_sky130" / "netlists" / "lcosc_core.spice"
 
 
 # ------------------------------------------------------------------ reader -----
@@ -124,9 +130,7 @@ def test_tech_file_without_poly_fails():
 
 
 def test_kit_poly_sheet():
-    path = Path(os.path.expandvars(gate.TECH_FILE))
-    if not path.is_file():
-        pytest.skip(f"{path} is not installed")
+    assert Path(os.path.expandvars(gate.TECH_FILE)).is_file()
     assert gate.poly_sheet() == pytest.approx(48.2)
 
 
@@ -148,11 +152,13 @@ def test_command_fails_on_unconnected_gate():
     assert gate.main([str(CASES / "extracted_unconnected.spice"), "--sheet", "50"]) != 0
 
 
-# ----------------------------------------------------- built cell, if any -----
-def test_built_cell():
-    if not EXTRACTED.is_file():
-        pytest.skip("no extracted SKY130 netlist under build/signoff")
+# ------------------------------------------------------------- built cell -----
+# sign-off's extraction of the current SKY130 cell, which `make test` runs first
+def test_built_cell_matches_the_kit_calibration():
+    assert EXTRACTED.is_file(), "no extracted SKY130 netlist under build/signoff; run make signoff KIT=sky130"
+    calibrated = core.gate_resistance(load_kit("sky130"), load_design(ROOT / "designs" / "lcosc_sky130.toml"))
     for net in ("tankn", "tankp"):
-        for model in (NMOS, PMOS):
+        for kind, model in (("nmos", NMOS), ("pmos", PMOS)):
             value = gate.gate_resistance(EXTRACTED, net, model)
             assert math.isfinite(value) and value > 0
+            assert calibrated[kind] == pytest.approx(value, rel=CALIBRATION_TOLERANCE)

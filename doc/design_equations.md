@@ -129,7 +129,7 @@ figures).
 | f0, upper mode | ngspice `.ac` of the tank alone, Cs 5.838 pF | 4.087885 GHz | 4.087885 GHz | 7e-16 | 0.5% |
 | G_tank, upper mode | the same run | 2.259448 mS | 2.259448 mS | -1.1e-7 | 0.5% |
 | f0, G_tank, lower mode | the same run | 0.8208778 GHz, 11.88192 mS | 0.8208778 GHz, 11.88192 mS | below 1e-7 | 0.5% |
-| Y at 4 GHz | series-to-parallel conversion of each branch by hand | 2.33068 - j1.56363 mS | the same | below 1e-9 | 1e-9 |
+| Y at 4 GHz | series-to-parallel conversion of each branch, written out in the test | 2.33068 - j1.56363 mS | the same | below 1e-9 | 1e-9 |
 | df/dC, upper mode | two ngspice resonances at 5.838 and 5.839 pF | -32.441 kHz/fF | -32.436 kHz/fF | 1.8e-4 | 2%, same sign |
 | df/dC, lower mode | the same runs | -64.223 kHz/fF | -64.216 kHz/fF | 1.2e-4 | 2%, same sign |
 | counter | hand calculation, 4 GHz, -30 kHz/fF, 0.5 ms | 1/15 fF a count | 1/15 fF a count | exact | 1e-12 |
@@ -139,7 +139,7 @@ figures).
 | v(tail), ss at -40 C | the same run | 0.0323 V | 0.0324 V | -0.1 mV | 10 mV |
 | tail current, SG13G2 trial stack, tt and ss at -40 C | ngspice `.op`, MT in triode | 0.9063, 0.5117 mA | 0.9061, 0.5118 mA | below 0.05% | 5% |
 | margin formula, tt | ngspice's gm and gds (opinfo bench) and the smallsignal bench's Re Y_tank at 4.113 GHz, schematic | 4.329 | 4.267 | +1.5% | 5% |
-| lumped R_g | hand-solved networks of two fingers (shared, unequal, bridged branches) | 100, 75, 83.3 ohm | the same | exact | 1e-9 |
+| lumped R_g | networks of two fingers (shared, unequal and bridged branches) solved in closed form in the test | 100, 75, 83.3 ohm | the same | exact | 1e-9 |
 
 The margin check uses gm_n 12.52, gm_p 8.563, gds_n 0.7386 and gds_p 1.090 mS
 per device and Re Y_tank 2.223 mS. Dropping the 2 in 2 G_tank doubles the
