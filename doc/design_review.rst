@@ -159,7 +159,7 @@ names the open item in ``signoff/pending`` that holds it.
      - The SKY130 calibration in the kit file, made by ``python -m
        howlsize.gate`` from the extracted netlist (factors 3.65 and 3.60), with
        networks solved in closed form in ``tests/test_gate.py``. SG13G2 is open under
-       ``howlsize:equations:core/sg13g2`` and the comparison under
+       ``howlsize:equations:core`` and the comparison under
        ``howlsize:compare:sky130``.
    * - 16
      - At ss and -40 C the tail of the first core is in triode, and saturation
