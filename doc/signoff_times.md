@@ -77,6 +77,13 @@ tables of SKY130 and SG13G2*, section 4). Sign-off passed in 392 s wall and 12.8
 processor-minutes (741 s user, 27 s system), with the spec stage at 342 s and the
 faults at 50 s, and the whole of `.ci/run` took 9 min 57 s.
 
+`make test` now also prints the tank's figures and the tool's predictions, which
+take a few seconds. In the clean-clone CI of commit 6dd517e on two cores the
+tables took 1.86 processor-minutes on SKY130 and 1.70 on SG13G2, and sign-off
+passed in 464 s wall and 15.2 processor-minutes (878 s user, 32 s system), with
+the spec stage at 397 s and the faults at 66 s. The whole of `.ci/run` took
+12 min 27 s.
+
 ## 3. Solver and time step
 
 KLU was held against ngspice's default solver on the extracted netlist at tt
