@@ -2,7 +2,7 @@
 # test_bench_runs.py : start-up and steady benches run on the schematic
 # ------------------------------------------------------------------------------
 
-import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,6 +12,9 @@ from howlsize import benches, kick, measure, netlist, spice
 from howlsize.design import load_design
 from howlsize.kits import load_kit
 
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+from decktext import absolute_includes  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "lcosc_sky130.toml"
 
@@ -20,9 +23,7 @@ WORKERS = 2
 
 
 def run_bench(deck, folder, bench):
-    # the schematic deck as written, with the cell by its absolute path
-    text = re.sub(r"(?m)^\.include (\S+)$", lambda match: f".include {(deck.parent / match.group(1)).resolve()}",
-                  deck.read_text())
+    text = absolute_includes(deck)
     spice.run(text, folder, f"{bench}.sp", (f"{bench}.dat",), load_kit("sky130"))
     return getattr(measure, bench)(folder)
 

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,6 +12,9 @@ import pytest
 from howlsize import benches, core, measure, netlist, spice
 from howlsize.design import load_design
 from howlsize.kits import load_kit, model_library
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+from decktext import absolute_includes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "lcosc_sky130.toml"
@@ -88,8 +92,7 @@ def stack_deck(kit, design, corner):
 
 
 def bench_run(deck, folder):
-    text = re.sub(r"(?m)^\.include (\S+)$", lambda match: f".include {(deck.parent / match.group(1)).resolve()}",
-                  deck.read_text())
+    text = absolute_includes(deck)
     return spice.run(text, folder, deck.name, (), load_kit("sky130"))
 
 

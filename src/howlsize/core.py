@@ -24,9 +24,6 @@ GAMMA = 1.0
 # the envelope is read at this share of its final amplitude
 T90_LEVEL = 0.9
 
-# crossings of the corner ranges, solved beside the specification's corners
-CROSSINGS = ({"name": "ss_cold", "process": "ss", "temp": -40}, {"name": "ff_hot", "process": "ff", "temp": 85})
-
 # prediction name of each specification figure, and whether the least or the greatest is worst
 FIGURES = {
     "smallsignal.gneg_over_gtank": ("margin_extracted", "least"),
@@ -77,8 +74,10 @@ def corners(kit, limits, crossings=True):
         except (KeyError, TypeError, ValueError):
             raise CoreError(f"corner {entry.get('name', '?')}: needs name, process, temp and vdd") from None
     if crossings:
-        found += [Corner(entry["name"], entry["process"], entry["temp"], float(kit["vdd"]), True)
-                  for entry in CROSSINGS]
+        # the slow process at the coldest corner's temperature, the fast one at the hottest
+        coldest, hottest = min(corner.temp for corner in found), max(corner.temp for corner in found)
+        found += [Corner("ss_cold", "ss", coldest, float(kit["vdd"]), True),
+                  Corner("ff_hot", "ff", hottest, float(kit["vdd"]), True)]
     return found
 
 

@@ -20,3 +20,9 @@ def parse_pwl(text):
     assert all(line.startswith("+ ") for line in text.splitlines())
     fields = [parse_number(field) for field in text.replace("+ ", " ").split()]
     return np.array(fields[0::2]), np.array(fields[1::2])
+
+
+def absolute_includes(deck):
+    # the deck as written, with each .include by its absolute path, so it runs in any folder
+    return re.sub(r"(?m)^\.include (\S+)$", lambda match: f".include {(deck.parent / match.group(1)).resolve()}",
+                  deck.read_text())
