@@ -13,8 +13,10 @@ BUILD   := build/$(KIT)
 GDS     := $(BUILD)/gds/lcosc_core.gds
 CONFIG  := signoff/lcosc_$(KIT).toml
 TABLES  := build/gmid/$(KIT)/physics.json
+# the design file the sizer makes in CI, held to the committed one by sign-off's rebuilt check
+SIZED   := $(BUILD)/design/lcosc_$(KIT).toml
 
-.PHONY: venv gmid predict tank netlist layout signoff demo test pytest clean
+.PHONY: venv gmid size design predict tank netlist layout signoff demo test pytest clean
 
 # ---------------------------------------------------------------- venv -------
 venv: $(VENV)/.installed
@@ -34,6 +36,13 @@ gmid: venv
 $(TABLES):
 	$(MAKE) --no-print-directory gmid KIT=$(KIT)
 
+# the sizer writes into build/; `make design` also copies the result over the committed file
+size: venv $(TABLES)
+	$(TOOL) size --kit $(KIT) --out $(SIZED)
+
+design: size
+	cp $(SIZED) $(DESIGN)
+
 predict: venv $(TABLES)
 	$(TOOL) predict --kit $(KIT)
 
@@ -48,7 +57,7 @@ layout: venv
 	klayout -zz -r src/howlsize/layout/build.py -rd design=$(DESIGN) -rd out=$(GDS)
 
 # bash's time counts every ngspice, Magic and KLayout run that sign-off waits for
-signoff: netlist layout
+signoff: size netlist layout
 	@bash -c 'TIMEFORMAT="signoff time: %R s wall, %U s user, %S s system"; time signoff run $(CONFIG)'
 	@$(PY) -c 'import json, sys; checks = json.load(open(sys.argv[1]))["checks"]; \
 	  print("signoff check seconds:", ", ".join("%s %.0f" % (name, check["seconds"]) for name, check in checks.items()))' \

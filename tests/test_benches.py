@@ -22,7 +22,7 @@ import waveforms  # noqa: E402
 from decktext import parse_pwl  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "designs" / "lcosc_sky130.toml"
+DESIGN = ROOT / "tests" / "cases" / "hand_sized_sky130.toml"
 
 
 # input noise near the tt figures, so decks render without ngspice

@@ -173,12 +173,12 @@ def test_prediction_holds_the_intended_mode_and_its_sense(model):
 
 def test_binding_rows_pick_the_worst_corner_and_mark_a_miss(model):
     limits = core.read_limits("sky130")
-    rows = [{"corner": "tt", "crossing": False, "cs_pf": 5.838, "margin_extracted": 3.0, "t90_ns": 9.0,
-             "idd_ma": 2.0, "amplitude_v": 1.0},
-            {"corner": "ss_hot", "crossing": False, "cs_pf": 5.838, "margin_extracted": 1.99, "t90_ns": 10.0,
-             "idd_ma": 2.1, "amplitude_v": 1.1},
-            {"corner": "ss_cold", "crossing": True, "cs_pf": 5.838, "margin_extracted": 1.0, "t90_ns": 50.0,
-             "idd_ma": 1.0, "amplitude_v": 0.3}]
+    rows = [{"corner": "tt", "crossing": False, "cs_pf": 5.838, "margin_extracted": 3.0, "t90_extracted_ns": 9.0,
+             "idd_ma": 2.0, "amplitude_extracted_v": 1.0},
+            {"corner": "ss_hot", "crossing": False, "cs_pf": 5.838, "margin_extracted": 1.99, "t90_extracted_ns": 10.0,
+             "idd_ma": 2.1, "amplitude_extracted_v": 1.1},
+            {"corner": "ss_cold", "crossing": True, "cs_pf": 5.838, "margin_extracted": 1.0, "t90_extracted_ns": 50.0,
+             "idd_ma": 1.0, "amplitude_extracted_v": 0.3}]
     bound = {entry["spec"]["name"]: entry for entry in core.binding(limits, rows, 1.2e-6)}
     assert bound["start_margin"]["row"]["corner"] == "ss_hot" and bound["start_margin"]["missed"]
     assert bound["start_margin_mc"]["row"]["corner"] == "tt" and not bound["start_margin_mc"]["missed"]

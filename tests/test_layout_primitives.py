@@ -142,14 +142,21 @@ def test_finger_count_and_length_follow_the_design_file(design, kit):
     assert lengths.count(0.6) == changed["devices"]["mt"]["fingers"] + changed["devices"]["md"]["fingers"] + 2
 
 
-def test_tail_of_unlike_fingers_keeps_every_finger(design, kit):
+@pytest.mark.parametrize("mt_w, md_w", [(6.0, 3.0), (6.0, 6.0)])
+def test_tail_of_unlike_or_like_fingers_keeps_every_finger(design, kit, mt_w, md_w):
+    # 6 and 3 um are widths no other device of the design has, so each height counts one role
     changed = copy.deepcopy(design)
-    changed["devices"]["mt"]["finger_w_um"] = design["devices"]["mt"]["finger_w_um"] / 2
+    changed["devices"]["mt"]["finger_w_um"] = mt_w
+    changed["devices"]["md"]["finger_w_um"] = md_w
     sheet = build(changed, kit)
     expected = sum(device["fingers"] * len(device["names"]) for device in changed["devices"].values())
     assert gates(sheet).count() == expected + DUMMIES
     heights = [um(polygon.bbox().height()) for polygon in gates(sheet).each()]
-    assert heights.count(changed["devices"]["mt"]["finger_w_um"]) == changed["devices"]["mt"]["fingers"] + 2
+    mt, md = changed["devices"]["mt"]["fingers"], changed["devices"]["md"]["fingers"]
+    if mt_w == md_w:
+        assert heights.count(mt_w) == mt + md + 2
+    else:
+        assert heights.count(mt_w) == mt + 2 and heights.count(md_w) == md
 
 
 # ------------------------------------------------------------------------------

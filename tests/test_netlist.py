@@ -97,24 +97,30 @@ def test_missing_key_fails(design, table, key):
         check(broken)
 
 
-@pytest.mark.parametrize("band, message", [(None, "two numbers"), ([3.1], "two numbers"), ("3.1 5.2", "two numbers"),
-                                           ([3.1, "5.2"], "band_ghz"), ([0, 5.2], "above 0"),
-                                           ([4.16, 5.2], "must hold"), ([3.1, 4.14], "must hold"),
-                                           ([5.2, 3.1], "must hold")])
+# bands as offsets from the design's own f0 estimate
+@pytest.mark.parametrize("band, message", [(None, "two numbers"), ([-1.0], "two numbers"), ("3.1 5.2", "two numbers"),
+                                           ([-1.0, "5.2"], "band_ghz"), ("zero", "above 0"),
+                                           ([0.01, 1.0], "must hold"), ([-1.0, -0.01], "must hold"),
+                                           ([1.0, -1.0], "must hold")])
 def test_bad_band_fails(design, band, message):
     broken = copy.deepcopy(design)
+    f0 = design["design"]["f0_ghz"]
     if band is None:
         del broken["design"]["band_ghz"]
+    elif band == "zero":
+        broken["design"]["band_ghz"] = [0, f0 + 1.0]
+    elif isinstance(band, list):
+        broken["design"]["band_ghz"] = [f0 + value if isinstance(value, float) else value for value in band]
     else:
         broken["design"]["band_ghz"] = band
     with pytest.raises(DesignError, match=message):
         check(broken)
 
 
-@pytest.mark.parametrize("band", [[4.14, 5.2], [3.1, 4.16]])
+@pytest.mark.parametrize("band", [[-0.01, 1.0], [-1.0, 0.01]])
 def test_band_just_holds_the_estimate(design, band):
     changed = copy.deepcopy(design)
-    changed["design"]["band_ghz"] = band
+    changed["design"]["band_ghz"] = [design["design"]["f0_ghz"] + value for value in band]
     check(changed)
 
 

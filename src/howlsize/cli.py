@@ -17,6 +17,7 @@ from .tank import TankError
 from .kits import KitError, load_kit
 from .gmid import GmidError
 from .core import CoreError
+from .size import SizeError
 
 
 def design_path(kit):
@@ -104,6 +105,22 @@ def command_tank(options):
         print(f"wrote {shown(Path(written))}")
 
 
+def command_size(options):
+    import time
+
+    from . import size
+
+    started = time.process_time()
+    sizer = size.Sizer(options.kit)
+    result = sizer.run()
+    out = Path(options.out) if options.out else design_path(sizer.kit["name"])
+    text = size.design_text(sizer, result, f"howlsize size --kit {sizer.kit['name']}")
+    print(size.size_report(sizer, result))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"\nwrote {shown(out)} ({time.process_time() - started:.1f} s of processor time)")
+
+
 def command_gmid(options):
     from . import gmid
 
@@ -168,7 +185,8 @@ def main(argv=None):
                                  ("report", command_report, "print the design report"),
                                  ("gmid", command_gmid, "build the gm/ID tables, or look up one point"),
                                  ("predict", command_predict, "print the equations' figures at every corner"),
-                                 ("tank", command_tank, "print the tank and sensor figures")):
+                                 ("tank", command_tank, "print the tank and sensor figures"),
+                                 ("size", command_size, "size the core and write its design file")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--kit", default="sky130")
         sub.add_argument("--design", help="design file (default designs/lcosc_KIT.toml)")
@@ -182,6 +200,8 @@ def main(argv=None):
             sub.add_argument("--at", help="look up one point, as 'device=nmos L=0.15 vgs=0.8 vds=0.9 vsb=0'")
             sub.add_argument("--jobs", type=int, help="ngspice runs side by side (default: the processors)")
             sub.add_argument("--folder", help="table folder (default build/gmid/KIT)")
+        if name == "size":
+            sub.add_argument("--out", help="design file to write (default designs/lcosc_KIT.toml)")
         if name == "tank":
             sub.add_argument("--gate-us", type=float, default=500.0,
                              help="counter gate time in us (default half the 1 ms sample period)")
@@ -189,7 +209,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         options.function(options)
-    except (KitError, DesignError, BenchError, KickError, SpiceError, TankError, GmidError, CoreError) as error:
+    except (KitError, DesignError, BenchError, KickError, SpiceError, TankError, GmidError, CoreError, SizeError) as error:
         print(f"howlsize: {error}", file=sys.stderr)
         return 2
     return 0

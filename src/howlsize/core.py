@@ -7,12 +7,14 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 from scipy.optimize import brentq
 
 from . import ROOT
 from . import tank as tanks
 from .design import cfix_pf
 from .gmid import GmidError, Tables
+from .gmid import lagrange_weights as lagrange
 from .kits import load_kit
 
 BOLTZMANN = 1.380649e-23
@@ -24,16 +26,20 @@ GAMMA = 1.0
 # the envelope is read at this share of its final amplitude
 T90_LEVEL = 0.9
 
-# prediction name of each specification figure, and whether the least or the greatest is worst
+# prediction name of each specification figure, and whether the least or the greatest is worst;
+# the specification is judged on the extracted layout, so each figure is the extracted view's
 FIGURES = {
     "smallsignal.gneg_over_gtank": ("margin_extracted", "least"),
-    "startup.t90_ns":              ("t90_ns", "greatest"),
+    "startup.t90_ns":              ("t90_extracted_ns", "greatest"),
     "steady.idd_ma":               ("idd_ma", "greatest"),
-    "steady.vdiff_pk_v":           ("amplitude_v", "least"),
+    "steady.vdiff_pk_v":           ("amplitude_extracted_v", "least"),
     "standby.ileak_ua":            ("ileak_ua", "greatest"),
 }
 
 SOLVE_TOLERANCE_V = 1e-6
+
+# step of the diode curves that the bias and the PMOS pair are read back from
+DIODE_STEP_V = 0.01
 
 
 class CoreError(Exception):
@@ -115,7 +121,10 @@ class Device:
 # -------------------------------------------------------------------- core ----
 
 class Core:
-    def __init__(self, design, tables=None, tank=None, gate_r=None):
+    """The equations of one design. `curves` may be shared between designs of one kit,
+    as the sizer does, since a diode curve depends only on a device's L, width and corner."""
+
+    def __init__(self, design, tables=None, tank=None, gate_r=None, port_cap_f=None, curves=None):
         self.design = design
         self.kit = load_kit(design["design"]["kit"])
         self.tables = tables or Tables(self.kit["name"])
@@ -125,32 +134,60 @@ class Core:
         self.cfix_f = cfix_pf(design, self.kit) * 1e-12
         self.devices = {role: Device(self.tables, self.kit, design, role) for role in design["devices"]}
         self.gate_r = gate_r if gate_r is not None else gate_resistance(self.kit, design)
+        self.port_cap_f = port_cap_f if port_cap_f is not None else port_capacitance(self.kit)
+        self.curves = curves if curves is not None else {}
 
     def scaled(self):
         return [device for device in self.devices.values() if device.scale != 1.0]
 
     # ----------------------------------------------------------- DC point -----
 
+    def diode(self, role, corner, current, what):
+        """VGS of a role's device with its gate on its drain, carrying a current.
+
+        The current of one finger is read on a 10 mV grid up to the supply, once per
+        device length, width and corner, and the voltage is read back by cubic
+        interpolation in log(I). Returns None above the current at the full supply.
+        """
+        device = self.devices[role]
+        key = (device.kind, device.l_um, device.table_w_um, corner.process, corner.temp, corner.vdd)
+        if key not in self.curves:
+            grid = np.arange(1, int(round(corner.vdd / DIODE_STEP_V)) + 1) * DIODE_STEP_V
+            try:
+                currents = np.array([self.tables.lookup(device.kind, "id", L=device.l_um, vgs=v, vds=v,
+                                                        w=device.table_w_um, corner=corner.process, temp=corner.temp)
+                                     for v in grid])
+            except GmidError as failure:
+                raise CoreError(f"{what}: {failure}") from None
+            if not np.all(currents > 0) or not np.all(np.diff(currents) > 0):
+                raise CoreError(f"{what}: the {device.kind} diode current does not rise with its voltage")
+            self.curves[key] = (grid, np.log(currents))
+        grid, log_id = self.curves[key]
+        target = math.log(current / (device.fingers * device.scale))
+        if target > log_id[-1]:
+            return None
+        if target < log_id[0]:
+            raise CoreError(f"{what}: {current:.3g} A is below the current at {grid[0]:g} V")
+        index = int(np.searchsorted(log_id, target))
+        nodes = list(range(min(max(index - 2, 0), len(grid) - 4), min(max(index - 2, 0), len(grid) - 4) + 4))
+        weights = lagrange(log_id[nodes], target)
+        return float(np.dot(weights, grid[nodes]))
+
     def bias(self, corner):
         """The diode MD's gate voltage at the reference current; the pass gate adds no drop."""
-        md = self.devices["md"]
-
-        def error(vgs):
-            return math.log(max(md("id", corner, vgs, vgs), 1e-30)) - math.log(self.iref)
-
-        return solve(error, 0.05, corner.vdd, "MD at the reference current")
+        vb = self.diode("md", corner, self.iref, "MD at the reference current")
+        if vb is None:
+            raise CoreError(f"MD at the reference current: {self.iref * 1e6:.4g} uA needs more than {corner.vdd:g} V")
+        return vb
 
     def stack(self, corner, vg):
         """Tail and pair solved together at the symmetric point, MT at its own drain voltage."""
-        mt, mn, mp = self.devices["mt"], self.devices["mn"], self.devices["mp"]
+        mt, mn = self.devices["mt"], self.devices["mn"]
         vdd = corner.vdd
         vsb_max = self.tables.table("nmos", mn.table_w_um, corner.process, corner.temp).axes["vsb"][-1]
 
         def pmos_vsg(current):
-            if mp("id", corner, vdd, vdd) < current:
-                return None
-            return solve(lambda vsg: math.log(max(mp("id", corner, vsg, vsg), 1e-30)) - math.log(current),
-                         0.0, vdd, "the PMOS pair at half the tail current")
+            return self.diode("mp", corner, current, "the PMOS pair at half the tail current")
 
         def error(vtail):
             tail = mt("id", corner, vg, vtail)
@@ -171,8 +208,12 @@ class Core:
         point = self.stack(corner, vb)
         mt = self.devices["mt"]
         vdsat = mt("vdsat", corner, vb, point["vtail_v"])
+        # In steady oscillation the swing lifts the tail node at least to MT's
+        # saturation voltage, so MT in triode at the DC point carries its knee current.
+        oscillating = mt("id", corner, vb, max(point["vtail_v"], vdsat))
         point.update(vb_v=vb, vdsat_t_v=vdsat, spare_v=point["vtail_v"] - vdsat,
-                     region="saturation" if point["vtail_v"] >= vdsat else "triode")
+                     region="saturation" if point["vtail_v"] >= vdsat else "triode",
+                     i_tail_osc_a=max(oscillating, point["i_tail_a"]))
         return point
 
     # ------------------------------------------------------- small signal -----
@@ -204,42 +245,73 @@ class Core:
 
     # -------------------------------------------------------- predictions -----
 
-    def predict(self, corner, cs_f, point=None):
+    def predict(self, corner, cs_f, point=None, values=None):
+        """Figures of the schematic, and of the extracted layout with R_g and the port capacitance.
+
+        The schematic view has no gate resistance and only Cfix and the devices across
+        the port. The extracted view, whose keys end in _extracted, adds the layout's
+        capacitance across the port and the pair's gate resistance, as the sign-off sees them.
+        """
         point = point or self.dc(corner)
-        values = self.small_signal(corner, point)
+        # the small-signal values depend on the DC point alone, so both sensor ends may share them
+        values = values or self.small_signal(corner, point)
         parallel = self.cfix_f + values["c_core_f"]
-        modes = {mode.name: mode for mode in tanks.modes(self.tank, cs_f, parallel)}
-        if self.mode not in modes:
-            raise CoreError(f"the tank has no {self.mode} mode at Cs = {cs_f * 1e12:.4g} pF")
+        schematic = self.modes(cs_f, parallel)
+        extracted = self.modes(cs_f, parallel + self.port_cap_f)
         zero = {"nmos": 0.0, "pmos": 0.0}
 
         growth = {}
-        for name, mode in modes.items():
+        for name, mode in extracted.items():
             g_neg = self.conductance(values, mode.f0_hz, self.gate_r)
             growth[name] = {"f0_hz": mode.f0_hz, "ratio": g_neg / mode.g_tank_s,
                             "rate_per_s": (g_neg - mode.g_tank_s) / (2 * mode.c_eff_f)}
         dominant = max(growth, key=lambda name: growth[name]["rate_per_s"])
-        mode = modes[self.mode]
 
-        g_neg_schematic = self.conductance(values, mode.f0_hz, zero)
-        g_neg = self.conductance(values, mode.f0_hz, self.gate_r)
-        tail = point["i_tail_a"]
-        current_limit = 4 / math.pi * tail * mode.rp_ohm
+        mode, mode_x = schematic[self.mode], extracted[self.mode]
+        g_neg = self.conductance(values, mode.f0_hz, zero)
+        g_neg_x = self.conductance(values, mode_x.f0_hz, self.gate_r)
+        tail = point["i_tail_osc_a"]
         voltage_limit = corner.vdd - max(point["vdsat_t_v"], 0.0) - values["vov_n_v"] - values["vov_p_v"]
-        amplitude = min(current_limit, voltage_limit)
+        current_limit = 4 / math.pi * tail * mode.rp_ohm
+        current_limit_x = 4 / math.pi * tail * mode_x.rp_ohm
+        amplitude, amplitude_x = min(current_limit, voltage_limit), min(current_limit_x, voltage_limit)
 
         figures = {
             "f0_ghz": mode.f0_hz / 1e9, "g_tank_ms": mode.g_tank_s * 1e3, "rp_ohm": mode.rp_ohm,
             "c_eff_pf": mode.c_eff_f * 1e12, "c_core_pf": values["c_core_f"] * 1e12,
-            "gneg_ms": g_neg_schematic * 1e3, "gneg_extracted_ms": g_neg * 1e3,
+            "gneg_ms": g_neg * 1e3,
             "margin": margin(values["gm_n"], values["gm_p"], values["gds_n"], values["gds_p"], mode.g_tank_s),
-            "margin_extracted": g_neg / mode.g_tank_s,
             "amplitude_v": amplitude, "amplitude_current_v": current_limit, "amplitude_voltage_v": voltage_limit,
+            "f0_extracted_ghz": mode_x.f0_hz / 1e9, "g_tank_extracted_ms": mode_x.g_tank_s * 1e3,
+            "rp_extracted_ohm": mode_x.rp_ohm, "gneg_extracted_ms": g_neg_x * 1e3,
+            "margin_extracted": g_neg_x / mode_x.g_tank_s, "amplitude_extracted_v": amplitude_x,
             "idd_ma": (tail + self.iref) * 1e3,
             "dominant": dominant, "growth": growth,
         }
         figures.update(self.startup(corner, point, values, mode, g_neg, amplitude))
+        figures.update({extracted_name(key): value for key, value in
+                        self.startup(corner, point, values, mode_x, g_neg_x, amplitude_x).items()})
         return figures
+
+    def port_capacitance_for(self, corner, cs_f, f0_hz):
+        """The capacitance across the port that puts the intended mode at a measured f0, for the calibration."""
+        parallel = self.cfix_f + self.small_signal(corner, self.dc(corner))["c_core_f"]
+
+        def error(extra_pf):
+            return self.modes(cs_f, parallel + extra_pf * 1e-12)[self.mode].f0_hz - f0_hz
+
+        if not error(0.0) > 0:
+            raise CoreError(f"the schematic's f0 already lies at or below {f0_hz / 1e9:.4g} GHz")
+        try:
+            return brentq(error, 0.0, 5.0, xtol=1e-6) * 1e-12
+        except ValueError:
+            raise CoreError(f"no capacitance up to 5 pF puts f0 at {f0_hz / 1e9:.4g} GHz") from None
+
+    def modes(self, cs_f, parallel_f):
+        found = {mode.name: mode for mode in tanks.modes(self.tank, cs_f, parallel_f)}
+        if self.mode not in found:
+            raise CoreError(f"the tank has no {self.mode} mode at Cs = {cs_f * 1e12:.4g} pF")
+        return found
 
     def startup(self, corner, point, values, mode, g_neg, amplitude):
         if not g_neg > mode.g_tank_s:
@@ -278,6 +350,12 @@ class Core:
         return total
 
 
+def extracted_name(key):
+    """The extracted view's key of a figure: t90_ns gives t90_extracted_ns."""
+    stem, unit = key.rsplit("_", 1)
+    return f"{stem}_extracted_{unit}"
+
+
 def margin(gm_n, gm_p, gds_n, gds_p, g_tank):
     """The start margin: the pair's net negative conductance over the tank's loss."""
     if not g_tank > 0:
@@ -296,6 +374,11 @@ def solve(error, low, high, what):
         return brentq(error, low, high, xtol=SOLVE_TOLERANCE_V)
     except GmidError as failure:
         raise CoreError(f"{what}: {failure}") from None
+
+
+def port_capacitance(kit):
+    """The differential capacitance that the extracted layout adds across the tank port, from the kit's calibration."""
+    return kit.get("extracted", {}).get("port_cap_pf", 0.0) * 1e-12
 
 
 def gate_resistance(kit, design):

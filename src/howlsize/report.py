@@ -31,21 +31,22 @@ def design_report(kit, design, path):
 
 PREDICTED = (
     # heading, key, format, width
-    ("f0 GHz",    "f0_ghz",            ".3f", 8),
-    ("Rp ohm",    "rp_ohm",            ".0f", 7),
-    ("C_eff pF",  "c_eff_pf",          ".3f", 9),
-    ("Gneg mS",   "gneg_ms",           ".2f", 8),
-    ("margin",    "margin",            ".2f", 7),
-    ("margin Rg", "margin_extracted",  ".2f", 10),
-    ("tau ns",    "tau_ns",            ".3f", 7),
-    ("t90 ns",    "t90_ns",            ".2f", 7),
-    ("A V",       "amplitude_v",       ".3f", 7),
-    ("idd mA",    "idd_ma",            ".3f", 7),
+    ("f0 GHz",    "f0_ghz",                 ".3f", 8),
+    ("Rp ohm",    "rp_ohm",                 ".0f", 7),
+    ("C_eff pF",  "c_eff_pf",               ".3f", 9),
+    ("Gneg mS",   "gneg_ms",                ".2f", 8),
+    ("margin",    "margin",                 ".2f", 7),
+    ("f0 ext",    "f0_extracted_ghz",       ".3f", 8),
+    ("margin ext", "margin_extracted",      ".2f", 11),
+    ("tau ext",   "tau_extracted_ns",       ".3f", 8),
+    ("t90 ext",   "t90_extracted_ns",       ".2f", 8),
+    ("A ext V",   "amplitude_extracted_v",  ".3f", 8),
+    ("idd mA",    "idd_ma",                 ".3f", 7),
 )
 
 # the specification figure each column is judged by
-JUDGED = {"margin_extracted": "smallsignal.gneg_over_gtank", "t90_ns": "startup.t90_ns",
-          "amplitude_v": "steady.vdiff_pk_v", "idd_ma": "steady.idd_ma"}
+JUDGED = {"margin_extracted": "smallsignal.gneg_over_gtank", "t90_extracted_ns": "startup.t90_ns",
+          "amplitude_extracted_v": "steady.vdiff_pk_v", "idd_ma": "steady.idd_ma"}
 
 
 def limit_text(spec):
@@ -58,8 +59,10 @@ def prediction_report(model, limits, points, rows, bound, corner_list):
     lines = [f"Predictions of lcosc_core on {kit['name']}, {design['design']['mode']} mode, from the gm/ID tables "
              f"and the tank equations", ""]
     gate = ", ".join(f"{kind} {value:.1f} ohm" for kind, value in model.gate_r.items())
-    lines.append(f"gate resistance of each pair device in 'margin Rg': {gate}"
-                 + ("" if any(model.gate_r.values()) else " (no calibration for this kit, so equal to 'margin')"))
+    lines.append(f"the 'ext' columns are the extracted view: gate resistance of each pair device {gate}, and "
+                 f"{model.port_cap_f * 1e12:.3f} pF of layout capacitance across the port"
+                 + ("" if any(model.gate_r.values()) or model.port_cap_f else
+                    " (no calibration for this kit, so equal to the schematic's)"))
     for device in model.scaled():
         lines.append(f"{device.role.upper():<7} {device.finger_w_um:g} um fingers read from the {device.table_w_um:g} um "
                      f"table, scaled by {device.scale:g}")

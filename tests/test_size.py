@@ -1,0 +1,220 @@
+# ------------------------------------------------------------------------------
+# test_size.py : the sizer's rows, steps, cap, file and failures
+# ------------------------------------------------------------------------------
+
+import copy
+import math
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from howlsize import cli, size
+from howlsize.core import read_limits
+from howlsize.design import check, load_design
+from howlsize.kits import KitError, load_kit
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "designs" / "lcosc_sky130.toml"
+MARGINS = {"start_margin": 1.2, "startup_time": 2.0, "core_current": 1.2, "tank_amplitude": 1.15,
+           "disabled_leakage": 10.0}
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit("sky130")
+
+
+@pytest.fixture(scope="module")
+def limits():
+    return read_limits("sky130")
+
+
+@pytest.fixture(scope="module")
+def sizer():
+    return size.Sizer("sky130")
+
+
+def row(name, limits):
+    return next(entry for entry in size.rows_of(limits, MARGINS) if entry.name == name)
+
+
+# ------------------------------------------------------------------ rows -------
+def test_a_figure_just_past_a_min_row_misses(limits):
+    margin = row("start_margin", limits)
+    assert margin.target == pytest.approx(2.4)
+    assert margin.holds(2.4) and not margin.holds(2.3999)
+    assert margin.shortfall(2.4) == 0 and margin.shortfall(2.0) == pytest.approx(0.2)
+
+
+def test_a_figure_just_past_a_max_row_misses(limits):
+    current = row("core_current", limits)
+    assert current.target == pytest.approx(4 / 1.2)
+    assert current.holds(4 / 1.2) and not current.holds(4 / 1.2 + 1e-4)
+    assert current.shortfall(4.0) == pytest.approx(0.2)
+
+
+def test_nan_never_holds(limits):
+    assert not row("tank_amplitude", limits).holds(math.nan)
+    assert row("tank_amplitude", limits).shortfall(math.nan) == math.inf
+
+
+def test_every_judged_row_needs_a_design_margin(limits):
+    missing = dict(MARGINS)
+    del missing["tank_amplitude"]
+    with pytest.raises(size.SizeError, match="tank_amplitude"):
+        size.rows_of(limits, missing)
+
+
+@pytest.mark.parametrize("factor", [0.9, "1.2", True, None])
+def test_a_garbled_design_margin_fails(limits, factor):
+    with pytest.raises(size.SizeError, match="start_margin"):
+        size.rows_of(limits, dict(MARGINS, start_margin=factor))
+
+
+def test_a_sampled_row_without_its_nominal_row_fails(limits):
+    cut = copy.deepcopy(limits)
+    cut["spec"] = [spec for spec in cut["spec"] if spec["name"] != "start_margin"]
+    with pytest.raises(size.SizeError, match="start_margin_mc"):
+        size.rows_of(cut, MARGINS)
+
+
+def test_stretch_and_sampled_rows_are_not_judged_twice(limits):
+    names = [entry.name for entry in size.rows_of(limits, MARGINS)]
+    assert names == ["start_margin", "startup_time", "core_current", "tank_amplitude", "disabled_leakage"]
+
+
+# --------------------------------------------------------- binding corner -------
+def test_unequal_corner_figures_give_one_binding_corner_in_both_orders(limits):
+    rows = size.rows_of(limits, MARGINS)
+    found = [{"corner": "tt", "cs_pf": 5.838, "margin_extracted": 3.4, "t90_extracted_ns": 8.0, "idd_ma": 1.9,
+              "amplitude_extracted_v": 0.86, "ileak_ua": 2e-5},
+             {"corner": "ss_cold", "cs_pf": 5.838, "margin_extracted": 2.4, "t90_extracted_ns": 16.0, "idd_ma": 1.7,
+              "amplitude_extracted_v": 0.76},
+             {"corner": "ff_hot", "cs_pf": 6.206, "margin_extracted": 3.2, "t90_extracted_ns": 8.1, "idd_ma": 2.05,
+              "amplitude_extracted_v": 0.97}]
+    wanted = {"start_margin": "ss_cold", "startup_time": "ss_cold", "core_current": "ff_hot",
+              "tank_amplitude": "ss_cold", "disabled_leakage": "tt"}
+    for order in (found, list(reversed(found))):
+        bound = {entry.name: where["corner"] for entry, where in size.binding_corners(rows, order)}
+        assert bound == wanted
+
+
+def test_a_row_with_no_figure_fails(limits):
+    with pytest.raises(size.SizeError, match="start_margin"):
+        size.binding_corners(size.rows_of(limits, MARGINS), [{"corner": "tt", "cs_pf": 5.838}])
+
+
+# ------------------------------------------------------------ finger cap -------
+def test_a_finger_count_just_over_the_cap_is_refused(kit):
+    design = load_design(DESIGN)
+    spare = kit["layout"]["max_fingers"] - size.drawn_fingers(design, kit)
+    assert spare >= 0
+    at_cap = copy.deepcopy(design)
+    at_cap["devices"]["minv_n"]["fingers"] += spare
+    assert size.check_fingers(at_cap, kit) == kit["layout"]["max_fingers"]
+    over = copy.deepcopy(at_cap)
+    over["devices"]["minv_n"]["fingers"] += 1
+    with pytest.raises(size.SizeError, match="over the kit's cap"):
+        size.check_fingers(over, kit)
+
+
+def test_the_search_never_steps_over_the_cap(sizer):
+    sizes = sizer.start()
+    for variable in size.VARIABLES:
+        for direction in (-1, 1):
+            candidate, problem = sizer.step(sizes, variable, direction)
+            if candidate is not None:
+                assert size.drawn_fingers(sizer.design(candidate, 100.0), sizer.kit) <= sizer.kit["layout"]["max_fingers"]
+            else:
+                assert problem
+
+
+def test_steps_keep_the_pair_in_fours_and_a_trade_adds_no_fingers(sizer):
+    sizes = size.Sizes(14.0, (0.15, 8.0, 12), (0.15, 8.0, 16), (0.2, 8.0, 16), 2, 4.0)
+    up = sizer.neighbour(sizes, "mn_fingers", 1)
+    assert up.mn == (0.15, 8.0, 16)
+    trade = sizer.neighbour(sizes, "mn_from_mt", 1)
+    assert trade.mn[2] == 16 and trade.mt[2] == 8
+    before = size.drawn_fingers(sizer.design(sizes, 100.0), sizer.kit)
+    assert size.drawn_fingers(sizer.design(trade, 100.0), sizer.kit) == before
+    assert sizer.neighbour(sizes, "mn_l_um", -1) is None
+    assert sizer.step(sizes, "mn_l_um", -1)[1] == "end of its list"
+
+
+def test_invalid_sizes_are_named(sizer):
+    sizes = size.Sizes(14.0, (0.15, 8.0, 12), (0.15, 8.0, 16), (0.2, 8.0, 16), 2, 4.0)
+    assert "grid" in sizer.invalid(size.Sizes(14.002, sizes.mn, sizes.mp, sizes.mt, 2, 4.0))
+    assert "finger width" in sizer.invalid(size.Sizes(14.0, (0.15, 6.0, 12), sizes.mp, sizes.mt, 2, 4.0))
+    assert "multiple of 4" in sizer.invalid(size.Sizes(14.0, (0.15, 8.0, 10), sizes.mp, sizes.mt, 2, 4.0))
+    assert "lies outside" in sizer.invalid(size.Sizes(30.5, sizes.mn, sizes.mp, sizes.mt, 2, 4.0))
+    assert "MD" in sizer.invalid(size.Sizes(14.0, sizes.mn, sizes.mp, sizes.mt, 2, 16.0))
+
+
+# ------------------------------------------------------------- the search -------
+def test_the_committed_reference_current_is_the_least_that_holds(sizer):
+    design = load_design(DESIGN)
+    devices = design["devices"]
+    sizes = size.Sizes(design["cfix"]["w_um"], *((devices[role]["l_um"], devices[role]["finger_w_um"],
+                                                  devices[role]["fingers"]) for role in ("mn", "mp", "mt")),
+                       devices["md"]["fingers"], devices["md"]["finger_w_um"])
+    iref = design["bias"]["iref_ua"]
+    assert sizer.judge(sizer.design(sizes, iref))[0].holds
+    below, _ = sizer.judge(sizer.design(sizes, iref - sizer.iref_step))
+    assert not below.holds and below.failed[0] in ("start_margin", "tank_amplitude", "startup_time")
+
+
+def test_a_limit_out_of_reach_names_the_row_and_writes_no_file(tmp_path, limits, kit, monkeypatch):
+    # 0.6 V of amplitude asked with at most 1 mA of supply current, which cannot give it
+    tight = copy.deepcopy(limits)
+    for spec in tight["spec"]:
+        if spec["name"] == "core_current":
+            spec["max"] = 1.0
+    real = size.Sizer
+    with pytest.raises(size.SizeError, match="no design meets the row (core_current|tank_amplitude|start_margin)"):
+        real("sky130", limits=tight, passes=1).run()
+
+    out = tmp_path / "lcosc_sky130.toml"
+    monkeypatch.setattr(size, "Sizer", lambda kit_name: real(kit_name, limits=tight, passes=1))
+    assert cli.main(["size", "--kit", "sky130", "--out", str(out)]) == 2
+    assert not out.exists()
+
+
+def test_nokit_fails(tmp_path, capsys):
+    with pytest.raises(KitError, match="nokit"):
+        size.Sizer("nokit")
+    assert cli.main(["size", "--kit", "nokit", "--out", str(tmp_path / "x.toml")]) == 2
+    assert "nokit" in capsys.readouterr().err
+    assert not (tmp_path / "x.toml").exists()
+
+
+def test_a_kit_without_a_size_section_fails(monkeypatch):
+    kit = dict(load_kit("sky130"))
+    del kit["size"]
+    monkeypatch.setattr(size, "load_kit", lambda name: kit)
+    with pytest.raises(size.SizeError, match=r"\[size\]"):
+        size.Sizer("sky130")
+
+
+# ------------------------------------------------------------ design file -------
+def test_the_committed_file_reads_back_as_a_design():
+    text = DESIGN.read_text()
+    assert "Generated by `howlsize size --kit sky130`" in text
+    design = tomllib.loads(text)
+    check(design)
+    for corner in ("tt", "ss_hot", "ff_cold", "sf", "fs", "ss_cold", "ff_hot"):
+        assert {"margin", "t90_ns", "amplitude_v", "idd_ma"} <= set(design["predicted"][corner])
+        assert {"margin", "amplitude_v"} <= set(design["halved"][corner])
+    assert {key: value for key, value in design["margins"].items() if key != "rules"} == MARGINS
+    assert design["margins"]["rules"] == {"mode": "upper", "f0_band_ghz": [2.5, 4.0]}
+
+
+@pytest.mark.parametrize("value, text", [(2, "2"), (2.0, "2.0"), (0.25, "0.25"), (1234567.0, "1.235e+06"),
+                                         (True, "true"), ("a\"b", '"a\\"b"'), ([1.0, 2], "[1.0, 2]")])
+def test_toml_values(value, text):
+    assert size.toml_value(value) == text
+
+
+def test_a_value_toml_cannot_hold_fails():
+    with pytest.raises(size.SizeError):
+        size.toml_value({"a": 1})
