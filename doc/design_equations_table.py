@@ -1,8 +1,12 @@
 # ------------------------------------------------------------------------------
 # design_equations_table.py : predictions beside a sign-off run, as Markdown
 # ------------------------------------------------------------------------------
-# .venv/bin/python doc/design_equations_table.py [VALUES_CSV]   prints the table
-# of section 4 of the note *Design equations of lcosc_core*
+# .venv/bin/python doc/design_equations_table.py [--design FILE] [VALUES_CSV]
+# prints the equations' extracted view of a design (default the committed SKY130
+# design) beside a sign-off run's figures; it made the tables of the notes
+# *Design equations of lcosc_core* (section 5, an earlier version of this script,
+# before the extracted view held the port capacitance) and *Sizing lcosc_core on
+# SKY130* (section 3)
 
 import csv
 import sys
@@ -13,8 +17,8 @@ from howlsize.design import load_design
 
 ROOT = Path(__file__).resolve().parents[1]
 VALUES = ROOT / "build" / "signoff" / "lcosc_sky130" / "spec" / "values.csv"
-ROWS = (("start_margin", "margin_extracted", "{:.2f}"), ("startup_time", "t90_ns", "{:.1f}"),
-        ("tank_amplitude", "amplitude_v", "{:.3f}"), ("core_current", "idd_ma", "{:.2f}"))
+ROWS = (("start_margin", "margin_extracted", "{:.2f}"), ("startup_time", "t90_extracted_ns", "{:.1f}"),
+        ("tank_amplitude", "amplitude_extracted_v", "{:.3f}"), ("core_current", "idd_ma", "{:.2f}"))
 
 
 def signed_off(path):
@@ -29,8 +33,14 @@ def signed_off(path):
 
 
 def main(arguments):
+    design = ROOT / "designs" / "lcosc_sky130.toml"
+    if arguments[:1] == ["--design"]:
+        if len(arguments) < 2:
+            print("usage: design_equations_table.py [--design FILE] [VALUES_CSV]", file=sys.stderr)
+            return 2
+        design, arguments = Path(arguments[1]), arguments[2:]
     values = signed_off(arguments[0] if arguments else VALUES)
-    model = core.Core(load_design(ROOT / "designs" / "lcosc_sky130.toml"))
+    model = core.Core(load_design(design))
     corners = core.corners(model.kit, core.read_limits("sky130"), crossings=False)
     cs_values = tuple(model.tank["sensor"][key] * 1e-12 for key in ("cs_min_pf", "cs_max_pf"))
     _, rows = core.predictions(model, corners, cs_values)

@@ -9,8 +9,8 @@ The plan's design review holds seventeen findings. Findings 1 to 12 came from
 the review made before any design work, and findings 13 to 17 from the review of
 the plan as revised after the first SKY130 sign-off. A further case, found on a
 second reading of the plan, stands as finding 18, findings 19 to 21 were found
-while the gm/ID tables were built, and findings 22 to 24 while the design
-equations were written. Each finding is listed below
+while the gm/ID tables were built, findings 22 to 24 while the design
+equations were written, and findings 25 and 26 while the sizer was built. Each finding is listed below
 with the case that fails, its severity, the fix taken or the reason for none, and
 the test or run that covers it. Where that test or run is not built yet, the row
 names the open item in ``signoff/pending`` that holds it.
@@ -29,15 +29,17 @@ names the open item in ``signoff/pending`` that holds it.
        triode, so the tail current falls well short of N x I_ref.
      - high
      - The tail is switched at its gate with no switch in the current path, and
-       MT and MD share vss. The SKY130 pair was widened and MT lengthened to
-       0.3 um so MT stays in saturation at every corner of the specification.
+       MT and MD share vss. The sized SKY130 core keeps MT in saturation at
+       every corner of the specification (36 mV to spare at ss_hot, 38 mV at
+       sf), and at ss, -40 C, where it is in triode, every row still holds.
      - The opinfo bench (an ``.op`` of the schematic) at ss_hot and ff_cold,
        which prints v(tail), MT's current and its saturation voltage, and the
        smallsignal bench, which prints v(tail) on the extracted netlist. The
        DC-stack solver of ``howlsize predict``, held against an ``.op`` of the
        schematic at sf and at ss, -40 C within 0.5% in the tail current
-       (``tests/test_core_runs.py``). The crossing runs are open under
-       ``howlsize:crossings:sky130``.
+       (``tests/test_core_runs.py``). The crossing runs of the sized core in the
+       note *lcosc_core on SKY130: runs at the crossings*, where MT is in triode
+       at ss, -40 C and every row is met.
    * - 2
      - Extracted start-up transients exceed the CI budget because a 10 ps noise
        step forces some 67,000 time points.
@@ -68,8 +70,10 @@ names the open item in ``signoff/pending`` that holds it.
      - medium
      - The design is never weakened to catch a fault. On the SKY130 core the
        halved tail lowers the extracted margin to 1.69 at ss_hot and the
-       amplitude to 0.40 V, so both rows catch it. The sizer will report the
-       halved-tail margin for later designs.
+       amplitude to 0.40 V, so both rows catch it. The sizer prints the
+       halved-tail margin and amplitude and writes them into the design file;
+       on the sized core they are predicted 2.02 to 2.39 and 0.44 to 0.49 V, and
+       the sign-off reads 1.71 and 0.370 V at worst, so both rows still catch it.
      - The ``tail_w_halved_margin`` and ``tail_w_halved_amplitude`` faults in
        every SKY130 sign-off. SG13G2 is open under
        ``howlsize:fault:tail_w_halved/sg13g2``.
@@ -148,8 +152,8 @@ names the open item in ``signoff/pending`` that holds it.
      - Each device is swept at every finger width the sizer may choose, each
        inside one bin, and the sizer never interpolates across widths.
      - The off-grid ``.op`` check of ``make gmid`` at a listed width, one finger
-       and four, on both kits. The sizer's own use of the widths is not built
-       yet (``howlsize:sizing:sky130``).
+       and four, on both kits. The sizer steps finger widths only through the
+       listed ones (``tests/test_size.py``).
    * - 15
      - The distributed gate-resistance formula gives a third of what Magic's
        extraction carries, so a predicted margin would be some 15% optimistic.
@@ -157,7 +161,8 @@ names the open item in ``signoff/pending`` that holds it.
      - The margin function takes R_g as an input, 0 against the schematic and
        calibrated once per kit from the extracted netlist.
      - The SKY130 calibration in the kit file, made by ``python -m
-       howlsize.gate`` from the extracted netlist (factors 3.65 and 3.60), with
+       howlsize.gate`` from the extracted netlist (factors 3.65 and 3.60 on the
+       first core, 3.665 and 3.68 on the sized one), with
        networks solved in closed form in ``tests/test_gate.py``. SG13G2 is open under
        ``howlsize:equations:core`` and the comparison under
        ``howlsize:compare:sky130``.
@@ -169,8 +174,8 @@ names the open item in ``signoff/pending`` that holds it.
        in saturation or triode, and every binding row must hold at the
        crossings instead of a saturation rule.
      - The crossing runs in the note *lcosc_core on SKY130: runs at the
-       crossings*. The extracted margin at ss_cold is still below 2, open under
-       ``howlsize:crossings:sky130``.
+       crossings*. On the sized core the extracted margin at ss_cold is 2.03,
+       the row that bound the sizer, and every crossing meets every row.
    * - 17
      - ngspice 45 refuses ``.noise`` under KLU, and ``[spice] options`` reach
        every deck, so a noise deck would void. The spec stage's own run counts
@@ -237,9 +242,11 @@ names the open item in ``signoff/pending`` that holds it.
        extracted margin is predicted 25% to 34% high on the first SKY130 core
        (3.88 against 3.04 at tt).
      - medium
-     - None yet. 0.30 pF more across the port reproduces the extracted f0 and
-       G_tank and brings the margin to 3.43. The comparison must hold each figure
-       within 20%.
+     - The extracted view holds 0.30 pF across the port from the kit file,
+       fitted to the first core's extracted f0; it puts the sized core's tt f0 at
+       3.961 GHz against 3.969 GHz extracted. The margin is still predicted 10%
+       to 18% high (0.85 to 0.91 of the view), which the sizer's design margin of
+       1.2 covers; the comparison must hold each figure within 20%.
      - Open under ``howlsize:compare:sky130``. The figures are in the note
        *Design equations of lcosc_core*.
    * - 24
@@ -251,3 +258,26 @@ names the open item in ``signoff/pending`` that holds it.
        tables hold no junction currents.
      - The failing case in ``tests/test_core_runs.py``, listed as
        ``howlsize:tests:core/leakage_against_standby``.
+   * - 25
+     - The equations hold no corner of the passives, so the extracted f0 spreads
+       from 3.84 GHz (ss_hot) to 4.08 GHz (ff_cold) on the sized core while the
+       equations put it at 3.96 GHz at both; the sizer's band of 2.5 to 4 GHz
+       from the plan holds in the equations' view only.
+     - low
+     - None. No row of the specification reads the frequency; the band serves
+       the next release's counter and prescaler, and the overshoot is 2.9% at
+       most (4.11 GHz at the ss, low R and C crossing).
+     - The note *Sizing lcosc_core on SKY130*, section 5, from the sign-off and
+       crossing runs.
+   * - 26
+     - With MT in triode at the DC point (ss, -40 C) the equations gave the
+       amplitude from the DC tail current, 0.48 V against 0.953 V extracted on
+       the first core, so the sizer would have chased a miss that is not there.
+     - medium
+     - The amplitude and the supply current read the tail current in
+       oscillation: at least MT's current at its saturation voltage. At ss,
+       -40 C the sized core's amplitude is predicted 0.761 V against 0.903 V
+       extracted; elsewhere the current is the DC point's, 11% to 15% below the
+       oscillating core's, inside the current's design margin.
+     - The sign-off and crossing figures in the note *Sizing lcosc_core on
+       SKY130*; the comparison is open under ``howlsize:compare:sky130``.

@@ -467,12 +467,16 @@ def window(axis, value, count=4):
 
 
 def lagrange_weights(nodes, x):
-    nodes = np.asarray(nodes, dtype=float)
-    differences = nodes[:, None] - nodes[None, :]
-    np.fill_diagonal(differences, 1.0)
-    factors = (x - nodes)[None, :] / differences
-    np.fill_diagonal(factors, 1.0)
-    return np.prod(factors, axis=1)
+    """Weights of the Lagrange polynomial through the nodes, at x; a plain loop, as the lists are short."""
+    nodes = [float(node) for node in nodes]
+    weights = []
+    for j, node in enumerate(nodes):
+        weight = 1.0
+        for k, other in enumerate(nodes):
+            if k != j:
+                weight *= (x - other) / (node - other)
+        weights.append(weight)
+    return np.array(weights)
 
 
 class Tables:

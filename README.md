@@ -24,8 +24,9 @@ below.
 
 Every size comes from the design file `designs/lcosc_KIT.toml`. The netlist, the
 testbenches and the layout are generated from it, and nothing is typed into them.
-The SKY130 design file of this release is sized from a hand calculation, set out
-in the note *lcosc_core on SKY130: hand sizing of the first pass*.
+The SKY130 design file is written by the sizer (section 5); the first, hand-sized
+core it replaced is set out in the note *lcosc_core on SKY130: hand sizing of the
+first pass*.
 
 ## 2. Testbenches
 
@@ -70,21 +71,35 @@ current, growth time and leakage with the limits above them and a mark on each
 miss. The equations and their one-point checks against ngspice are set out in
 the note *Design equations of lcosc_core*.
 
-## 5. Set-up
+## 5. Sizing
+
+`howlsize size --kit sky130` sizes the core from the tables and the equations'
+extracted view and writes `designs/lcosc_sky130.toml`, headed as generated, with
+the design margins it used, the predicted figures per corner and crossing, and
+the margin and amplitude with MT's width halved. It prints what bound each size,
+the supply current and the predicted figures against the limits. The search, its
+lists and the design margins live in the kit file's `[size]` section.
+`make design KIT=sky130` sizes and copies the result over the committed file;
+`make signoff` sizes into `build/sky130/design/` first, and sign-off's rebuilt
+check holds the committed file to that one. The search and the sized core are set
+out in the note *Sizing lcosc_core on SKY130*, and the crossings in *lcosc_core on
+SKY130: runs at the crossings*. SG13G2 is not sized yet.
+
+## 6. Set-up
 
 Two commands build and test the project from a clean clone.
 
     make demo      # builds the default SKY130 core and prints its design report
                    # and the tool's predictions
     make test      # builds both kits' gm/ID tables, prints the SKY130 tank and
-                   # predictions, signs off the SKY130 core, prints the open
-                   # items and runs pytest
+                   # predictions, sizes and signs off the SKY130 core, prints
+                   # the open items and runs pytest
 
 Both make their own Python venv in `.venv` with numpy, scipy, jinja2, matplotlib,
 klayout and pytest from PyPI. Every package named in the specification is served
 there, so none is replaced.
 
-## 6. Tools
+## 7. Tools
 
 The flow needs the tools below on PATH, and the kits under `PDK_ROOT`.
 
@@ -102,7 +117,7 @@ verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is listed in `signoff/pending`, which is the one list of what
 is still unmet.
 
-## 7. Layout of the repository
+## 8. Layout of the repository
 
 The folders are listed below.
 

@@ -64,6 +64,9 @@ grounded and 9.07 differential, against the paper's 6.1.
 **DC point.** MD sets the gate voltage vb at the reference current, and the
 pass gate adds no drop. MT's current is read at its own drain voltage, the tail
 voltage vtail, so it is the mirror's actual output in saturation or in triode.
+The gate voltages of MD and of the PMOS pair at a given current are read back
+from each device's diode curve (gate on drain), computed once per length, width
+and corner on a 10 mV grid and inverted by cubic interpolation in log(I).
 At the symmetric point each pair device carries half of it, the PMOS with
 VSG = VSD = vdd - vmid and the NMOS with VGS = VDS = vmid - vtail at
 VSB = vtail. vtail is solved with brentq on the log of the NMOS current against
@@ -83,10 +86,18 @@ R_g is 0 against schematic runs. Against extracted runs it is Magic's figure,
 calibrated once per kit from the extracted netlist of the built cell
 (`python -m howlsize.gate NETLIST`). Equal currents are fed into every finger's
 gate node, sunk at the port, and the network's dissipation gives the lumped
-R_g = (1ᵀ R 1)/n². On SKY130 this is 65.2 ohm for MN and 54.2 ohm for MP, 3.65
-and 3.60 times the W/(12 L) squares of a finger contacted at both ends at
-48.2 ohm per square. The kit file holds the two factors, so R_g scales with the
-finger width and count of any design. SG13G2 has no extracted cell yet.
+R_g = (1ᵀ R 1)/n². On the first SKY130 core this was 65.2 ohm for MN and
+54.2 ohm for MP, 3.65 and 3.60 times the W/(12 L) squares of a finger contacted
+at both ends at 48.2 ohm per square; on the sized core (8 um fingers on both) the
+factors are 3.665 and 3.68. The kit file holds the two factors, so R_g scales
+with the finger width and count of any design. SG13G2 has no extracted cell yet.
+
+**Extracted view.** Against extracted runs the equations also put the layout's
+own capacitance across the port beside Cfix: 0.30 pF on SKY130, in the kit file,
+fitted to the first core's extracted f0 at tt (`Core.port_capacitance_for`). The
+extracted view, with R_g and this capacitance, gives the figures that the
+specification's rows are judged by (`margin ext`, `t90 ext` and `A ext` in
+`howlsize predict`), and the sizer reads only that view.
 
 **Capacitance and modes.** A cross-coupled device's drain and gate swing in
 opposite senses, so each device type adds (Cdd + Cgg)/2 + Cgd across the port.
@@ -95,8 +106,10 @@ is (G_neg - G_tank)/(2 C_eff). The intended mode must have the larger one.
 
 **Amplitude and current.** The amplitude is the current-limited
 (4/pi) I_tail Rp, capped by vdd less MT's saturation voltage less both pair
-overdrives. The supply current is the tail current plus the reference, at the
-DC point.
+overdrives. I_tail here is the tail current in oscillation: where MT is in
+triode at the DC point, the swing lifts the tail node at least to MT's
+saturation voltage, so MT carries the current at its knee; elsewhere it is the
+DC point's. The supply current is that tail current plus the reference.
 
 **Start-up.** The envelope grows with tau = 2 C_eff/(G_neg - G_tank) and
 
@@ -158,13 +171,15 @@ times below the 1 uA limit.
 
 ## 5. Predictions beside the sign-off
 
-The current SKY130 design was signed off with `make signoff KIT=sky130` on
-24 December 2026, from the netlist, layout and benches of commit 9d27c95, which
-this note's commit builds unchanged (SIGNOFF PASS, extracted with parasitics
-"rc"). The table below
-sets `howlsize predict --kit sky130` (margin with the calibrated R_g) beside that
-run's figures. It was printed by `doc/design_equations_table.py` from the run's
-`values.csv`.
+The first, hand-sized SKY130 core (now `tests/cases/hand_sized_sky130.toml`) was
+signed off with `make signoff KIT=sky130` on 24 December 2026, from the netlist,
+layout and benches of commit 9d27c95 (SIGNOFF PASS, extracted with parasitics
+"rc"). The table below sets the equations of that time (margin with the
+calibrated R_g, and no port capacitance; t90 and amplitude of the schematic's
+tank) beside that run's figures. It was printed by the version of
+`doc/design_equations_table.py` in commit c0d0219 from the run's `values.csv`.
+The sized core that replaced it is held against its own sign-off in the note
+*Sizing lcosc_core on SKY130*, section 3.
 
 | corner | Cs (pF) | margin, tool | margin, sign-off | t90 (ns), tool | t90 (ns), sign-off | amplitude (V), tool | amplitude (V), sign-off | idd (mA), tool | idd (mA), sign-off |
 |---|---|---|---|---|---|---|---|---|---|
@@ -195,3 +210,11 @@ high, the current 8% to 12% low, because the tail carries more in oscillation
 than at its DC point, and t90 is up to 35% short where the margin is
 overestimated. Holding each figure to the sign-off within 20% is the work of the
 comparison, which is not built yet (`howlsize:compare:sky130`).
+
+Since then the extracted view holds the 0.30 pF (section 3), and the amplitude
+and current read the tail current in oscillation. For the first core at tt, with
+the gate factors of the sized core, this gives an extracted margin of 3.42
+(sign-off 3.04), t90 10.6 ns (12.1 ns) and an amplitude of 0.927 V (0.968 V); at
+the ss, -40 C crossing the amplitude rises to 0.792 V from the knee current of
+MT, against 0.953 V extracted (`howlsize predict --kit sky130 --design
+tests/cases/hand_sized_sky130.toml`).

@@ -4,8 +4,9 @@
 
 The first SKY130 core is a complementary cross-coupled pair on an NMOS tail
 mirror, sized from a hand calculation for the upper mode of the reference tank.
-The design file `designs/lcosc_sky130.toml` holds the result until
-`howlsize size` replaces it. The sizes are listed below.
+`howlsize size` has since replaced it in `designs/lcosc_sky130.toml` (the note
+*Sizing lcosc_core on SKY130*); the hand-sized design file is kept as the test
+case `tests/cases/hand_sized_sky130.toml`. The sizes are listed below.
 
 | device | role | W per finger (um) | fingers | L (um) |
 |---|---|---|---|---|

@@ -2,36 +2,37 @@
 
 ## 1. Results
 
-The SKY130 core was signed off from a clean build with
-`signoff run signoff/lcosc_sky130.toml` on the extracted layout of this release
-(Magic, parasitics "rc"). DRC, LVS and extraction passed, every binding row of the
-specification was met at the five corners and over 30 mismatch samples at tt, and
-both tail faults were caught. The worst figures of that run are listed below.
+The sized SKY130 core (the note *Sizing lcosc_core on SKY130*) was signed off from
+a clean build with `make signoff KIT=sky130`, which sizes the design file again
+before `signoff run signoff/lcosc_sky130.toml`, on the extracted layout of this
+release (Magic, parasitics "rc"). DRC, LVS, extraction and the rebuilt check of
+the design file passed, every binding row of the specification was met at the
+five corners and over 30 mismatch samples at tt, and both tail faults were
+caught. The worst figures of that run are listed below.
 
 | row | bench | limit | worst | where |
 |---|---|---|---|---|
-| start_margin | smallsignal | at least 2 | 2.79 | ss_hot, Cs = 5.838 pF |
-| start_margin_mc | smallsignal | at least 2 | 2.95 | tt, Cs = 5.838 pF, sample 3 |
-| startup_time | startup | at most 100 ns | 14.7 ns | ss_hot, Cs = 6.206 pF |
-| core_current | steady | at most 4 mA | 2.27 mA | ss_hot, Cs = 6.206 pF |
-| tank_amplitude | steady | at least 0.6 V | 0.926 V | ss_hot, Cs = 5.838 pF |
-| tank_amplitude_mc | steady | at least 0.6 V | 0.934 V | tt, Cs = 5.838 pF, sample 3 |
-| disabled_leakage | standby | at most 1 uA | 0.15 nA | tt |
+| start_margin | smallsignal | at least 2 | 2.90 | ss_hot, Cs = 5.838 pF |
+| start_margin_mc | smallsignal | at least 2 | 2.91 | tt, Cs = 5.838 pF, sample 23 |
+| startup_time | startup | at most 100 ns | 9.4 ns | ss_hot, Cs = 5.838 pF |
+| core_current | steady | at most 4 mA | 2.16 mA | ss_hot, Cs = 6.206 pF |
+| tank_amplitude | steady | at least 0.6 V | 0.896 V | sf, Cs = 5.838 pF |
+| tank_amplitude_mc | steady | at least 0.6 V | 0.863 V | tt, Cs = 5.838 pF, sample 23 |
+| disabled_leakage | standby | at most 1 uA | 0.14 nA | tt |
 
 The phase-noise and supply-pushing rows are stretch rows with no bench yet. The
-extracted margin is about two thirds of the schematic's (4.25 at tt), mostly
-because of the pair's gate resistance. The cell measures 49.0 um by 90.2 um.
+cell measures 45.75 um by 83.65 um. The first, hand-sized core had 2.79 as its
+least margin, 14.7 ns as its longest t90 and drew 2.27 mA at most.
 
-The two tail faults halve MT's width and rebuild the netlist and the layout. On
-that copy the extracted margin falls to 1.69 (ss_hot, 5.838 pF) and the steady
-amplitude to 0.396 V (ss_hot, 5.838 pF), so start_margin and tank_amplitude both
-fail, as the faults require. These figures are from
-`signoff sim signoff/lcosc_sky130.toml smallsignal` and `steady` on a copy of the
-project with the fault's patch applied.
+The two tail faults halve MT's fingers and rebuild the netlist and the layout. On
+that copy the extracted margin falls to 1.71 (ss_hot, 5.838 pF) and the steady
+amplitude to 0.370 V (sf, 5.838 pF), so start_margin and tank_amplitude both
+fail, as the faults require (sign-off's fault check of the same run).
 
 ## 2. Stage times
 
-The times below come from the same run on the 8-core development machine, with
+The times below were measured on the first core; the sized core's runs are
+shorter (section 2's last paragraph). They come from the same run on the 8-core development machine, with
 eight ngspice runs side by side and one thread each. The spec stage was also run
 alone with `signoff run signoff/lcosc_sky130.toml --only spec` under bash's
 `time`, which gives its processor time. The budget column is the plan's figure
@@ -83,6 +84,14 @@ tables took 1.86 processor-minutes on SKY130 and 1.70 on SG13G2, and sign-off
 passed in 464 s wall and 15.2 processor-minutes (878 s user, 32 s system), with
 the spec stage at 397 s and the faults at 66 s. The whole of `.ci/run` took
 12 min 27 s.
+
+The sized core's runs are shorter than the first core's. `make signoff KIT=sky130`
+on the 8-core machine took 119 s wall, with the spec stage at 95 s and the faults
+at 22 s. In the clean-clone CI of commit 368250e on two cores (`taskset -c 0,1`,
+an empty HOME) the sizer took 10.0 s of processor time, the gm/ID tables 1.17
+processor-minutes on SKY130 and 0.89 on SG13G2, and sign-off passed in 315 s wall
+and 10.1 processor-minutes (581 s user, 24 s system), with the spec stage at 276 s
+and the faults at 39 s.
 
 ## 3. Solver and time step
 
