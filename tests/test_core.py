@@ -154,6 +154,20 @@ def model():
     return core.Core(load_design(DESIGN))
 
 
+@pytest.mark.parametrize("role, current", [("md", 258e-6), ("md", 20e-6), ("mp", 0.8e-3), ("mp", 2e-6)])
+def test_a_diode_voltage_reads_back_its_current(model, role, current):
+    vgs = model.diode(role, TT, current, "test")
+    assert 0 < vgs < TT.vdd
+    assert model.devices[role]("id", TT, vgs, vgs) == pytest.approx(current, rel=2e-4)
+
+
+def test_a_diode_current_beyond_the_supply_gives_none(model):
+    device = model.devices["md"]
+    full = device("id", TT, TT.vdd, TT.vdd)
+    assert model.diode("md", TT, full * 1.01, "test") is None
+    assert model.diode("md", TT, full * 0.99, "test") is not None
+
+
 def test_a_sensor_value_just_outside_the_range_is_refused(model):
     low, high = (model.tank["sensor"][key] * 1e-12 for key in ("cs_min_pf", "cs_max_pf"))
     point = model.dc(TT)
@@ -200,3 +214,39 @@ def test_predict_of_an_unknown_kit_or_a_missing_design_fails(tmp_path, capsys):
     assert cli.main(["predict", "--kit", "nokit"]) == 2
     assert cli.main(["predict", "--kit", "sky130", "--design", str(tmp_path / "none.toml")]) == 2
     assert "no design file" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------- extracted view ----
+
+def test_the_extracted_view_without_its_parasitics_is_the_schematic():
+    plain = core.Core(load_design(DESIGN), gate_r={"nmos": 0.0, "pmos": 0.0}, port_cap_f=0.0)
+    figures = plain.predict(TT, 5.838e-12)
+    for key in ("f0_ghz", "amplitude_v", "t90_ns", "tau_ns", "gneg_ms"):
+        assert figures[core.extracted_name(key)] == pytest.approx(figures[key], rel=1e-12)
+    # the margin formula leaves out nothing but the gate loss, which is zero here
+    assert figures["margin_extracted"] == pytest.approx(figures["margin"], rel=1e-9)
+
+
+def test_port_capacitance_lowers_f0_and_fits_back(model):
+    figures = model.predict(TT, 5.838e-12)
+    assert figures["f0_extracted_ghz"] < figures["f0_ghz"]
+    fitted = model.port_capacitance_for(TT, 5.838e-12, figures["f0_extracted_ghz"] * 1e9)
+    assert fitted == pytest.approx(model.port_cap_f, rel=1e-4)
+    with pytest.raises(core.CoreError, match="already lies"):
+        model.port_capacitance_for(TT, 5.838e-12, figures["f0_ghz"] * 1e9 * 1.01)
+
+
+def test_the_tail_in_oscillation_is_the_knee_current_only_in_triode(model):
+    limits = core.read_limits("sky130")
+    for corner in core.corners(model.kit, limits):
+        point = model.dc(corner)
+        if point["region"] == "triode":
+            assert point["i_tail_osc_a"] > point["i_tail_a"]
+        else:
+            assert point["i_tail_osc_a"] == point["i_tail_a"]
+
+
+def test_extracted_names():
+    assert core.extracted_name("t90_ns") == "t90_extracted_ns"
+    assert core.extracted_name("kick_a2_hz") == "kick_a2_extracted_hz"
+    assert core.extracted_name("margin") == "margin_extracted"

@@ -188,6 +188,18 @@ def test_nokit_fails(tmp_path, capsys):
     assert not (tmp_path / "x.toml").exists()
 
 
+@pytest.mark.parametrize("key, value", [("cfix_step_um", None), ("iref_ua", "20 to 400"), ("pair_lengths_um", [0.17])])
+def test_a_garbled_size_section_fails(monkeypatch, key, value):
+    kit = copy.deepcopy(load_kit("sky130"))
+    if value is None:
+        del kit["size"][key]
+    else:
+        kit["size"][key] = value
+    monkeypatch.setattr(size, "load_kit", lambda name: kit)
+    with pytest.raises(size.SizeError):
+        size.Sizer("sky130")
+
+
 def test_a_kit_without_a_size_section_fails(monkeypatch):
     kit = dict(load_kit("sky130"))
     del kit["size"]
@@ -218,3 +230,9 @@ def test_toml_values(value, text):
 def test_a_value_toml_cannot_hold_fails():
     with pytest.raises(size.SizeError):
         size.toml_value({"a": 1})
+
+
+def test_size_reads_no_design_file(tmp_path, capsys):
+    assert cli.main(["size", "--kit", "sky130", "--design", str(DESIGN), "--out", str(tmp_path / "x.toml")]) == 2
+    assert "--out" in capsys.readouterr().err
+    assert not (tmp_path / "x.toml").exists()

@@ -110,6 +110,8 @@ def command_size(options):
 
     from . import size
 
+    if options.design:
+        raise size.SizeError("size writes a design file and reads none; give the file to write with --out")
     started = time.process_time()
     sizer = size.Sizer(options.kit)
     result = sizer.run()

@@ -168,8 +168,8 @@ class Core:
             return None
         if target < log_id[0]:
             raise CoreError(f"{what}: {current:.3g} A is below the current at {grid[0]:g} V")
-        index = int(np.searchsorted(log_id, target))
-        nodes = list(range(min(max(index - 2, 0), len(grid) - 4), min(max(index - 2, 0), len(grid) - 4) + 4))
+        start = min(max(int(np.searchsorted(log_id, target)) - 2, 0), len(grid) - 4)
+        nodes = list(range(start, start + 4))
         weights = lagrange(log_id[nodes], target)
         return float(np.dot(weights, grid[nodes]))
 
@@ -351,7 +351,9 @@ class Core:
 
 
 def extracted_name(key):
-    """The extracted view's key of a figure: t90_ns gives t90_extracted_ns."""
+    """The extracted view's key of a figure: t90_ns gives t90_extracted_ns, margin margin_extracted."""
+    if "_" not in key:
+        return f"{key}_extracted"
     stem, unit = key.rsplit("_", 1)
     return f"{stem}_extracted_{unit}"
 

@@ -169,6 +169,13 @@ class Sizer:
         settings = self.kit.get("size")
         if not isinstance(settings, dict):
             raise SizeError(f"the kit {kit_name} has no [size] section")
+        try:
+            self.read_settings(settings, limits, tables, tank, passes)
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizeError(f"the kit's [size] section is missing or garbles an entry: "
+                            f"{type(error).__name__}: {error}") from None
+
+    def read_settings(self, settings, limits, tables, tank, passes):
         self.settings = settings
         self.limits = limits or read_limits(self.kit["name"])
         self.rows = rows_of(self.limits, settings.get("margins", {}))
@@ -193,6 +200,13 @@ class Sizer:
         self.iref_step = settings["iref_step_ua"]
         self.passes = settings["passes"] if passes is None else passes
         self.band = tuple(settings["f0_band_ghz"])
+        for name, pair in (("cfix_side_um", self.cfix_range), ("iref_ua", self.iref_range), ("f0_band_ghz", self.band)):
+            if len(pair) != 2 or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                                         for value in pair) or not 0 <= pair[0] < pair[1]:
+                raise SizeError(f"the kit's [size] {name} must be two rising numbers, not {list(pair)!r}")
+        for name, value in (("cfix_step_um", self.cfix_step), ("iref_step_ua", self.iref_step)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise SizeError(f"the kit's [size] {name} must be a number above 0, not {value!r}")
         self.order = list(self.corners)
         self.cache = {}
         self.evaluations = 0
@@ -221,7 +235,7 @@ class Sizer:
                 devices[role] = {"kind": "pmos" if role == "mp" else "nmos", "names": names, "l_um": l_um,
                                  "finger_w_um": w_um, "fingers": fingers}
             elif role == "md":
-                # MD is MT's finger: equal L and width, so the two share one diffusion and match
+                # MD has MT's length; a narrower finger than MT's gets its own diffusion in the mirror row
                 devices[role] = {"kind": "nmos", "names": ["MD"], "l_um": sizes.mt[0], "finger_w_um": sizes.md_w_um,
                                  "fingers": sizes.md_fingers}
             else:
@@ -353,8 +367,8 @@ class Sizer:
                 values = model.small_signal(corner, point)
                 figures = [model.predict(corner, cs_f, point, values) for cs_f in self.cs_values]
             except (CoreError, tanks.TankError) as error:
-                miss("dc", corner, math.nan, math.nan, math.nan, math.inf)
                 failed = failed or ("dc", corner.name, math.nan, math.nan, str(error))
+                shortfall = math.inf
                 if not full:
                     self.first(corner)
                     return Verdict(False, design["bias"]["iref_ua"], failed=failed, shortfall=shortfall), found
