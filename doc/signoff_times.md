@@ -91,7 +91,10 @@ at 22 s. In the clean-clone CI of commit 368250e on two cores (`taskset -c 0,1`,
 an empty HOME) the sizer took 10.0 s of processor time, the gm/ID tables 1.17
 processor-minutes on SKY130 and 0.89 on SG13G2, and sign-off passed in 315 s wall
 and 10.1 processor-minutes (581 s user, 24 s system), with the spec stage at 276 s
-and the faults at 39 s.
+and the faults at 39 s. The CI of commit 54d722a, run the same way, took 476 s for
+the whole of `.ci/run`: the sizer 8.0 s of processor time, the tables 1.23 and
+0.96 processor-minutes, and sign-off 298 s wall and 9.6 processor-minutes (551 s
+user, 25 s system; spec 263 s, faults 34 s).
 
 ## 3. Solver and time step
 
