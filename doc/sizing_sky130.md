@@ -38,8 +38,8 @@ prescaler.
 The search is a pattern search from the kit's starting point (the first core on
 listed widths: Cfix 15.5 um, 12 and 16 pair fingers of 8 um, MT 24 fingers of
 8 um at 0.3 um). Each size in turn is stepped while that lowers the supply current;
-three trades move fingers between MT and the pair at no more drawn fingers, for
-when the cap binds. For each set of sizes the reference current is the least, in
+three trades move fingers from MT to either pair device, or from MP to MN, at no
+more drawn fingers, for when the cap binds. For each set of sizes the reference current is the least, in
 1 uA steps, that meets every row whose figure rises with current (start margin,
 amplitude, start-up time), found by bisection; the supply current is then judged
 against its own row. Sizes that meet every row rank by their supply current; those
