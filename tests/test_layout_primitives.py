@@ -11,7 +11,7 @@ import pytest
 
 import klayout.db as db
 
-from howlsize.design import DesignError, load_design
+from howlsize.design import DesignError, drawn_fingers, load_design
 from howlsize.kits import load_kit
 from howlsize.layout import build as build_script
 from howlsize.layout.floorplan import Channel, build, centroid_order, drop_vias, paired_island, CIRCUIT
@@ -125,9 +125,11 @@ def test_gate_ends_other_than_one_or_two_fail(design):
         Island("nmos", mn["finger_w_um"], mn["l_um"], ["s", "d", "s"], [("g", 2)], ["up"] * 3, ends=3)
 
 
-def test_cell_counts_every_finger_and_dummy(design, cell):
+def test_cell_counts_every_finger_and_dummy(design, cell, kit):
     expected = sum(device["fingers"] * len(device["names"]) for device in design["devices"].values())
     assert gates(cell).count() == expected + DUMMIES
+    # the sizer's finger cap counts the kit's dummy figure, which must be the layout's own
+    assert gates(cell).count() == drawn_fingers(design, kit)
 
 
 def test_finger_count_and_length_follow_the_design_file(design, kit):

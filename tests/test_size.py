@@ -11,7 +11,7 @@ import pytest
 
 from howlsize import cli, size
 from howlsize.core import read_limits
-from howlsize.design import check, load_design
+from howlsize.design import check, drawn_fingers, load_design
 from howlsize.kits import KitError, load_kit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -108,7 +108,7 @@ def test_a_row_with_no_figure_fails(limits):
 # ------------------------------------------------------------ finger cap -------
 def test_a_finger_count_just_over_the_cap_is_refused(kit):
     design = load_design(DESIGN)
-    spare = kit["layout"]["max_fingers"] - size.drawn_fingers(design, kit)
+    spare = kit["layout"]["max_fingers"] - drawn_fingers(design, kit)
     assert spare >= 0
     at_cap = copy.deepcopy(design)
     at_cap["devices"]["minv_n"]["fingers"] += spare
@@ -125,7 +125,7 @@ def test_the_search_never_steps_over_the_cap(sizer):
         for direction in (-1, 1):
             candidate, problem = sizer.step(sizes, variable, direction)
             if candidate is not None:
-                assert size.drawn_fingers(sizer.design(candidate, 100.0), sizer.kit) <= sizer.kit["layout"]["max_fingers"]
+                assert drawn_fingers(sizer.design(candidate, 100.0), sizer.kit) <= sizer.kit["layout"]["max_fingers"]
             else:
                 assert problem
 
@@ -136,8 +136,8 @@ def test_steps_keep_the_pair_in_fours_and_a_trade_adds_no_fingers(sizer):
     assert up.mn == (0.15, 8.0, 16)
     trade = sizer.neighbour(sizes, "mn_from_mt", 1)
     assert trade.mn[2] == 16 and trade.mt[2] == 8
-    before = size.drawn_fingers(sizer.design(sizes, 100.0), sizer.kit)
-    assert size.drawn_fingers(sizer.design(trade, 100.0), sizer.kit) == before
+    before = drawn_fingers(sizer.design(sizes, 100.0), sizer.kit)
+    assert drawn_fingers(sizer.design(trade, 100.0), sizer.kit) == before
     assert sizer.neighbour(sizes, "mn_l_um", -1) is None
     assert sizer.step(sizes, "mn_l_um", -1)[1] == "end of its list"
 
@@ -221,7 +221,7 @@ def test_the_committed_file_reads_back_as_a_design():
     assert design["margins"]["rules"] == {"mode": "upper", "f0_band_ghz": [2.5, 4.0]}
 
 
-@pytest.mark.parametrize("value, text", [(2, "2"), (2.0, "2.0"), (0.25, "0.25"), (1234567.0, "1.235e+06"),
+@pytest.mark.parametrize("value, text", [(2, "2"), (2.0, "2.0"), (0.25, "0.25"), (1234567.0, "1234567.0"), (0.1 + 0.2, "0.30000000000000004"),
                                          (True, "true"), ("a\"b", '"a\\"b"'), ([1.0, 2], "[1.0, 2]")])
 def test_toml_values(value, text):
     assert size.toml_value(value) == text

@@ -96,6 +96,11 @@ def finger_count(design):
     return sum(device["fingers"] * len(device["names"]) for device in design["devices"].values())
 
 
+def drawn_fingers(design, kit):
+    """Fingers drawn in the layout: the design's, and the dummies each row ends in."""
+    return finger_count(design) + kit["layout"]["dummy_fingers"]
+
+
 def cfix_pf(design, kit):
     capacitor = kit.get("capacitor", {})
     grow = capacitor.get("grow_um", 0.0)

@@ -5,7 +5,7 @@
 import math
 
 from .core import misses
-from .design import ROLES, cfix_pf, device_width, finger_count, mirror_ratio
+from .design import ROLES, cfix_pf, device_width, drawn_fingers, mirror_ratio
 
 
 def design_report(kit, design, path):
@@ -23,7 +23,8 @@ def design_report(kit, design, path):
               f"reference current   {iref:8.1f} uA",
               f"tail, N x Iref      {ratio * iref / 1000:8.3f} mA",
               f"Cfix, two MIMs      {cfix_pf(design, kit):8.3f} pF",
-              f"drawn fingers       {finger_count(design):8d}   (cap {kit['layout']['max_fingers']}, dummies extra)"]
+              f"drawn fingers       {drawn_fingers(design, kit):8d}   (cap {kit['layout']['max_fingers']}, "
+              f"{kit['layout']['dummy_fingers']} dummies included)"]
     return "\n".join(lines)
 
 

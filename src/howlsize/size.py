@@ -25,7 +25,7 @@ from dataclasses import dataclass, field, replace
 
 from . import tank as tanks
 from .core import FIGURES, Core, CoreError, corners as spec_corners, read_limits, worst
-from .design import ROLES, check as check_design, finger_count
+from .design import ROLES, check as check_design, drawn_fingers
 from .gmid import Tables
 from .kits import load_kit
 
@@ -593,11 +593,6 @@ def binding_corners(rows, found):
     return bound
 
 
-def drawn_fingers(design, kit):
-    """Fingers drawn in the layout: the design's, and the dummies each row ends in."""
-    return finger_count(design) + kit["layout"]["dummy_fingers"]
-
-
 def check_fingers(design, kit):
     cap = kit["layout"]["max_fingers"]
     drawn = drawn_fingers(design, kit)
@@ -618,8 +613,8 @@ def toml_value(value):
             return "inf" if value > 0 else "-inf"
         if math.isnan(value):
             return "nan"
-        text = f"{value:.4g}"
-        return text if any(mark in text for mark in ".en") else text + ".0"
+        # the shortest text that reads back to the same float; figures are rounded before
+        return repr(value)
     if isinstance(value, str):
         return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
     if isinstance(value, (list, tuple)):
@@ -632,6 +627,9 @@ def table(name, entries, width=12):
     lines += [f"{key:<{width}}= {toml_value(value)}" for key, value in entries.items()]
     return lines
 
+
+# whether the least or the greatest of a figure is its worst, from the specification's figures
+SENSE = {key: sense for key, sense in FIGURES.values()}
 
 PREDICTED = (("margin", "margin_extracted"), ("t90_ns", "t90_extracted_ns"), ("amplitude_v", "amplitude_extracted_v"),
              ("idd_ma", "idd_ma"), ("f0_ghz", "f0_extracted_ghz"), ("f0_schematic_ghz", "f0_ghz"))
@@ -664,7 +662,7 @@ def design_text(sizer, result, command):
         entries = {"crossing": corner.crossing}
         for name, key in PREDICTED:
             values = [row[key] for row in found]
-            sense = FIGURES_SENSE.get(key, "least")
+            sense = SENSE.get(key, "least")
             entries[name] = round_figure(max(values) if sense == "greatest" else min(values))
         point = found[0]["point"]
         entries.update(i_tail_ma=round_figure(point["i_tail_a"] * 1e3), vtail_v=round_figure(point["vtail_v"]),
@@ -682,9 +680,6 @@ def design_text(sizer, result, command):
             lines += table(f"halved.{entry['corner']}", {"margin": round_figure(entry["margin"]),
                                                           "amplitude_v": round_figure(entry["amplitude_v"])}, 12) + [""]
     return "\n".join(lines).rstrip("\n") + "\n"
-
-
-FIGURES_SENSE = {"t90_extracted_ns": "greatest", "idd_ma": "greatest"}
 
 
 def round_figure(value):
