@@ -15,8 +15,10 @@ CONFIG  := signoff/lcosc_$(KIT).toml
 TABLES  := build/gmid/$(KIT)/physics.json
 # the design file the sizer makes in CI, held to the committed one by sign-off's rebuilt check
 SIZED   := $(BUILD)/design/lcosc_$(KIT).toml
+JOBS    ?= $(shell nproc)
 
-.PHONY: venv gmid size design predict tank netlist layout signoff demo test pytest clean
+.PHONY: venv gmid size design predict tank netlist layout compare-sim compare compare-corners signoff demo \
+        test pytest clean
 
 # ---------------------------------------------------------------- venv -------
 venv: $(VENV)/.installed
@@ -56,8 +58,21 @@ layout: venv
 	mkdir -p $(BUILD)/gds
 	klayout -zz -r src/howlsize/layout/build.py -rd design=$(DESIGN) -rd out=$(GDS)
 
+# ---------------------------------------------------------- comparison -----
+# the schematic runs are made before sign-off, so its fault copies hold them
+compare-sim: netlist
+	@bash -c 'TIMEFORMAT="compare-sim $(KIT) time: %R s wall, %U s user, %S s system"; \
+	  time $(TOOL) compare-sim --kit $(KIT) --jobs $(JOBS)'
+
+# needs the sign-off run's folder as well as build/compare/KIT
+compare: venv $(TABLES)
+	@bash -c 'TIMEFORMAT="compare $(KIT) time: %R s wall, %U s user, %S s system"; time $(TOOL) compare --kit $(KIT)'
+
+compare-corners: venv $(TABLES)
+	$(TOOL) compare --kit $(KIT) --corners-only
+
 # bash's time counts every ngspice, Magic and KLayout run that sign-off waits for
-signoff: size netlist layout
+signoff: size netlist layout compare-sim
 	@bash -c 'TIMEFORMAT="signoff time: %R s wall, %U s user, %S s system"; time signoff run $(CONFIG)'
 	@$(PY) -c 'import json, sys; checks = json.load(open(sys.argv[1]))["checks"]; \
 	  print("signoff check seconds:", ", ".join("%s %.0f" % (name, check["seconds"]) for name, check in checks.items()))' \
@@ -80,6 +95,7 @@ test: venv
 	$(MAKE) --no-print-directory tank KIT=sky130
 	$(MAKE) --no-print-directory predict KIT=sky130
 	$(MAKE) --no-print-directory signoff KIT=sky130
+	$(MAKE) --no-print-directory compare KIT=sky130
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	$(PY) -m pytest -q

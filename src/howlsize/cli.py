@@ -18,6 +18,7 @@ from .kits import KitError, load_kit
 from .gmid import GmidError
 from .core import CoreError
 from .size import SizeError
+from .compare import CompareError
 
 
 def design_path(kit):
@@ -123,6 +124,37 @@ def command_size(options):
     print(f"\nwrote {shown(out)} ({time.process_time() - started:.1f} s of processor time)")
 
 
+def command_compare_sim(options):
+    import time
+
+    from . import compare
+
+    load_kit(options.kit)
+    started = time.time()
+    path, runs = compare.simulate(options.kit, jobs=options.jobs)
+    print(f"compare-sim {options.kit}: {len(runs)} runs at {', '.join(compare.CORNERS)} on the schematic in "
+          f"{time.time() - started:.1f} s; figures in {shown(path)}")
+
+
+def command_compare(options):
+    from . import compare
+
+    load_kit(options.kit)
+    result = compare.run(options.kit, corners_only=options.corners_only, signoff=options.signoff,
+                         figures=options.figures, design=options.design)
+    lines = compare.report_lines(result)
+    print("\n".join(lines))
+    name = "corners.txt" if options.corners_only else "compare.txt"
+    out = compare.compare_folder(options.kit) / name
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(f"Written by `howlsize compare --kit {options.kit}"
+                   f"{' --corners-only' if options.corners_only else ''}`.\n\n" + "\n".join(lines) + "\n")
+    print(f"wrote {shown(out)}")
+    failed = compare.failures(result)
+    if failed:
+        raise CompareError("compare: " + "; ".join(failed))
+
+
 def command_gmid(options):
     from . import gmid
 
@@ -188,7 +220,9 @@ def main(argv=None):
                                  ("gmid", command_gmid, "build the gm/ID tables, or look up one point"),
                                  ("predict", command_predict, "print the equations' figures at every corner"),
                                  ("tank", command_tank, "print the tank and sensor figures"),
-                                 ("size", command_size, "size the core and write its design file")):
+                                 ("size", command_size, "size the core and write its design file"),
+                                 ("compare-sim", command_compare_sim, "simulate the schematic for the comparison"),
+                                 ("compare", command_compare, "hold the predictions against ngspice")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--kit", default="sky130")
         sub.add_argument("--design", help="design file (default designs/lcosc_KIT.toml)")
@@ -204,6 +238,13 @@ def main(argv=None):
             sub.add_argument("--folder", help="table folder (default build/gmid/KIT)")
         if name == "size":
             sub.add_argument("--out", help="design file to write (default designs/lcosc_KIT.toml)")
+        if name == "compare-sim":
+            sub.add_argument("--jobs", type=int, help="runs side by side (default: the processors)")
+        if name == "compare":
+            sub.add_argument("--corners-only", action="store_true",
+                             help="judge the three corners alone, from build/compare/KIT")
+            sub.add_argument("--signoff", help="the sign-off run's folder (default build/signoff/lcosc_KIT)")
+            sub.add_argument("--figures", help="compare-sim's figures file (default build/compare/KIT/figures.json)")
         if name == "tank":
             sub.add_argument("--gate-us", type=float, default=500.0,
                              help="counter gate time in us (default half the 1 ms sample period)")
@@ -211,7 +252,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         options.function(options)
-    except (KitError, DesignError, BenchError, KickError, SpiceError, TankError, GmidError, CoreError, SizeError) as error:
+    except (KitError, DesignError, BenchError, KickError, SpiceError, TankError, GmidError, CoreError, SizeError,
+            CompareError) as error:
         print(f"howlsize: {error}", file=sys.stderr)
         return 2
     return 0

@@ -232,16 +232,27 @@ class Core:
         values["vov_p_v"] = vsg - values["vth_p"]
         return values
 
-    def conductance(self, values, f_hz, gate_r):
-        """The core's negative differential conductance, each gate behind its series resistance."""
+    def effective(self, values, f_hz, gate_r):
+        """Each pair device's gm and output conductance with its gate behind its series resistance.
+
+        The gate network's loss is seen at the drain of the other device, so it adds to gds.
+        """
         omega = 2 * math.pi * f_hz
-        total = 0.0
+        found = {}
         for name, kind in (("n", "nmos"), ("p", "pmos")):
             rc = omega * gate_r[kind] * values[f"cgg_{name}"]
-            gm = values[f"gm_{name}"] / (1 + rc * rc)
-            gate_loss = omega * rc * values[f"cgg_{name}"] / (1 + rc * rc)
-            total += gm - values[f"gds_{name}"] - gate_loss
-        return total / 2
+            found[f"gm_{name}"] = values[f"gm_{name}"] / (1 + rc * rc)
+            found[f"gds_{name}"] = values[f"gds_{name}"] + omega * rc * values[f"cgg_{name}"] / (1 + rc * rc)
+        return found
+
+    def conductance(self, values, f_hz, gate_r):
+        """The core's negative differential conductance, each gate behind its series resistance."""
+        found = self.effective(values, f_hz, gate_r)
+        return (found["gm_n"] + found["gm_p"] - found["gds_n"] - found["gds_p"]) / 2
+
+    def ratio(self, values, f_hz, gate_r, g_tank):
+        found = self.effective(values, f_hz, gate_r)
+        return margin(found["gm_n"], found["gm_p"], found["gds_n"], found["gds_p"], g_tank)
 
     # -------------------------------------------------------- predictions -----
 
@@ -263,7 +274,7 @@ class Core:
         growth = {}
         for name, mode in extracted.items():
             g_neg = self.conductance(values, mode.f0_hz, self.gate_r)
-            growth[name] = {"f0_hz": mode.f0_hz, "ratio": g_neg / mode.g_tank_s,
+            growth[name] = {"f0_hz": mode.f0_hz, "ratio": self.ratio(values, mode.f0_hz, self.gate_r, mode.g_tank_s),
                             "rate_per_s": (g_neg - mode.g_tank_s) / (2 * mode.c_eff_f)}
         dominant = max(growth, key=lambda name: growth[name]["rate_per_s"])
 
@@ -280,11 +291,12 @@ class Core:
             "f0_ghz": mode.f0_hz / 1e9, "g_tank_ms": mode.g_tank_s * 1e3, "rp_ohm": mode.rp_ohm,
             "c_eff_pf": mode.c_eff_f * 1e12, "c_core_pf": values["c_core_f"] * 1e12,
             "gneg_ms": g_neg * 1e3,
-            "margin": margin(values["gm_n"], values["gm_p"], values["gds_n"], values["gds_p"], mode.g_tank_s),
+            "margin": self.ratio(values, mode.f0_hz, zero, mode.g_tank_s),
             "amplitude_v": amplitude, "amplitude_current_v": current_limit, "amplitude_voltage_v": voltage_limit,
             "f0_extracted_ghz": mode_x.f0_hz / 1e9, "g_tank_extracted_ms": mode_x.g_tank_s * 1e3,
             "rp_extracted_ohm": mode_x.rp_ohm, "gneg_extracted_ms": g_neg_x * 1e3,
-            "margin_extracted": g_neg_x / mode_x.g_tank_s, "amplitude_extracted_v": amplitude_x,
+            "margin_extracted": self.ratio(values, mode_x.f0_hz, self.gate_r, mode_x.g_tank_s),
+            "amplitude_extracted_v": amplitude_x,
             "idd_ma": (tail + self.iref) * 1e3,
             "dominant": dominant, "growth": growth,
         }
@@ -359,7 +371,8 @@ def extracted_name(key):
 
 
 def margin(gm_n, gm_p, gds_n, gds_p, g_tank):
-    """The start margin: the pair's net negative conductance over the tank's loss."""
+    """The start margin: the core's negative differential conductance, half the pair's net
+    transconductance, over the tank's loss. Every margin of the tool comes from here."""
     if not g_tank > 0:
         raise CoreError(f"the tank's conductance must be above 0 S, not {g_tank!r}")
     return (gm_n + gm_p - gds_n - gds_p) / (2 * g_tank)
