@@ -526,6 +526,19 @@ def mismatch_lines(result):
     return lines
 
 
+def exact_lines(exact, results):
+    lines = ["Exact check at tt: ngspice's own gm, gds and Re Y_tank through the tool's margin"]
+    for entry in results:
+        lines.append(f"  csens={entry['csens']}: {entry['formula']:.4f} against the bench's {entry['bench']:.4f}, "
+                     f"{100 * entry['error']:+.2f}% (a factor of {entry['formula'] / entry['bench']:.3f})")
+    if abs(exact["error"]) <= EXACT_BOUND:
+        lines.append(f"  exact check passed: worst {100 * exact['error']:+.2f}% within {100 * EXACT_BOUND:g}%")
+    else:
+        lines.append(f"  exact check failed: {100 * exact['error']:+.2f}% at csens={exact['csens']}, a factor of "
+                     f"{exact['formula'] / exact['bench']:.3f}, beyond {100 * EXACT_BOUND:g}%")
+    return lines
+
+
 def report_lines(result):
     kit = result["kit"]
     lines = [f"Predictions of howlsize against ngspice on {kit}, corners {', '.join(CORNERS)}, "
@@ -538,16 +551,7 @@ def report_lines(result):
     if mismatch:
         lines += ["", "Mismatch samples of the sign-off run at tt, extracted, against the nominal prediction"]
         lines += mismatch
-    exact = result["exact"]
-    lines += ["", "Exact check at tt: ngspice's own gm, gds and Re Y_tank through the tool's margin"]
-    for entry in result["exact_all"]:
-        lines.append(f"  csens={entry['csens']}: {entry['formula']:.4f} against the bench's {entry['bench']:.4f}, "
-                     f"{100 * entry['error']:+.2f}% (a factor of {entry['formula'] / entry['bench']:.3f})")
-    if abs(exact["error"]) <= EXACT_BOUND:
-        lines.append(f"  exact check passed: worst {100 * exact['error']:+.2f}% within {100 * EXACT_BOUND:g}%")
-    else:
-        lines.append(f"  exact check failed: {100 * exact['error']:+.2f}% at csens={exact['csens']}, a factor of "
-                     f"{exact['formula'] / exact['bench']:.3f}, beyond {100 * EXACT_BOUND:g}%")
+    lines += [""] + exact_lines(result["exact"], result["exact_all"])
 
     lines += ["", "Median error of each figure over the corners and sensor values"]
     lines += [f"  {figure:<20}{100 * value:+7.1f}%" for figure, value in result["medians"].items()]
