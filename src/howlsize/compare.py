@@ -148,6 +148,10 @@ def check_runs(runs):
                 if (bench, corner, csens) not in seen:
                     where = f" csens={csens}" if csens else ""
                     raise CompareError(f"no {bench} run at {corner}{where} in the simulation output")
+    for (bench, corner, csens), run in seen.items():
+        for name, value in run["figures"].items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise CompareError(f"{bench} at {corner}: {name} is {value!r}, not a finite number")
     for figure in FIGURES:
         for (bench, corner, csens), run in seen.items():
             if bench == figure.bench and figure.printed not in run["figures"]:
@@ -449,6 +453,15 @@ def judge(entries):
     return judged, sorted(key for key, entry in judged.items() if is_miss(entry["error"]))
 
 
+def known_keys(limits):
+    """Every FIGURE/CORNER that a whole comparison judges, for telling a listed row from a slip."""
+    keys = {f"{figure.name}/{corner}" for figure in FIGURES for corner in CORNERS}
+    keys |= {f"{figure.name}_extracted/{corner}" for figure in FIGURES if figure.extracted for corner in CORNERS}
+    sampled = {spec.get("figure") for spec in limits["spec"] if spec.get("samples") and not spec.get("stretch")}
+    keys |= {f"{figure.name}_extracted/{MC}" for figure in FIGURES if f"{figure.bench}.{figure.printed}" in sampled}
+    return keys
+
+
 def differences(found, listed, scope):
     """Misses found but not listed, and listed ones in scope that no longer miss."""
     listed_here = [key for key in listed if key in scope]
@@ -476,12 +489,15 @@ def run(kit_name, corners_only=False, signoff=None, figures=None, pending=None, 
     judged, found = judge(entries)
     listed = pending_misses(kit_name, pending)
     unlisted, unmissed = differences(found, listed, set(judged))
+    # a row that names nothing the comparison judges is a slip, and fails like a stale one
+    unknown = sorted(set(listed) - known_keys(core.read_limits(kit_name)))
     exact, exact_all = exact_check(runs, sensors)
     return {"kit": kit_name, "corners_only": corners_only, "sensors": sensors, "entries": entries,
             "judged": judged, "found": found, "listed": listed, "unlisted": unlisted, "unmissed": unmissed,
-            "out_of_scope": sorted(set(listed) - set(judged)), "exact": exact, "exact_all": exact_all,
-            "medians": medians(entries), "predicted": predicted, "model": model,
-            "passed": not unlisted and not unmissed and abs(exact["error"]) <= EXACT_BOUND}
+            "unknown": unknown, "out_of_scope": sorted(set(listed) - set(judged) - set(unknown)),
+            "exact": exact, "exact_all": exact_all, "medians": medians(entries), "predicted": predicted,
+            "model": model,
+            "passed": not unlisted and not unmissed and not unknown and abs(exact["error"]) <= EXACT_BOUND}
 
 
 def figure_label(name):
@@ -568,8 +584,9 @@ def report_lines(result):
         lines.append(f"  howlsize:predict:{kit}/{key:<24}{100 * entry['error']:+7.1f}%  listed but within "
                      f"{100 * MISS_BOUND:g}%")
     for key in result["out_of_scope"]:
-        lines.append(f"  howlsize:predict:{kit}/{key:<24}{'':>8}  listed; not judged here"
-                     + (" (corners only)" if result["corners_only"] else " (no such figure)"))
+        lines.append(f"  howlsize:predict:{kit}/{key:<24}{'':>8}  listed; not judged here (corners only)")
+    for key in result["unknown"]:
+        lines.append(f"  howlsize:predict:{kit}/{key:<24}{'':>8}  listed, but no such figure and corner")
     if result["corners_only"] and not result["out_of_scope"]:
         lines.append("  the extracted and mismatch figures are not judged here (corners only)")
     lines += ["", "COMPARE PASS" if result["passed"] else "COMPARE FAIL"]
@@ -581,6 +598,8 @@ def failures(result):
              for key in result["unlisted"]]
     found += [f"howlsize:predict:{result['kit']}/{key} is in signoff/pending but no longer misses"
               for key in result["unmissed"]]
+    found += [f"howlsize:predict:{result['kit']}/{key} in signoff/pending names no figure and corner of the "
+              f"comparison" for key in result["unknown"]]
     if abs(result["exact"]["error"]) > EXACT_BOUND:
         found.append("the exact check at tt failed")
     return found

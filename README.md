@@ -85,21 +85,42 @@ check holds the committed file to that one. The search and the sized core are se
 out in the note *Sizing lcosc_core on SKY130*, and the crossings in *lcosc_core on
 SKY130: runs at the crossings*. SG13G2 is not sized yet.
 
-## 6. Set-up
+## 6. Comparison with ngspice
+
+`make compare-sim KIT=sky130` runs the smallsignal, steady, startup and opinfo
+benches on the schematic at tt, ss_hot and ff_cold at both sensor ends, through
+`signoff sim`, and keeps every printed figure in `build/compare/sky130/` with a
+hash of the design file, the cell netlist and the decks. `make compare KIT=sky130`
+sets the predictions of gm, G_neg, the margin, f0, the amplitude, the current,
+tau and t90 beside those figures, and the extracted view's predictions beside the
+sign-off run's extracted figures and mismatch samples. A prediction more than 20%
+off is a miss, and every miss must stand in `signoff/pending` as a
+`howlsize:predict:KIT/FIGURE/CORNER` row, so the command fails when the misses
+differ from the listed ones in either direction, when the figures come from
+another build, and when ngspice's own gm, gds and Re Y_tank, put through the
+tool's margin formula, miss the bench's margin at tt by more than 5%.
+`make compare-corners` judges the three corners alone from
+`build/compare/KIT/`, and is the command of the planted tank-loss fault. The
+table, the misses and their causes are set out in the note *Predictions of
+howlsize against ngspice on SKY130*.
+
+## 7. Set-up
 
 Two commands build and test the project from a clean clone.
 
     make demo      # builds the default SKY130 core and prints its design report
                    # and the tool's predictions
     make test      # builds both kits' gm/ID tables, prints the SKY130 tank and
-                   # predictions, sizes and signs off the SKY130 core, prints
-                   # the open items and runs pytest
+                   # predictions, sizes the SKY130 core, runs the comparison's
+                   # schematic benches, signs the core off, holds the
+                   # predictions against ngspice, prints the open items and
+                   # runs pytest
 
 Both make their own Python venv in `.venv` with numpy, scipy, jinja2, matplotlib,
 klayout and pytest from PyPI. Every package named in the specification is served
 there, so none is replaced.
 
-## 7. Tools
+## 8. Tools
 
 The flow needs the tools below on PATH, and the kits under `PDK_ROOT`.
 
@@ -117,7 +138,7 @@ verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is listed in `signoff/pending`, which is the one list of what
 is still unmet.
 
-## 8. Layout of the repository
+## 9. Layout of the repository
 
 The folders are listed below.
 
