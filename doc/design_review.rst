@@ -58,12 +58,14 @@ names the open item in ``signoff/pending`` that holds it.
      - medium
      - The startup bench no longer uses trnoise. The tool draws the kick with a
        fixed numpy seed, sized from ``.noise`` at tt, and writes it as a PWL
-       source. The comparison will still hold tau and the amplitude and compare
-       t90 with the run's own start level.
+       source. The comparison holds tau and the amplitude and compares t90
+       with the run's own start level, the envelope extrapolated back to en.
      - ``tests/test_bench_runs.py`` runs the startup bench twice on the
        schematic and gets the same figures; ``tests/test_kick.py`` shows that
-       trnoise differs between two runs while the drawn kick does not. The
-       comparison itself is open under ``howlsize:compare:sky130``.
+       trnoise differs between two runs while the drawn kick does not.
+       ``tests/test_compare_runs.py`` judges two kick draws of other seeds
+       (start levels 0.035 and 0.017 mV) and gets the same misses, with the t90
+       error at -44.2% and -43.0%.
    * - 4
      - Halving MT's width may leave the start margin above 2, so that fault is
        caught by the amplitude row only.
@@ -90,16 +92,22 @@ names the open item in ``signoff/pending`` that holds it.
      - medium
      - The judge feeds ngspice's own gm, gds and Re Y_tank into the tool's margin
        function and holds it to the bench within 5%.
-     - The one-point check runs in ``tests/test_core_runs.py`` (4.33 against
-       4.27 at tt). The planted fault is not entered yet:
-       ``howlsize:fault:tank_loss_factor/sky130``.
+     - ``make compare`` and ``make compare-corners`` make the check on every
+       run (4.436 against 4.384 at tt on the sized core, +1.2%), and
+       ``tests/test_core_runs.py`` makes it on its own schematic run. The
+       ``tank_loss_factor`` fault in every SKY130 sign-off fails it with a
+       factor of 2.024, and ``tests/test_compare.py`` applies the patch to a copy
+       and sees the factor. SG13G2 is open under
+       ``howlsize:fault:tank_loss_factor/sg13g2``.
    * - 7
      - A fault command that reads the current sign-off run fails on sign-off's
        clean copy.
      - medium
      - ``make compare-sim`` keeps its figures in ``build/compare/KIT`` before
        sign-off runs, and the fault runs only the judge at the corners.
-     - Not built yet: ``howlsize:compare:sky130``.
+     - The ``tank_loss_factor`` fault of every SKY130 sign-off passes on the
+       clean copy and fails on the patched one. SG13G2 is open under
+       ``howlsize:compare:sg13g2``.
    * - 8
      - A locked wildcard row lets a met row be listed again.
      - medium
@@ -163,9 +171,9 @@ names the open item in ``signoff/pending`` that holds it.
      - The SKY130 calibration in the kit file, made by ``python -m
        howlsize.gate`` from the extracted netlist (factors 3.65 and 3.60 on the
        first core, 3.665 and 3.68 on the sized one), with
-       networks solved in closed form in ``tests/test_gate.py``. SG13G2 is open under
-       ``howlsize:equations:core`` and the comparison under
-       ``howlsize:compare:sky130``.
+       networks solved in closed form in ``tests/test_gate.py``, and the
+       extracted columns of ``make compare``. SG13G2 is open under
+       ``howlsize:equations:core``.
    * - 16
      - At ss and -40 C the tail of the first core is in triode, and saturation
        would need more pair fingers than the cap allows.
@@ -246,9 +254,10 @@ names the open item in ``signoff/pending`` that holds it.
        fitted to the first core's extracted f0; it puts the sized core's tt f0 at
        3.961 GHz against 3.969 GHz extracted. The margin is still predicted 10%
        to 18% high (0.85 to 0.91 of the view), which the sizer's design margin of
-       1.2 covers; the comparison must hold each figure within 20%.
-     - Open under ``howlsize:compare:sky130``. The figures are in the note
-       *Design equations of lcosc_core*.
+       1.2 covers. The comparison holds it within 20% at tt, ss_hot and ff_cold
+       (+10% to +18%) and over the mismatch samples (+15% on their mean).
+     - ``make compare`` in CI, and the note *Predictions of howlsize against
+       ngspice on SKY130*.
    * - 24
      - The disabled leakage from the tables' off-currents (32.9 pA at tt) is 4.6
        times below the standby bench (149.9 pA), where the junction leakage of
@@ -280,4 +289,6 @@ names the open item in ``signoff/pending`` that holds it.
        extracted; elsewhere the current is the DC point's, 11% to 15% below the
        oscillating core's, inside the current's design margin.
      - The sign-off and crossing figures in the note *Sizing lcosc_core on
-       SKY130*; the comparison is open under ``howlsize:compare:sky130``.
+       SKY130*, and ``make compare``, whose misses in the schematic amplitude
+       are listed (section 3 of the note *Predictions of howlsize against
+       ngspice on SKY130*).

@@ -540,3 +540,16 @@ def test_run_on_nokit_fails(tmp_path, built, runs):
 def test_command_on_nokit_fails(capsys):
     assert cli.main(["compare", "--kit", "nokit"]) != 0
     assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+# -------------------------------------------------------------------- report ---
+
+def test_loss_columns_against_a_hand_calculation(case):
+    # the extracted margin is predicted 10% above the schematic one, 4.4 against 4.0,
+    # while both runs print 4.0, so the runs lose nothing and the equations gain 10%
+    result = compare.run(KIT, **case(errors={"margin_extracted/tt": 0.10}))
+    line = next(line for line in compare.table_lines(result) if line.startswith("margin") and " tt " in line)
+    columns = line.split()
+    assert columns[3:6] == ["4", "4", "+0.0%"]
+    assert columns[6:9] == ["4.4", "4", "+10.0%"]
+    assert columns[9:] == ["+0.0%", "+10.0%"]

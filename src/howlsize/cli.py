@@ -150,6 +150,10 @@ def command_compare(options):
     out.write_text(f"Written by `howlsize compare --kit {options.kit}"
                    f"{' --corners-only' if options.corners_only else ''}`.\n\n" + "\n".join(lines) + "\n")
     print(f"wrote {shown(out)}")
+    if not options.corners_only:
+        note = out.with_name("compare.md")
+        note.write_text("\n".join(compare.note_lines(result, f"howlsize compare --kit {options.kit}")) + "\n")
+        print(f"wrote {shown(note)}")
     failed = compare.failures(result)
     if failed:
         raise CompareError("compare: " + "; ".join(failed))

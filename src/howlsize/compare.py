@@ -593,6 +593,48 @@ def report_lines(result):
     return lines
 
 
+def note_lines(result, command):
+    """The comparison as Markdown tables for the datasheet: each figure and corner at its worse sensor value."""
+    kit = result["kit"]
+    entries = {(entry["view"], entry["figure"], entry["corner"], entry["csens"]): entry
+               for entry in result["entries"]}
+    lines = [f"Written by `{command}`; each row is the worse of the two sensor values.", "",
+             "| figure | corner | Cs | predicted | ngspice | error | extracted predicted | sign-off | error "
+             "| lost in the runs | lost predicted |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for figure in FIGURES:
+        for corner in CORNERS:
+            entry = result["judged"][f"{figure.name}/{corner}"]
+            unit = f" {figure.unit}" if figure.unit else ""
+            text = (f"| {figure.name}{unit} | {corner} | {entry['csens']} | {entry['predicted']:.4g} | "
+                    f"{entry['simulated']:.4g} | {100 * entry['error']:+.1f}% |")
+            extracted = result["judged"].get(f"{figure.name}_extracted/{corner}")
+            if extracted:
+                schematic = entries[("schematic", figure.name, corner, extracted["csens"])]
+                lost_sim = extracted["simulated"] / schematic["simulated"] - 1
+                lost_pred = extracted["predicted"] / schematic["predicted"] - 1
+                text += (f" {extracted['predicted']:.4g} | {extracted['simulated']:.4g} | "
+                         f"{100 * extracted['error']:+.1f}% | {100 * lost_sim:+.1f}% | {100 * lost_pred:+.1f}% |")
+            else:
+                text += " | | | | |"
+            lines.append(text)
+    mismatch = [entry for entry in result["entries"] if entry["view"] == "mismatch"]
+    if mismatch:
+        lines += ["", "| figure | Cs | predicted | mean of the samples | error | worst sample |",
+                  "|---|---|---|---|---|---|"]
+        lines += [f"| {entry['figure']} | {entry['csens']} | {entry['predicted']:.4g} | {entry['simulated']:.4g} | "
+                  f"{100 * entry['error']:+.1f}% | {entry['worst_sample']:.4g} |" for entry in mismatch]
+    lines += ["", "| figure | median error |", "|---|---|"]
+    lines += [f"| {figure} | {100 * value:+.1f}% |" for figure, value in result["medians"].items()]
+    lines += ["", "| miss | error |", "|---|---|"]
+    lines += [f"| howlsize:predict:{kit}/{key} | {100 * result['judged'][key]['error']:+.1f}% |"
+              for key in result["found"]]
+    exact = result["exact"]
+    lines += ["", f"Exact check at tt: {exact['formula']:.4f} from ngspice's own gm, gds and Re Y_tank against the "
+                  f"bench's {exact['bench']:.4f} at csens={exact['csens']}, {100 * exact['error']:+.2f}%."]
+    return lines
+
+
 def failures(result):
     found = [f"howlsize:predict:{result['kit']}/{key} misses but is not in signoff/pending"
              for key in result["unlisted"]]
