@@ -10,7 +10,8 @@ the review made before any design work, and findings 13 to 17 from the review of
 the plan as revised after the first SKY130 sign-off. A further case, found on a
 second reading of the plan, stands as finding 18, findings 19 to 21 were found
 while the gm/ID tables were built, findings 22 to 24 while the design
-equations were written, and findings 25 and 26 while the sizer was built. Each finding is listed below
+equations were written, findings 25 and 26 while the sizer was built, and
+finding 27 while the predictions were held against ngspice. Each finding is listed below
 with the case that fails, its severity, the fix taken or the reason for none, and
 the test or run that covers it. Where that test or run is not built yet, the row
 names the open item in ``signoff/pending`` that holds it.
@@ -292,3 +293,20 @@ names the open item in ``signoff/pending`` that holds it.
        SKY130*, and ``make compare``, whose misses in the schematic amplitude
        are listed (section 3 of the note *Predictions of howlsize against
        ngspice on SKY130*).
+   * - 27
+     - The equations' growth time constant is 27% to 33% short of the startup
+       bench's, and their amplitude 15% to 27% low on the schematic, because
+       they read the core at its DC point: the envelope grows while the tank's
+       common mode still settles, and in oscillation MT carries about 20% more
+       as the tail node lifts. The equations' own t90 lands within 16% of the
+       extracted runs only because the missing growth time and the bias delay
+       offset each other.
+     - low
+     - None yet. The sized core's t90 is under 10 ns against 100 ns and its
+       amplitude 0.90 V against 0.6 V, so neither row binds; the start margin,
+       which binds, holds within 9% on the schematic. The terms that would close
+       the misses (a stack on cycle-averaged currents, G_neg at the settling
+       common mode) are set out in the note *Predictions of howlsize against
+       ngspice on SKY130*, section 3.
+     - ``make compare`` in CI, with the misses listed as
+       ``howlsize:predict:sky130/...`` rows.

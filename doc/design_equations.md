@@ -208,8 +208,9 @@ across the port moves the prediction to 3.78 GHz, raises G_tank from 2.19 to
 negative conductance 13% above the extracted 7.68 mS. The amplitude is 4% to 18%
 high, the current 8% to 12% low, because the tail carries more in oscillation
 than at its DC point, and t90 is up to 35% short where the margin is
-overestimated. Holding each figure to the sign-off within 20% is the work of the
-comparison, which is not built yet (`howlsize:compare:sky130`).
+overestimated. Each figure of the sized core is now held to ngspice within 20% by
+the comparison, set out in the note *Predictions of howlsize against ngspice on
+SKY130*.
 
 Since then the extracted view holds the 0.30 pF (section 3), and the amplitude
 and current read the tail current in oscillation. For the first core at tt, with

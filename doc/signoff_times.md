@@ -122,8 +122,8 @@ half-step column comes from `howlsize netlist --kit sky130 --half-step --out
 build/sky130/checks/halfstep` and `-D variant=halfstep`. The amplitude moves by
 0.006%, well inside 1%. The frequency moves by 0.85%, because the trapezoidal
 rule at 16 steps a cycle shortens the period slightly. No row reads the frequency,
-and the steady bench's band is far wider, but a comparison of f0 against the tool
-must allow for it.
+and the steady bench's band is far wider. The comparison reads f0 from the
+smallsignal bench, which has no time step.
 
 ## 4. One-point checks
 

@@ -191,6 +191,7 @@ runs at the crossings*. Every crossing meets every row: the least margin is 2.03
   row of the specification reads the frequency.
 - The tail in oscillation. The knee-current estimate is low by 11% to 15% in the
   supply current, which the current's design margin covers.
-- The residual in the margin, 10% to 15% after the gate resistance and the port
-  capacitance, is not yet explained; the comparison (`howlsize:compare:sky130`)
-  holds each figure to ngspice.
+- The residual in the margin, 10% to 18% after the gate resistance and the port
+  capacitance, lies in the extracted G_neg, which the runs lower by about 20%
+  against the view's 10%. The note *Predictions of howlsize against ngspice on
+  SKY130* holds each figure to ngspice and gives the misses with their causes.
