@@ -1,0 +1,42 @@
+# ------------------------------------------------------------------------------
+# predict.py : tool figures per corner and sensor end
+# ------------------------------------------------------------------------------
+
+import tomllib
+
+import study
+from howlsize.core import Core, corners, read_limits
+
+KEYS = ("f0_ghz", "g_tank_ms", "rp_ohm", "c_eff_pf", "c_core_pf", "gneg_ms", "margin", "amplitude_v",
+        "amplitude_current_v", "amplitude_voltage_v", "idd_ma", "tau_ns", "t90_ns", "t_bias_ns", "v0_mv")
+
+
+def tool():
+    model = Core(tomllib.loads(study.read(study.ROOT / "designs" / "lcosc_sky130.toml")))
+    chosen = {corner.name: corner for corner in corners(model.kit, read_limits("sky130"), crossings=False)}
+    missing = set(study.CORNERS) - set(chosen)
+    if missing:
+        study.fail(f"the tool lists no corner {', '.join(sorted(missing))}")
+    found = {}
+    for name in study.CORNERS:
+        point = model.dc(chosen[name])
+        found[name] = {"dc": point}
+        for sensor in study.SENSORS:
+            found[name][sensor] = model.predict(chosen[name], float(sensor[:-1]) * 1e-12, point)
+    return found
+
+
+def main():
+    study.options("Tool figures of the study of the comparison's misses.")
+    study.WORK.mkdir(parents=True, exist_ok=True)
+    found = tool()
+    for name, figures in found.items():
+        print(name, {key: round(value, 5) if isinstance(value, float) else value
+                     for key, value in figures["dc"].items()})
+        for sensor in study.SENSORS:
+            print(f"  cs={sensor}", " ".join(f"{key}={figures[sensor][key]:.5g}" for key in KEYS))
+    study.save("predict", found)
+
+
+if __name__ == "__main__":
+    main()

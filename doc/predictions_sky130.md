@@ -122,8 +122,10 @@ fails when the misses it finds differ from the listed ones in either direction.
 
 The causes were measured on the schematic at Cs = 5.838 pF with copies of the
 compare-sim decks that carry zero-volt probes in the drains of MT and the pair
-devices and at the tank port, run at the bench's step and at 1 ps. The scripts
-and the way to rerun them are in `doc/prediction_study/`. The extracted netlist
+devices and at the tank port, run at the bench's step and at 1 ps. The figures
+of this section come from `doc/prediction_study/run_all.py --jobs 4` (98 ngspice
+runs, 36 s on four cores) on the compare-sim folders of the run named in
+section 2, except the time constant of 1.87 ns, which is worked out by hand. The extracted netlist
 was not studied, so the extracted rows are explained by the schematic's causes,
 which give the same ratio to the equations there.
 
@@ -174,7 +176,7 @@ the envelope grows while the tank's common mode still settles: at 1% to 5% of th
 final amplitude it is 58 mV (tt), 59 mV (ss_hot) and 64 mV (ff_cold) above its DC
 point, because the inductor's Cox discharges through Rsub with a time constant
 near Cox (Rsub + 1/gm_p), 1.87 ns. The PMOS pair is then short of its V_SG, and
-G_neg with the common mode held at those levels falls by 12.9%, 11.0% and 13.6%.
+G_neg with the common mode held at those levels falls by 12.9%, 11.0% and 13.7%.
 Above 10% of the final amplitude the pair compresses. The shares of the ratio of
 ngspice to the equations are listed below.
 
