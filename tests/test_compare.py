@@ -553,3 +553,9 @@ def test_loss_columns_against_a_hand_calculation(case):
     assert columns[3:6] == ["4", "4", "+0.0%"]
     assert columns[6:9] == ["4.4", "4", "+10.0%"]
     assert columns[9:] == ["+0.0%", "+10.0%"]
+
+
+@pytest.mark.parametrize("command", ("compare", "compare-sim"))
+def test_another_design_file_is_refused(command, capsys):
+    assert cli.main([command, "--kit", KIT, "--design", "tests/cases/hand_sized_sky130.toml"]) == 2
+    assert "not --design" in capsys.readouterr().err

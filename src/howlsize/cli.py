@@ -124,11 +124,18 @@ def command_size(options):
     print(f"\nwrote {shown(out)} ({time.process_time() - started:.1f} s of processor time)")
 
 
+def refuse_design(options, command):
+    # the figures are hashed against designs/lcosc_KIT.toml, the file that make netlist builds from
+    if options.design:
+        raise CompareError(f"{command} reads the committed design that the build was made from, not --design")
+
+
 def command_compare_sim(options):
     import time
 
     from . import compare
 
+    refuse_design(options, "compare-sim")
     load_kit(options.kit)
     started = time.time()
     path, runs = compare.simulate(options.kit, jobs=options.jobs)
@@ -139,9 +146,10 @@ def command_compare_sim(options):
 def command_compare(options):
     from . import compare
 
+    refuse_design(options, "compare")
     load_kit(options.kit)
     result = compare.run(options.kit, corners_only=options.corners_only, signoff=options.signoff,
-                         figures=options.figures, design=options.design)
+                         figures=options.figures)
     lines = compare.report_lines(result)
     print("\n".join(lines))
     name = "corners.txt" if options.corners_only else "compare.txt"

@@ -290,8 +290,8 @@ def started_t90(prediction, run, extracted=False):
     return prediction[tau] * math.log(core.T90_LEVEL * prediction[amplitude] / v0)
 
 
-def model_for(kit_name, design_path=None):
-    path = Path(design_path) if design_path else ROOT / "designs" / f"lcosc_{kit_name}.toml"
+def model_for(kit_name):
+    path = built_files(kit_name)["design"]
     design = load_design(path)
     if design["design"]["kit"] != kit_name:
         raise CompareError(f"{shown(path)} is a design on {design['design']['kit']}, not on {kit_name}")
@@ -477,9 +477,9 @@ def medians(entries):
 
 # ------------------------------------------------------------------ report ----
 
-def run(kit_name, corners_only=False, signoff=None, figures=None, pending=None, design=None):
+def run(kit_name, corners_only=False, signoff=None, figures=None, pending=None):
     runs, sensors = read_figures(kit_name, figures)
-    model = model_for(kit_name, design)
+    model = model_for(kit_name)
     corners = kit_corners(kit_name)
     predicted = predictions(model, corners, sensors)
     entries = schematic_entries(runs, sensors, predicted)

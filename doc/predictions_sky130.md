@@ -125,7 +125,7 @@ compare-sim decks that carry zero-volt probes in the drains of MT and the pair
 devices and at the tank port, run at the bench's step and at 1 ps. The figures
 of this section come from `doc/prediction_study/run_all.py --jobs 4` (98 ngspice
 runs, 36 s on four cores) on the compare-sim folders of the run named in
-section 2, except the time constant of 1.87 ns, which is worked out by hand. The extracted netlist
+section 2, except the time constant of 1.87 ns, which is Cox (Rsub + 1/gm_p) from the tank file and the opinfo gm_p. The extracted netlist
 was not studied, so the extracted rows are explained by the schematic's causes,
 which give the same ratio to the equations there.
 
