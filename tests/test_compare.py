@@ -15,8 +15,6 @@ import pytest
 
 from howlsize import cli, compare
 from howlsize.compare import CORNERS, CompareError
-from howlsize.core import CoreError
-from howlsize.design import DesignError
 from howlsize.kits import KitError
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -530,10 +528,11 @@ def test_unpatched_source_passes_the_exact_check():
 # --------------------------------------------------------------------- nokit ---
 
 def test_run_on_nokit_fails(tmp_path, built, runs):
-    with pytest.raises(CompareError, match="nokit"):
+    # refused before any file is read, with and without a figures file of that name
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
         compare.run("nokit", figures=tmp_path / "figures.json", pending=write_pending(tmp_path / "pending", []))
     path = write_figures(tmp_path / "figures.json", runs, kit="nokit")
-    with pytest.raises((CompareError, CoreError, DesignError, KitError), match="nokit"):
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
         compare.run("nokit", figures=path, pending=write_pending(tmp_path / "pending", []))
 
 

@@ -478,6 +478,7 @@ def medians(entries):
 # ------------------------------------------------------------------ report ----
 
 def run(kit_name, corners_only=False, signoff=None, figures=None, pending=None):
+    load_kit(kit_name)
     runs, sensors = read_figures(kit_name, figures)
     model = model_for(kit_name)
     corners = kit_corners(kit_name)
