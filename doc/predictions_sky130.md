@@ -29,8 +29,9 @@ below ngspice is negative. Each figure and corner is judged at the worse of the
 two sensor ends, and more than 20% off is a miss. t90 is compared with the run's
 own start level, `v0_mv`, the envelope extrapolated back to en. The equations'
 level at en is replaced by it, and the bias delay is then inside v0. The equations'
-own t90, from the kick's noise density and the bias delay, depends on the kick
-that is drawn, so it is printed by `howlsize predict` but not judged here.
+own t90, from the kick's noise density and the bias delay, would be set against a
+run whose start level depends on the kick that is drawn (0.035 and 0.017 mV for
+two seeds at tt), so it is printed by `howlsize predict` but not judged here.
 
 The figures come from `signoff sim signoff/lcosc_sky130.toml smallsignal steady
 startup opinfo --corner tt,ss_hot,ff_cold --schematic --samples 0`, which
