@@ -44,7 +44,8 @@ refuses figures whose hash differs from the current build.
 The table below is written by `howlsize compare --kit sky130` into
 `build/compare/sky130/compare.md`. It comes from `make signoff KIT=sky130`
 followed by `make compare KIT=sky130` on the build of commit cddd3ae, whose
-design, netlist and decks are those of this release. Each row is the worse of the
+design, netlist and decks are those of this release; the clean-clone CI of commit
+8e89932 printed the same comparison, line for line. Each row is the worse of the
 two sensor ends, and 'lost' is the change from the schematic figure to the
 extracted one, in the runs and in the equations.
 

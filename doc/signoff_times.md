@@ -96,6 +96,14 @@ the whole of `.ci/run`: the sizer 8.0 s of processor time, the tables 1.23 and
 0.96 processor-minutes, and sign-off 298 s wall and 9.6 processor-minutes (551 s
 user, 25 s system; spec 263 s, faults 34 s).
 
+`make test` now runs the comparison's schematic benches before sign-off and the
+comparison after it, and sign-off carries the tank-loss fault. In the clean-clone
+CI of commit 8e89932 on two cores, compare-sim took 7.2 s wall and 12.1 s of
+processor time for its 21 runs (0.2 processor-minutes against 2), and the
+comparison 0.9 s. Sign-off passed in 288 s wall and 9.3 processor-minutes (531 s
+user, 25 s system), with the spec stage at 242 s and the faults, three of them
+now, at 46 s. The whole of `.ci/run` took 8 min 20 s and 14.0 processor-minutes.
+
 ## 3. Solver and time step
 
 KLU was held against ngspice's default solver on the extracted netlist at tt
