@@ -2,17 +2,16 @@
 # predict.py : tool figures per corner and sensor end
 # ------------------------------------------------------------------------------
 
-import tomllib
-
 import study
 from howlsize.core import Core, corners, read_limits
+from howlsize.design import load_design
 
 KEYS = ("f0_ghz", "g_tank_ms", "rp_ohm", "c_eff_pf", "c_core_pf", "gneg_ms", "margin", "amplitude_v",
         "amplitude_current_v", "amplitude_voltage_v", "idd_ma", "tau_ns", "t90_ns", "t_bias_ns", "v0_mv")
 
 
 def tool():
-    model = Core(tomllib.loads(study.read(study.ROOT / "designs" / "lcosc_sky130.toml")))
+    model = Core(load_design(study.ROOT / "designs" / "lcosc_sky130.toml"))
     chosen = {corner.name: corner for corner in corners(model.kit, read_limits("sky130"), crossings=False)}
     missing = set(study.CORNERS) - set(chosen)
     if missing:

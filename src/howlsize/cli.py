@@ -8,7 +8,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import ROOT
+from . import ROOT, shown
 from .design import DesignError, load_design
 from .benches import BenchError
 from .kick import KickError
@@ -27,10 +27,6 @@ def design_path(kit):
 
 def build_folder(kit):
     return ROOT / "build" / kit
-
-
-def shown(path):
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
 def command_netlist(options):

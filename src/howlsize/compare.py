@@ -13,7 +13,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT
+from . import PENDING_FILE, ROOT, pending_keys, shown
 from . import core
 from .design import load_design
 from .kits import load_kit
@@ -26,9 +26,6 @@ EXACT_BOUND  = 0.05
 EXACT_CORNER = "tt"
 MC           = "mc"
 FORMAT       = 1
-
-PENDING_FILE = ROOT / "signoff" / "pending"
-
 
 class CompareError(Exception):
     pass
@@ -100,11 +97,6 @@ def digest(files):
         hashes[name] = hashlib.sha256(data).hexdigest()
         total.update(name.encode() + b"\0" + data + b"\0")
     return total.hexdigest(), hashes
-
-
-def shown(path):
-    path = Path(path)
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
 def parse_runs(text):
@@ -252,10 +244,9 @@ def pending_misses(kit_name, pending=None):
     pending = Path(pending) if pending else PENDING_FILE
     prefix = f"howlsize:predict:{kit_name}/"
     try:
-        lines = pending.read_text().splitlines()
+        return [key[len(prefix):] for key in pending_keys(prefix, pending)]
     except OSError:
         raise CompareError(f"can't read the pending list {shown(pending)}") from None
-    return sorted(line.split()[0][len(prefix):] for line in lines if line.startswith(prefix))
 
 
 # ----------------------------------------------------------------- judging ----

@@ -14,7 +14,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import ROOT
+from . import PENDING_FILE, ROOT
+from . import pending_keys as listed_keys
 from .kits import load_kit, model_library
 from .spice import SpiceError, run, run_timed, spiceinit_lines
 
@@ -38,7 +39,6 @@ NOMINAL_TEMP_C = 27.0
 
 GRID_TOLERANCE_V = 1e-6
 TABLE_FOLDER     = ROOT / "build" / "gmid"
-PENDING_FILE     = ROOT / "signoff" / "pending"
 
 CHECK_TOLERANCE = {"id": 0.01, "gm": 0.01, "gds": 0.03, "cgg": 0.03}
 AC_FREQUENCY_HZ = 1e6
@@ -658,12 +658,10 @@ def physics_keys(kit_name, report):
 
 
 def pending_keys(kit_name, pending=PENDING_FILE):
-    prefix = f"howlsize:gmid:physics/{kit_name}/"
     try:
-        lines = Path(pending).read_text().splitlines()
+        return listed_keys(f"howlsize:gmid:physics/{kit_name}/", pending)
     except OSError:
         raise GmidError(f"can't read the pending list {pending}") from None
-    return sorted(line.split()[0] for line in lines if line.startswith(prefix))
 
 
 # ------------------------------------------------------------ direct check ----
