@@ -71,8 +71,13 @@ compare: venv $(TABLES)
 compare-corners: venv $(TABLES)
 	$(TOOL) compare --kit $(KIT) --corners-only
 
+# what each kit's sign-off judges: SKY130 its layout and the comparison's runs
+# too; SG13G2 has no layout yet, so its sign-off holds the schematic alone
+SIGNOFF_NEEDS_sky130 := size netlist layout compare-sim
+SIGNOFF_NEEDS_sg13g2 := size netlist
+
 # bash's time counts every ngspice, Magic and KLayout run that sign-off waits for
-signoff: size netlist layout compare-sim
+signoff: $(SIGNOFF_NEEDS_$(KIT))
 	@bash -c 'TIMEFORMAT="signoff time: %R s wall, %U s user, %S s system"; time signoff run $(CONFIG)'
 	@$(PY) -c 'import json, sys; checks = json.load(open(sys.argv[1]))["checks"]; \
 	  print("signoff check seconds:", ", ".join("%s %.0f" % (name, check["seconds"]) for name, check in checks.items()))' \
@@ -96,6 +101,8 @@ test: venv
 	$(MAKE) --no-print-directory predict KIT=sky130
 	$(MAKE) --no-print-directory signoff KIT=sky130
 	$(MAKE) --no-print-directory compare KIT=sky130
+	$(MAKE) --no-print-directory predict KIT=sg13g2
+	$(MAKE) --no-print-directory signoff KIT=sg13g2
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	$(PY) -m pytest -q

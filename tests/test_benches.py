@@ -143,10 +143,10 @@ def test_opinfo_probes(rendered):
     assert "print gm_n_ms gds_n_ms gm_p_ms gds_p_ms id_tail_ma vtail_v" in text
 
 
-def test_opinfo_unknown_kit():
+def test_opinfo_kit_without_probe_names():
     design = load_design(DESIGN)
-    with pytest.raises(BenchError, match="no .op probe names"):
-        benches.op_probe({"name": "other", "devices": {"nmos": "n"}}, design, "mn")
+    with pytest.raises(BenchError, match="has no op_probe, op_drain_current, op_saturation_voltage"):
+        benches.op_probe({"name": "nokit", "devices": {"nmos": "n"}, "netlist": {}}, design, "mn")
 
 
 def test_missing_tank_file(tmp_path):

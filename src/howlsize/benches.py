@@ -6,7 +6,7 @@ import os
 from pathlib import Path
 
 from . import kick as kicks
-from .kits import load_kit
+from .kits import load_kit, model_lines
 from .netlist import environment, number
 from .tank import TANK_FILE, load_tank
 from .spice import engineering as spice
@@ -27,20 +27,16 @@ STEADY_EDGE_PS   = 10.0
 STEADY_WIDTH_PS  = 100.0
 STEADY_STOP_NS   = 20.0
 
-# Transient decks only: ngspice 45 refuses .noise under KLU
-TRANSIENT_SOLVER = "klu"
+# The transient decks' solver is the kit's [netlist] transient_solver ("klu" or
+# "" for ngspice's default), each held against the default solver in the
+# stage-time note; ngspice 45 refuses .noise under KLU, so no AC deck takes it.
+SOLVERS = ("klu", "")
 
 # --------------------------------------------------------------- AC sweep -----
 AC_START_GHZ      = 0.1
 AC_STOP_GHZ       = 10.0
 AC_POINTS_PER_DEC = 500
 
-# Inner device of each kit's transistor subcircuit and its drain-current name,
-# for @-probes of the .op
-OP_DEVICE = {
-    "sky130": ("m.xdut.x{instance}.m{model}", "id"),
-    "sg13g2": ("n.xdut.x{instance}.n{model}", "ids"),
-}
 
 
 class BenchError(Exception):
@@ -71,12 +67,28 @@ def frequency_band(design):
     return [number(band[0]), number(band[1])]
 
 
+def transient_solver(kit):
+    """The kit's solver of the transient decks: "klu" or "" for ngspice's default."""
+    solver = kit.get("netlist", {}).get("transient_solver")
+    if solver not in SOLVERS:
+        raise BenchError(f"kit {kit['name']}: [netlist] transient_solver is \"klu\" or \"\", not {solver!r}")
+    return solver
+
+
+def op_names(kit):
+    """The kit's [netlist] names for @-probes of the .op: the inner device of a transistor
+    subcircuit under Xdut, and its drain current and saturation voltage."""
+    table = kit.get("netlist", {})
+    missing = [key for key in ("op_probe", "op_drain_current", "op_saturation_voltage") if key not in table]
+    if missing:
+        raise BenchError(f"kit {kit['name']}: [netlist] has no {', '.join(missing)}")
+    return table["op_probe"], table["op_drain_current"], table["op_saturation_voltage"]
+
+
 def op_probe(kit, design, role, index=0):
-    if kit["name"] not in OP_DEVICE:
-        raise BenchError(f"no .op probe names for kit {kit['name']!r}")
     device = design["devices"][role]
     model = kit["devices"][device["kind"]]
-    return OP_DEVICE[kit["name"]][0].format(instance=device["names"][index].lower(), model=model.lower())
+    return op_names(kit)[0].format(instance=device["names"][index].lower(), model=model.lower())
 
 
 def startup_kick(noise, end_s):
@@ -85,8 +97,10 @@ def startup_kick(noise, end_s):
 
 
 def render_benches(design, design_path, out_folder, noise, cell_path=None, tank_path=TANK_FILE,
-                   solver=TRANSIENT_SOLVER, steps_per_cycle=STEPS_PER_CYCLE):
+                   solver=None, steps_per_cycle=STEPS_PER_CYCLE):
     kit = load_kit(design["design"]["kit"])
+    if solver is None:
+        solver = transient_solver(kit)
     f0_ghz = design["design"]["f0_ghz"]
     tank = load_tank(tank_path)
     out = Path(out_folder)
@@ -98,8 +112,7 @@ def render_benches(design, design_path, out_folder, noise, cell_path=None, tank_
         "source": Path(design_path).name,
         "cell": design["design"]["cell"],
         "mode": design["design"]["mode"],
-        "library": kit["models"]["library"],
-        "section": kit["models"]["sections"]["tt"],
+        "models": "\n".join(model_lines(kit, "tt", expand=False)),
         "include": os.path.relpath(cell.resolve(), out.resolve()),
         "vdd": number(kit["vdd"]),
         "csens": f"{number(tank['sensor']['cs_max_pf'])}p",
@@ -116,7 +129,8 @@ def render_benches(design, design_path, out_folder, noise, cell_path=None, tank_
                "points": AC_POINTS_PER_DEC},
         "probe": {role: [op_probe(kit, design, role, index) for index, _ in enumerate(design["devices"][role]["names"])]
                   for role in ("mn", "mp", "mt")},
-        "drain_current": OP_DEVICE[kit["name"]][1],
+        "drain_current": op_names(kit)[1],
+        "saturation_voltage": op_names(kit)[2],
     }
 
     values["kick"] = startup_kick(noise, values["timing"]["kick_end_s"])

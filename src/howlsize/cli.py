@@ -47,7 +47,7 @@ def command_netlist(options):
     design = load_design(path)
     bench_folder = Path(options.out) if options.out else out / "benches"
     steps = benches.STEPS_PER_CYCLE * (2 if options.half_step else 1)
-    solver = "" if options.solver == "default" else options.solver
+    solver = {"kit": None, "default": ""}.get(options.solver, options.solver)
     for bench in benches.render_benches(design, path, bench_folder, noise, cell_path=cell, solver=solver,
                                         steps_per_cycle=steps):
         print(f"wrote {shown(bench)}")
@@ -237,8 +237,8 @@ def main(argv=None):
         sub.set_defaults(function=function)
         if name == "netlist":
             sub.add_argument("--out", help="bench folder (default build/KIT/benches)")
-            sub.add_argument("--solver", choices=("klu", "default"), default="klu",
-                             help="solver of the transient benches")
+            sub.add_argument("--solver", choices=("kit", "klu", "default"), default="kit",
+                             help="solver of the transient benches (default: the kit's transient_solver)")
             sub.add_argument("--half-step", action="store_true", help="halve the transient step bound")
         if name == "gmid":
             sub.add_argument("--at", help="look up one point, as 'device=nmos L=0.15 vgs=0.8 vds=0.9 vsb=0'")

@@ -296,7 +296,7 @@ class Core:
             "f0_extracted_ghz": mode_x.f0_hz / 1e9, "g_tank_extracted_ms": mode_x.g_tank_s * 1e3,
             "rp_extracted_ohm": mode_x.rp_ohm, "gneg_extracted_ms": g_neg_x * 1e3,
             "margin_extracted": self.ratio(values, mode_x.f0_hz, self.gate_r, mode_x.g_tank_s),
-            "amplitude_extracted_v": amplitude_x,
+            "amplitude_extracted_v": amplitude_x, "amplitude_current_extracted_v": current_limit_x,
             "idd_ma": (tail + self.iref) * 1e3,
             "dominant": dominant, "growth": growth,
         }

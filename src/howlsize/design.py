@@ -102,7 +102,13 @@ def drawn_fingers(design, kit):
 
 
 def cfix_pf(design, kit):
+    """Cfix, the two MIMs together, from the kit's [capacitor]: an area density on the side
+    grown by grow_um (SKY130's model), plus a density per um of edge (SG13G2's CJSW)."""
     capacitor = kit.get("capacitor", {})
+    if "ff_per_um2" not in capacitor:
+        raise DesignError(f"kit {kit['name']} has no [capacitor] ff_per_um2, so Cfix can't be known")
     grow = capacitor.get("grow_um", 0.0)
-    area = (design["cfix"]["w_um"] + grow) * (design["cfix"]["l_um"] + grow)
-    return 2 * area * capacitor.get("ff_per_um2", 0.0) / 1000.0
+    w_um, l_um = design["cfix"]["w_um"], design["cfix"]["l_um"]
+    area = (w_um + grow) * (l_um + grow)
+    edge = 2 * (w_um + l_um)
+    return 2 * (area * capacitor["ff_per_um2"] + edge * capacitor.get("ff_per_um", 0.0)) / 1000.0

@@ -9,7 +9,7 @@ import numpy as np
 
 from . import ROOT
 from .design import load_design
-from .kits import load_kit, model_library
+from .kits import load_kit, model_lines
 from .measure import resonances
 from .netlist import environment, number
 from .tank import TANK_FILE, load_tank
@@ -69,8 +69,8 @@ def input_noise(design_path, folder, cell_path=None, tank_path=TANK_FILE):
     deck = environment().get_template("kick_noise.sp.j2").render(
         cell=cell, source=Path(design_path).name, tank=tank, number=number,
         vdd=number(kit["vdd"]), csens=f"{number(tank['sensor']['cs_max_pf'])}p",
-        iref=f"{number(design['bias']['iref_ua'])}u", library=model_library(kit),
-        section=kit["models"]["sections"]["tt"], include=cell_path.resolve(),
+        iref=f"{number(design['bias']['iref_ua'])}u", models="\n".join(model_lines(kit, "tt")),
+        include=cell_path.resolve(),
         sweep={"start": engineering(NOISE_START_HZ), "stop": engineering(NOISE_STOP_HZ),
                "points": NOISE_POINTS_PER_DEC})
     folder = Path(folder)

@@ -51,6 +51,41 @@ def model_library(kit):
     return os.path.expandvars(text)
 
 
+def other_libraries(kit):
+    """The model libraries the cell needs beside the transistors' one, as (what, path text, section)."""
+    found = []
+    for entry in kit["models"].get("other", []):
+        try:
+            found.append((entry["name"], entry["library"], entry["section"]))
+        except (KeyError, TypeError):
+            raise KitError(f"kit {kit['name']}: each [[models.other]] needs a name, a library and a section") from None
+    return found
+
+
+def model_lines(kit, process="tt", expand=True):
+    """The .lib lines of a run: the transistors' library at the process corner's section, then each
+    other library at its own section (Cfix's MIM on SG13G2).
+
+    Expanded, each path must name a file, so a missing library fails here with its name. Unexpanded,
+    the lines keep $PDK_ROOT, for decks whose models the sign-off gives itself at each corner.
+    """
+    sections = kit["models"].get("sections", {})
+    if process not in sections:
+        raise KitError(f"kit {kit['name']} has no model section for the process {process!r}")
+    entries = [("transistor", kit["models"]["library"], sections[process])] + other_libraries(kit)
+    lines = []
+    for what, text, section in entries:
+        path = text
+        if expand:
+            if "$PDK_ROOT" in text and "PDK_ROOT" not in os.environ:
+                raise KitError(f"PDK_ROOT is not set, so the {what} library {text} can't be found")
+            path = os.path.expandvars(text)
+            if not Path(path).is_file():
+                raise KitError(f"kit {kit['name']}: the {what} library {path} is missing")
+        lines.append(f".lib {path} {section}")
+    return lines
+
+
 def layer(kit, name, purpose=None):
     table = kit["layers"] if purpose is None else kit["layers"][purpose]
     if name not in table:

@@ -4,10 +4,12 @@
 
 from pathlib import Path
 
+import re
+
 import jinja2
 
 from . import design as designs
-from .kits import load_kit
+from .kits import KitError, load_kit
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
@@ -23,20 +25,118 @@ def number(value):
     return f"{value:.6g}"
 
 
+# ------------------------------------------------------------------ units -----
+# A kit's [netlist] units says what its device models read a bare length in:
+# "um" where the model library scales lengths (SKY130's .option scale=1.0u),
+# "m" where they read metres (SG13G2), so the tool writes the suffix u there.
+UNITS = {"um": ("", 1e-6), "m": ("u", 1.0)}
+
+# the SPICE scale suffixes a written length may carry
+SUFFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+LENGTH = re.compile(r"^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[munp]?)$", re.IGNORECASE)
+
+# a drawn length in metres lies between these, so a length in the wrong unit is refused
+SANE_M = (1e-8, 1e-3)
+
+
+def kit_netlist(kit):
+    table = kit.get("netlist")
+    if not isinstance(table, dict):
+        raise KitError(f"kit {kit['name']} has no [netlist] section")
+    for key in ("units", "transistor", "capacitor"):
+        if key not in table:
+            raise KitError(f"kit {kit['name']}: [netlist] has no {key}")
+    if table["units"] not in UNITS:
+        raise KitError(f"kit {kit['name']}: [netlist] units is one of {', '.join(UNITS)}, not {table['units']!r}")
+    return table
+
+
+def length(value_um, kit):
+    """A length of the design file written as the kit's models read it."""
+    return number(value_um) + UNITS[kit_netlist(kit)["units"]][0]
+
+
+def metres(text, kit):
+    """The length in metres that the kit's models read from a written value."""
+    found = LENGTH.match(text.strip())
+    if not found or found.group(2).lower() == "meg":
+        raise KitError(f"{text!r} is not a length")
+    scale = UNITS[kit_netlist(kit)["units"]][1]
+    return float(found.group(1)) * SUFFIX[found.group(2).lower()] * scale
+
+
 def instance_writer(design, kit):
+    template = kit_netlist(kit)["transistor"]
+
     def write(role, index, drain, gate, source, body):
         device = design["devices"][role]
         model = kit["devices"][device["kind"]]
-        return (f"X{device['names'][index]} {drain} {gate} {source} {body} {model} "
-                f"L={number(device['l_um'])} W={number(device['finger_w_um'])} nf=1 m={device['fingers']}")
+        return template.format(name=device["names"][index], d=drain, g=gate, s=source, b=body, model=model,
+                               l=length(device["l_um"], kit), w=length(device["finger_w_um"], kit),
+                               m=device["fingers"])
     return write
+
+
+def capacitor_writer(design, kit):
+    template = kit_netlist(kit)["capacitor"]
+
+    def write(name, top, bottom):
+        return template.format(name=name, top=top, bottom=bottom, model=kit["devices"]["capacitor"],
+                               w=length(design["cfix"]["w_um"], kit), l=length(design["cfix"]["l_um"], kit))
+    return write
+
+
+def device_sizes(text, kit):
+    """Each instance of a cell netlist as its name, model and its L, W and m, the lengths in metres."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        parameters = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                parameters[key.lower()] = value
+        model = next((word for word in words[1:] if "=" not in word and word in kit["devices"].values()), None)
+        if model is None:
+            raise KitError(f"{words[0]}: no model of kit {kit['name']} on the line {line.strip()!r}")
+        if "l" not in parameters or "w" not in parameters:
+            raise KitError(f"{words[0]}: no L or no W on the line {line.strip()!r}")
+        found[words[0][1:]] = {"model": model, "l_m": metres(parameters["l"], kit), "w_m": metres(parameters["w"], kit),
+                               "m": int(parameters.get("m", "1"))}
+    return found
+
+
+def check_cell(text, design, kit):
+    """Every device's L and W, read in metres as the kit's models read them, equal the design file's."""
+    sizes = device_sizes(text, kit)
+    expected = {}
+    for device in design["devices"].values():
+        for name in device["names"]:
+            expected[name] = (device["l_um"] * 1e-6, device["finger_w_um"] * 1e-6, device["fingers"])
+    for name in ("C1", "C2"):
+        expected[name] = (design["cfix"]["l_um"] * 1e-6, design["cfix"]["w_um"] * 1e-6, 1)
+    if set(sizes) != set(expected):
+        raise KitError(f"the cell's instances {sorted(sizes)} are not the design's {sorted(expected)}")
+    for name, (l_m, w_m, fingers) in expected.items():
+        device = sizes[name]
+        for what, value, want in (("L", device["l_m"], l_m), ("W", device["w_m"], w_m)):
+            if not SANE_M[0] <= value <= SANE_M[1] or abs(value - want) > 1e-6 * want:
+                raise KitError(f"X{name}: {what} reads as {value:.4g} m on kit {kit['name']}, "
+                               f"not the design's {want:.4g} m; is the unit missing?")
+        if device["m"] != fingers:
+            raise KitError(f"X{name}: m={device['m']}, not the design's {fingers} fingers")
+    return sizes
 
 
 def render_cell(design, source="the design file"):
     kit = load_kit(design["design"]["kit"])
     template = environment().get_template("lcosc_core.spice.j2")
-    return template.render(kit=kit, cfix=design["cfix"], pair=PAIR, source=source,
-                           instance=instance_writer(design, kit))
+    text = template.render(kit=kit, pair=PAIR, source=source, instance=instance_writer(design, kit),
+                           capacitor=capacitor_writer(design, kit))
+    check_cell(text, design, kit)
+    return text
 
 
 def write_cell(design_path, out_path):

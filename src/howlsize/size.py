@@ -40,6 +40,8 @@ SEARCHED = ("mn", "mp", "mt")
 FINGER_STEP = {"mn": 4, "mp": 4, "mt": 4}
 # rows whose figure rises with the reference current, and the one that falls
 CURRENT_ROW = "steady.idd_ma"
+# the figure a row reads while the least reference current is sought: the amplitude's current limit
+CURRENT_LIMITED = {"amplitude_extracted_v": "amplitude_current_extracted_v"}
 
 
 class SizeError(Exception):
@@ -200,6 +202,11 @@ class Sizer:
         self.iref_step = settings["iref_step_ua"]
         self.passes = settings["passes"] if passes is None else passes
         self.band = tuple(settings["f0_band_ghz"])
+        self.min_gate_v = settings["min_gate_v"]
+        if isinstance(self.min_gate_v, bool) or not isinstance(self.min_gate_v, (int, float)) \
+                or not 0 <= self.min_gate_v < self.kit["vdd"]:
+            raise SizeError(f"the kit's [size] min_gate_v must be a number from 0 up to the supply, "
+                            f"not {self.min_gate_v!r}")
         for name, pair in (("cfix_side_um", self.cfix_range), ("iref_ua", self.iref_range), ("f0_band_ghz", self.band)):
             if len(pair) != 2 or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
                                          for value in pair) or not 0 <= pair[0] < pair[1]:
@@ -373,6 +380,9 @@ class Sizer:
                     self.first(corner)
                     return Verdict(False, design["bias"]["iref_ua"], failed=failed, shortfall=shortfall), found
                 continue
+            for what, value in gate_voltages(point):
+                if not value >= self.min_gate_v:
+                    miss("gate", corner, math.nan, value, self.min_gate_v, self.min_gate_v - value)
             for cs_f, figure in zip(self.cs_values, figures):
                 entry = dict(figure, corner=corner.name, crossing=corner.crossing, cs_pf=cs_f * 1e12, point=point)
                 found.append(entry)
@@ -402,7 +412,18 @@ class Sizer:
         self.order.insert(0, corner)
 
     def rising(self):
-        """The rows whose figures only improve with more reference current: all but the supply current's."""
+        """The rows whose figures improve with more reference current: all but the supply current's.
+
+        The amplitude is the lesser of its current and voltage limits, and the voltage limit
+        falls as the overdrives grow with current, so here the amplitude row reads the current
+        limit alone, which does rise; the voltage limit is judged with the other rows at the
+        current found, the least, where it is highest.
+        """
+        return [replace(row, key=CURRENT_LIMITED.get(row.key, row.key)) for row in self.rows
+                if row.figure != CURRENT_ROW]
+
+    def other_rows(self):
+        """The rows but the supply current's, each read as it is judged."""
         return [row for row in self.rows if row.figure != CURRENT_ROW]
 
     def least_iref(self, sizes, hint=None):
@@ -447,8 +468,9 @@ class Sizer:
                 high_index = middle
             else:
                 low_index = middle
-        verdict, _ = self.judge(self.design(sizes, current(high_index)), full=True)
-        verdict.reached = True
+        design = self.design(sizes, current(high_index))
+        verdict, _ = self.judge(design, full=True)
+        verdict.reached = verdict.holds or self.judge(design, rows=self.other_rows())[0].holds
         self.cache[sizes] = verdict
         return verdict
 
@@ -495,6 +517,9 @@ class Sizer:
             return f"no design meets the specification: the DC stack has no solution at {corner} ({target})"
         if row == "mode":
             return f"no design meets the specification: the {self.mode} mode is not dominant at {where}"
+        if row == "gate":
+            return (f"no design keeps every gate voltage of the stack at {self.min_gate_v:g} V or more: "
+                    f"{value:.3g} V at {corner}")
         if row == "band":
             return (f"no design keeps f0 within {self.band[0]:g} to {self.band[1]:g} GHz: {value:.4g} GHz at {where}")
         spec = next(entry for entry in self.rows if entry.name == row)
@@ -591,6 +616,13 @@ def binding_corners(rows, found):
         entry = worst(entries, row.key, "least" if row.sense == "min" else "greatest")
         bound.append((row, entry))
     return bound
+
+
+def gate_voltages(point):
+    """The gate voltages of the DC stack that the tables must read above their physics rows:
+    the NMOS pair's VGS, the PMOS pair's VSG, and the VGS of MD and MT."""
+    return (("VGS of MN1 and MN2", point["vgs_n_v"]), ("VSG of MP1 and MP2", point["vsg_p_v"]),
+            ("VGS of MD and MT", point["vb_v"]))
 
 
 def check_fingers(design, kit):
