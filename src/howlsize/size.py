@@ -756,8 +756,13 @@ def size_report(sizer, result):
     lines += [f"reference current    {design['bias']['iref_ua']:.0f} uA (the least that meets every row)",
               f"supply current       {worst['idd_ma']:.3f} mA at {worst['corner']} (tail in oscillation and "
               f"the reference)",
-              f"drawn fingers        {drawn_fingers(design, kit)} of {kit['layout']['max_fingers']}, dummies included",
-              ""]
+              f"drawn fingers        {drawn_fingers(design, kit)} of {kit['layout']['max_fingers']}, dummies included"]
+    gates = [(value, what, row["corner"]) for row in result.rows if "point" in row
+             for what, value in gate_voltages(row["point"])]
+    if gates:
+        value, what, corner = min(gates)
+        lines.append(f"least gate voltage   {value:.3f} V, {what} at {corner} (at least {sizer.min_gate_v:g} V)")
+    lines.append("")
 
     lines.append("What binds each row: its worst corner, the figure and the target with the design margin")
     for row, entry in binding_corners(sizer.rows, result.rows):
