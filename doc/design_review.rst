@@ -10,8 +10,9 @@ the review made before any design work, and findings 13 to 17 from the review of
 the plan as revised after the first SKY130 sign-off. A further case, found on a
 second reading of the plan, stands as finding 18, findings 19 to 21 were found
 while the gm/ID tables were built, findings 22 to 24 while the design
-equations were written, findings 25 and 26 while the sizer was built, and
-finding 27 while the predictions were held against ngspice. Each finding is listed below
+equations were written, findings 25 and 26 while the sizer was built,
+finding 27 while the predictions were held against ngspice, and findings 28 and
+29 while the SG13G2 core was netlisted and sized. Each finding is listed below
 with the case that fails, its severity, the fix taken or the reason for none, and
 the test or run that covers it. Where that test or run is not built yet, the row
 names the open item in ``signoff/pending`` that holds it.
@@ -50,7 +51,7 @@ names the open item in ``signoff/pending`` that holds it.
        en, and both transient benches run under KLU after it matched the default
        solver on the extracted deck. The step is bounded from f0 and the design
        keeps its fingers under the cap of 96.
-     - The note *lcosc_core on SKY130: sign-off results and stage times*,
+     - The note *lcosc_core: sign-off results and stage times*,
        section 2, gives the spec stage's processor time and one timed run of
        each bench. CI prints the sign-off's wall and processor time.
    * - 3
@@ -184,7 +185,10 @@ names the open item in ``signoff/pending`` that holds it.
        crossings instead of a saturation rule.
      - The crossing runs in the note *lcosc_core on SKY130: runs at the
        crossings*. On the sized core the extracted margin at ss_cold is 2.03,
-       the row that bound the sizer, and every crossing meets every row.
+       the row that bound the sizer, and every crossing meets every row. On
+       SG13G2 MT is in triode at four of the five corners and at ss, -40 C, and
+       every crossing meets every row on the schematic (the note *lcosc_core on
+       SG13G2: runs at the crossings*).
    * - 17
      - ngspice 45 refuses ``.noise`` under KLU, and ``[spice] options`` reach
        every deck, so a noise deck would void. The spec stage's own run counts
@@ -194,7 +198,9 @@ names the open item in ``signoff/pending`` that holds it.
        20 ns with its window from 12 to 20 ns, and the kick's ``.noise`` deck
        never selects KLU.
      - The kick's ``.noise`` run in every ``make netlist``; the spec stage's
-       processor time in the stage-time note and in every CI log.
+       processor time in the stage-time note and in every CI log. KLU was held
+       against the default solver on each kit before it stayed in that kit's
+       transient decks (the stage-time note, sections 3 and 3.1).
    * - 18
      - The phase-noise bench is undefined. A trnoise source sized from the
        differential noise at f0 leaves out the tail's and the reference's noise,
@@ -310,3 +316,28 @@ names the open item in ``signoff/pending`` that holds it.
        ngspice on SKY130*, section 3.
      - ``make compare`` in CI, with the misses listed as
        ``howlsize:predict:sky130/...`` rows.
+   * - 28
+     - The cell netlist wrote W and L as bare numbers, which SKY130's library
+       reads as micrometres and SG13G2's models as metres, so the SG13G2 steady
+       deck converged to a meaningless point with 46.9 A in the en source; and
+       the capacitor library was not included, so the kick's ``.noise`` run
+       stopped at an unknown cap_cmim.
+     - high
+     - Each kit file states its unit rule, instance templates and other model
+       libraries. Every rendered cell is read back, and each device's W and L
+       in metres must equal the design file's, or the netlist is refused. A
+       missing library fails with its path.
+     - The unit, library and kit-name cases of ``tests/test_netlist.py`` and
+       ``tests/test_kits.py``, and the SG13G2 sign-off on its schematic in CI.
+   * - 29
+     - At 1.2 V the amplitude is bound by the supply: the equations' voltage
+       limit, the supply less MT's saturation voltage and both overdrives,
+       falls as the current grows, so the amplitude no longer rises with I_ref
+       and the bisection for the least current found no SG13G2 design.
+     - medium
+     - The bisection reads the amplitude's current limit alone, which rises with
+       I_ref, and the full amplitude is judged with every row at the current
+       found. The SKY130 design file came out byte-identical.
+     - ``tests/test_size.py``, and the sized SG13G2 core in the note *Sizing
+       lcosc_core on SG13G2*, whose amplitude row binds at 0.693 V against
+       0.69 V.

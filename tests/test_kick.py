@@ -2,7 +2,9 @@
 # test_kick.py : start-up kick, its noise check and the ngspice runner
 # ------------------------------------------------------------------------------
 
+import copy
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -11,6 +13,7 @@ import pytest
 
 from howlsize import kick, netlist, spice
 from howlsize.kick import KickError
+from howlsize.kits import KitError, load_kit
 from howlsize.spice import SpiceError
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
@@ -18,6 +21,7 @@ from decktext import parse_pwl  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "lcosc_sky130.toml"
+SG13G2 = ROOT / "designs" / "lcosc_sg13g2.toml"
 
 # ------------------------------------------------------------------- draw -----
 
@@ -136,6 +140,48 @@ def test_check_catches_a_missing_rolloff(sized):
 def test_input_noise_needs_the_cell(tmp_path):
     with pytest.raises(KickError, match="no cell netlist"):
         kick.input_noise(DESIGN, tmp_path / "noise", tmp_path / "none.spice")
+
+
+# ----------------------------------------------------------------- SG13G2 -----
+
+@pytest.fixture(scope="module")
+def sized_sg13g2(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("kick_sg13g2")
+    cell = netlist.write_cell(SG13G2, folder / "netlist" / "lcosc_core.spice")
+    return folder, kick.input_noise(SG13G2, folder / "noise", cell)
+
+
+def test_sg13g2_input_noise_at_tt(sized_sg13g2):
+    folder, noise = sized_sg13g2
+    deck = (folder / "noise" / "kick_noise.sp").read_text()
+    assert re.search(r"^\.lib \S+/cornerMOSlv\.lib mos_tt$", deck, re.MULTILINE)
+    assert re.search(r"^\.lib \S+/cornerCAP\.lib cap_typ$", deck, re.MULTILINE)
+
+    # The equations put the upper mode at 4.41 GHz with the larger sensor, and S_i
+    # at 4kT(2.03 mS + (9.49 mS + 5.47 mS)/2) = 1.58e-22 A^2/Hz. Across the port are
+    # Cfix's 0.680 pF and the devices' 0.363 pF.
+    assert noise["mode"] == "upper"
+    assert noise["f0_hz"] == pytest.approx(4.41e9, rel=0.05)
+    assert noise["other_hz"] < noise["f0_hz"] / 2
+    assert noise["s_i"] == pytest.approx(1.58e-22, rel=0.25)
+    assert noise["core_f"] == pytest.approx(1.043e-12, rel=0.05)
+
+
+def test_check_holds_the_sg13g2_kick(sized_sg13g2):
+    folder, noise = sized_sg13g2
+    figures = kick.check(noise["s_i"], noise["f0_hz"], noise["core_f"], folder / "check")
+    assert figures["ratio"] == pytest.approx(1, abs=kick.CHECK_TOLERANCE)
+
+
+def test_a_missing_capacitor_library_stops_the_kick(tmp_path, monkeypatch):
+    kit = copy.deepcopy(load_kit("sg13g2"))
+    missing = tmp_path / "models" / "cornerCAP.lib"
+    kit["models"]["other"][0]["library"] = str(missing)
+    monkeypatch.setattr(kick, "load_kit", lambda name: kit)
+    cell = netlist.write_cell(SG13G2, tmp_path / "netlist" / "lcosc_core.spice")
+    with pytest.raises(KitError, match=re.escape(str(missing))):
+        kick.input_noise(SG13G2, tmp_path / "noise", cell)
+    assert not (tmp_path / "noise").exists()
 
 
 # ---------------------------------------------------------- repeatability -----

@@ -24,9 +24,12 @@ below.
 
 Every size comes from the design file `designs/lcosc_KIT.toml`. The netlist, the
 testbenches and the layout are generated from it, and nothing is typed into them.
-The SKY130 design file is written by the sizer (section 5); the first, hand-sized
-core it replaced is set out in the note *lcosc_core on SKY130: hand sizing of the
-first pass*.
+Both kits' design files are written by the sizer (section 5); the first,
+hand-sized SKY130 core it replaced is set out in the note *lcosc_core on SKY130:
+hand sizing of the first pass*. The cell netlist writes each device as the kit's
+models read it (bare micrometres on SKY130, whose library scales lengths, and
+metres with the suffix u on SG13G2), and every rendered cell is read back against
+the design file.
 
 ## 2. Testbenches
 
@@ -81,9 +84,12 @@ the supply current and the predicted figures against the limits. The search, its
 lists and the design margins live in the kit file's `[size]` section.
 `make design KIT=sky130` sizes and copies the result over the committed file;
 `make signoff` sizes into `build/sky130/design/` first, and sign-off's rebuilt
-check holds the committed file to that one. The search and the sized core are set
-out in the note *Sizing lcosc_core on SKY130*, and the crossings in *lcosc_core on
-SKY130: runs at the crossings*. SG13G2 is not sized yet.
+check holds the committed file to that one. `--kit sg13g2` sizes the SG13G2 core
+the same way into `designs/lcosc_sg13g2.toml`. The sizer keeps every gate voltage
+of the DC stack at 0.1 V or more. The searches and the sized cores are set out in
+the notes *Sizing lcosc_core on SKY130* and *Sizing lcosc_core on SG13G2*, and the
+crossings in *lcosc_core on SKY130: runs at the crossings* and *lcosc_core on
+SG13G2: runs at the crossings*.
 
 ## 6. Comparison with ngspice
 
@@ -113,8 +119,9 @@ Two commands build and test the project from a clean clone.
     make test      # builds both kits' gm/ID tables, prints the SKY130 tank and
                    # predictions, sizes the SKY130 core, runs the comparison's
                    # schematic benches, signs the core off, holds the
-                   # predictions against ngspice, prints the open items and
-                   # runs pytest
+                   # predictions against ngspice, then prints the SG13G2
+                   # predictions, sizes and signs off the SG13G2 core on its
+                   # schematic, prints the open items and runs pytest
 
 Both make their own Python venv in `.venv` with numpy, scipy, jinja2, matplotlib,
 klayout and pytest from PyPI. Every package named in the specification is served
@@ -136,7 +143,9 @@ The flow needs the tools below on PATH, and the kits under `PDK_ROOT`.
 every row of the specification over corners and mismatch. Its last line is the
 verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is listed in `signoff/pending`, which is the one list of what
-is still unmet.
+is still unmet. `signoff run signoff/lcosc_sg13g2.toml` judges the SG13G2 core,
+which has no layout yet: each row is held on the schematic, and the run ends
+SIGNOFF OPEN with the rows themselves listed as waiting for the layout.
 
 ## 9. Layout of the repository
 

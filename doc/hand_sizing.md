@@ -95,4 +95,4 @@ saturation voltage (BSIM's vdsat). Run alone at the five corners
 v(tail) of 0.182 V at ss_hot and 0.146 V at ff_cold against a vdsat of 0.140 V and
 0.089 V, so MT is in saturation with 42 mV and 57 mV to spare. The least spare
 voltage of the five corners is 29 mV, at sf. The extracted figures over every
-corner and mismatch sample are in the note *lcosc_core on SKY130: sign-off results and stage times*.
+corner and mismatch sample are in the note *lcosc_core: sign-off results and stage times*.

@@ -1,4 +1,4 @@
-# lcosc_core on SKY130: sign-off results and stage times
+# lcosc_core: sign-off results and stage times
 
 ## 1. Results
 
@@ -132,6 +132,37 @@ build/sky130/checks/halfstep` and `-D variant=halfstep`. The amplitude moves by
 rule at 16 steps a cycle shortens the period slightly. No row reads the frequency,
 and the steady bench's band is far wider. The comparison reads f0 from the
 smallsignal bench, which has no time step.
+
+### 3.1 SG13G2
+
+The SG13G2 kit's own `.spiceinit` warns that KLU does not work correctly for
+every simulation, so it was held against the default solver on the SG13G2
+schematic before it stayed in that kit's transient decks (`[netlist]
+transient_solver` in `kits/sg13g2.toml`). The benches of the sized core (the note
+*Sizing lcosc_core on SG13G2*) were written with `howlsize netlist --kit sg13g2
+--solver default --out build/sg13g2/checks/default` and `--solver klu --out
+build/sg13g2/checks/klu`, which differ only in `.options klu` of the startup and
+steady decks, and run with `signoff sim signoff/checks_sg13g2.toml steady startup
+--corner tt,ff_cold --schematic --samples 0 -D variant=default` (and
+`variant=klu`) on two cores. Every printed figure of both benches at both
+corners and both sensor ends agreed within 0.5%, so KLU stays. The largest
+differences are listed below.
+
+| figure | largest difference, KLU against default | where |
+|---|---|---|
+| startup start level (v0) | 0.31% | ff_cold, Cs = 5.838 pF |
+| startup time constant | 0.006% | ff_cold, Cs = 6.206 pF |
+| startup t90 | 0.0009% | ff_cold, Cs = 5.838 pF |
+| steady and startup amplitude, current and frequency | none at six digits | every point |
+
+The eight runs took 11.1 s of processor time with the default solver and 11.6 s
+with KLU (the mean of three `signoff sim` runs each), so on these small schematic
+decks KLU saves nothing; it is kept for the extracted decks to come, where it
+saved three quarters of the time on SKY130. A run of the default solver at half
+the time step (`--half-step`) moved the frequency by 0.78%, the amplitude by 0.55%,
+t90 and the time constant by 2.4% and the start level by 11%, far more than the
+solver did. The amplitude's move is small beside its room to the 0.6 V limit
+(0.83 V at its worst), and the bound of 16 steps a cycle is kept.
 
 ## 4. One-point checks
 
