@@ -2,6 +2,7 @@
 # test_benches.py : rendered testbenches and the tank against a hand calculation
 # ------------------------------------------------------------------------------
 
+import copy
 import math
 import os
 import re
@@ -16,6 +17,7 @@ from howlsize import benches, measure, netlist
 from howlsize.benches import BenchError
 from howlsize.tank import TankError
 from howlsize.design import load_design
+from howlsize.kits import load_kit
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import waveforms  # noqa: E402
@@ -23,6 +25,7 @@ from decktext import parse_pwl  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "tests" / "cases" / "hand_sized_sky130.toml"
+SG13G2 = ROOT / "designs" / "lcosc_sg13g2.toml"
 
 
 # input noise near the tt figures, so decks render without ngspice
@@ -147,6 +150,72 @@ def test_opinfo_kit_without_probe_names():
     design = load_design(DESIGN)
     with pytest.raises(BenchError, match="has no op_probe, op_drain_current, op_saturation_voltage"):
         benches.op_probe({"name": "nokit", "devices": {"nmos": "n"}, "netlist": {}}, design, "mn")
+
+
+# ------------------------------------------------------------ kit names -----
+
+@pytest.mark.parametrize("solver", ["klu", ""])
+def test_transient_solver_of_a_kit(solver):
+    assert benches.transient_solver({"name": "trial", "netlist": {"transient_solver": solver}}) == solver
+
+
+@pytest.mark.parametrize("table", [{"transient_solver": "KLU"}, {"transient_solver": "default"},
+                                   {"transient_solver": None}, {}, None])
+def test_a_garbled_transient_solver_fails(table):
+    kit = {"name": "trial"} if table is None else {"name": "trial", "netlist": table}
+    with pytest.raises(BenchError, match="transient_solver is"):
+        benches.transient_solver(kit)
+
+
+@pytest.mark.parametrize("kit_name, names", [
+    ("sky130", ("m.xdut.x{instance}.m{model}", "id", "vdsat", "klu")),
+    ("sg13g2", ("n.xdut.x{instance}.n{model}", "ids", "vdss", "klu"))])
+def test_op_names_and_solver_of_both_kits(kit_name, names):
+    kit = load_kit(kit_name)
+    assert benches.op_names(kit) + (benches.transient_solver(kit),) == names
+
+
+@pytest.mark.parametrize("key", ["op_probe", "op_drain_current", "op_saturation_voltage"])
+def test_op_names_need_each_name(key):
+    kit = copy.deepcopy(load_kit("sg13g2"))
+    del kit["netlist"][key]
+    with pytest.raises(BenchError, match=f"sg13g2: \\[netlist\\] has no {key}$"):
+        benches.op_names(kit)
+
+
+def test_sg13g2_benches(tmp_path):
+    benches.render_benches(load_design(SG13G2), SG13G2, tmp_path, NOISE)
+    models = [".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
+              ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ"]
+    for bench in benches.BENCHES:
+        lines = (tmp_path / f"{bench}.sp").read_text().splitlines()
+        assert [line for line in lines if line.startswith(".lib")] == models, bench
+        assert ".param vdd=1.2" in lines
+    opinfo = (tmp_path / "opinfo.sp").read_text()
+    assert "let id_tail_ma = @n.xdut.xmt.nsg13_lv_nmos[ids] * 1e3\n" in opinfo
+    assert "let vdsat_t_v  = @n.xdut.xmt.nsg13_lv_nmos[vdss]\n" in opinfo
+    assert "@n.xdut.xmn2.nsg13_lv_nmos[gm]" in opinfo and "@n.xdut.xmp1.nsg13_lv_pmos[gds]" in opinfo
+    for bench in ("startup", "steady"):
+        assert "\n.options klu\n" in (tmp_path / f"{bench}.sp").read_text()
+
+
+@pytest.mark.parametrize("solver, options", [("", False), ("klu", True)])
+def test_benches_take_the_kits_solver(tmp_path, monkeypatch, solver, options):
+    kit = copy.deepcopy(load_kit("sg13g2"))
+    kit["netlist"]["transient_solver"] = solver
+    monkeypatch.setattr(benches, "load_kit", lambda name: kit)
+    benches.render_benches(load_design(SG13G2), SG13G2, tmp_path, NOISE)
+    for bench in ("startup", "steady"):
+        assert ("\n.options klu\n" in (tmp_path / f"{bench}.sp").read_text()) == options
+
+
+def test_benches_refuse_a_garbled_solver(tmp_path, monkeypatch):
+    kit = copy.deepcopy(load_kit("sg13g2"))
+    kit["netlist"]["transient_solver"] = "KLU"
+    monkeypatch.setattr(benches, "load_kit", lambda name: kit)
+    with pytest.raises(BenchError, match="not 'KLU'"):
+        benches.render_benches(load_design(SG13G2), SG13G2, tmp_path, NOISE)
+    assert not any(tmp_path.iterdir())
 
 
 def test_missing_tank_file(tmp_path):

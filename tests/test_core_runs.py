@@ -11,7 +11,7 @@ import pytest
 
 from howlsize import benches, core, measure, netlist, spice
 from howlsize.design import load_design
-from howlsize.kits import load_kit, model_library
+from howlsize.kits import load_kit, model_library, model_lines
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 from decktext import absolute_includes  # noqa: E402
@@ -27,7 +27,11 @@ VTAIL_TOLERANCE = 0.010
 MARGIN_TOLERANCE = 0.05
 LEAKAGE_FACTOR   = 2.0
 
-# a hand-written SG13G2 stack until the sizer writes that kit's design
+# the sized SG13G2 core at the same two corners of its own supply
+SIZED = ROOT / "designs" / "lcosc_sg13g2.toml"
+SIZED_CORNERS = (core.Corner("sf", "sf", 27.0, 1.2), core.Corner("ss_cold", "ss", -40.0, 1.2, True))
+
+# a hand-written SG13G2 stack, one finger an instance, beside the sized core's cell
 TRIAL = Path(__file__).parent / "cases" / "sg13g2_trial_design.toml"
 TRIAL_CORNERS = (core.Corner("tt", "tt", 27.0, 1.2), core.Corner("ss_cold", "ss", -40.0, 1.2, True))
 
@@ -47,9 +51,10 @@ def printed(log, names):
 def op_deck(kit, design, cell, corner):
     # DC only, so the tank is its coil's series resistance
     probe = benches.op_probe(kit, design, "mt")
+    drain_current = benches.op_names(kit)[1]
     return "\n".join([
         f"lcosc_core DC point at {corner.name}",
-        f".lib {model_library(kit)} {kit['models']['sections'][corner.process]}",
+        *model_lines(kit, corner.process),
         f".include {cell}",
         f".temp {corner.temp:g}",
         f"Vsupply vdd 0 {corner.vdd:g}",
@@ -60,7 +65,7 @@ def op_deck(kit, design, cell, corner):
         ".control",
         "op",
         "let vtail_v = v(xdut.tail)",
-        f"let id_tail_a = @{probe}[id]",
+        f"let id_tail_a = @{probe}[{drain_current}]",
         "print vtail_v id_tail_a",
         ".endc",
         ".end", ""])
@@ -106,8 +111,13 @@ def runs(tmp_path_factory):
 
     jobs = {corner.name: (spice.run, op_deck(kit, design, cell, corner), top / corner.name, "op.sp", (), kit)
             for corner in STACK_CORNERS}
-    trial = load_design(TRIAL)
+    sized = load_design(SIZED)
     second = load_kit("sg13g2")
+    sized_cell = netlist.write_cell(SIZED, top / "sg13g2" / "netlist" / "lcosc_core.spice")
+    for corner in SIZED_CORNERS:
+        jobs[f"sized_{corner.name}"] = (spice.run, op_deck(second, sized, sized_cell, corner),
+                                        top / f"sized_{corner.name}", "op.sp", (), second)
+    trial = load_design(TRIAL)
     for corner in TRIAL_CORNERS:
         jobs[f"trial_{corner.name}"] = (spice.run, stack_deck(second, trial, corner), top / f"trial_{corner.name}",
                                         "stack.sp", (), second)
@@ -117,7 +127,8 @@ def runs(tmp_path_factory):
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {name: pool.submit(function, *arguments) for name, (function, *arguments) in jobs.items()}
         logs = {name: future.result() for name, future in futures.items()}
-    return {"logs": logs, "smallsignal": measure.smallsignal(top / "smallsignal"), "design": design, "trial": trial}
+    return {"logs": logs, "smallsignal": measure.smallsignal(top / "smallsignal"), "design": design, "trial": trial,
+            "sized": sized, "top": top}
 
 
 # ------------------------------------------------------------------ stack -----
@@ -128,6 +139,19 @@ def test_dc_stack_against_an_op(runs, corner):
     point = core.Core(runs["design"], gate_r={"nmos": 0.0, "pmos": 0.0}).dc(corner)
     print(f"\n{corner.name}: tail {point['i_tail_a'] * 1e3:.4f} mA against {direct['id_tail_a'] * 1e3:.4f} mA, "
           f"v(tail) {point['vtail_v']:.4f} V against {direct['vtail_v']:.4f} V")
+    assert point["i_tail_a"] == pytest.approx(direct["id_tail_a"], rel=TAIL_TOLERANCE)
+    assert point["vtail_v"] == pytest.approx(direct["vtail_v"], abs=VTAIL_TOLERANCE)
+
+
+@pytest.mark.parametrize("corner", SIZED_CORNERS, ids=[corner.name for corner in SIZED_CORNERS])
+def test_dc_stack_of_the_sized_sg13g2_core_against_an_op(runs, corner):
+    deck = (runs["top"] / f"sized_{corner.name}" / "op.sp").read_text()
+    assert re.search(r"^\.lib \S+/cornerCAP\.lib cap_typ$", deck, re.MULTILINE)
+    direct = printed(runs["logs"][f"sized_{corner.name}"], ("vtail_v", "id_tail_a"))
+    point = core.Core(runs["sized"]).dc(corner)
+    print(f"\nsg13g2 sized {corner.name}: tail {point['i_tail_a'] * 1e3:.4f} mA against "
+          f"{direct['id_tail_a'] * 1e3:.4f} mA, v(tail) {point['vtail_v']:.4f} V against {direct['vtail_v']:.4f} V, "
+          f"MT in {point['region']}")
     assert point["i_tail_a"] == pytest.approx(direct["id_tail_a"], rel=TAIL_TOLERANCE)
     assert point["vtail_v"] == pytest.approx(direct["vtail_v"], abs=VTAIL_TOLERANCE)
 

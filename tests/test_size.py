@@ -5,17 +5,19 @@
 import copy
 import math
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from howlsize import cli, size
-from howlsize.core import read_limits
+from howlsize.core import Core, read_limits
 from howlsize.design import check, drawn_fingers, load_design
 from howlsize.kits import KitError, load_kit
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "lcosc_sky130.toml"
+SG13G2 = ROOT / "designs" / "lcosc_sg13g2.toml"
 MARGINS = {"start_margin": 1.2, "startup_time": 2.0, "core_current": 1.2, "tank_amplitude": 1.15,
            "disabled_leakage": 10.0}
 
@@ -33,6 +35,18 @@ def limits():
 @pytest.fixture(scope="module")
 def sizer():
     return size.Sizer("sky130")
+
+
+@pytest.fixture(scope="module")
+def sg13g2_sizer():
+    return size.Sizer("sg13g2")
+
+
+def committed_sizes(design):
+    devices = design["devices"]
+    return size.Sizes(design["cfix"]["w_um"], *((devices[role]["l_um"], devices[role]["finger_w_um"],
+                                                 devices[role]["fingers"]) for role in ("mn", "mp", "mt")),
+                      devices["md"]["fingers"], devices["md"]["finger_w_um"])
 
 
 def row(name, limits):
@@ -152,15 +166,15 @@ def test_invalid_sizes_are_named(sizer):
 
 
 # ------------------------------------------------------------- the search -------
-def test_the_committed_reference_current_is_the_least_that_holds(sizer):
-    design = load_design(DESIGN)
-    devices = design["devices"]
-    sizes = size.Sizes(design["cfix"]["w_um"], *((devices[role]["l_um"], devices[role]["finger_w_um"],
-                                                  devices[role]["fingers"]) for role in ("mn", "mp", "mt")),
-                       devices["md"]["fingers"], devices["md"]["finger_w_um"])
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_the_committed_reference_current_is_the_least_that_holds(sizer, sg13g2_sizer, kit_name):
+    design = load_design(ROOT / "designs" / f"lcosc_{kit_name}.toml")
+    judge = sizer if kit_name == "sky130" else sg13g2_sizer
+    sizes = committed_sizes(design)
+    assert judge.invalid(sizes) == ""
     iref = design["bias"]["iref_ua"]
-    assert sizer.judge(sizer.design(sizes, iref))[0].holds
-    below, _ = sizer.judge(sizer.design(sizes, iref - sizer.iref_step))
+    assert judge.judge(judge.design(sizes, iref))[0].holds
+    below, _ = judge.judge(judge.design(sizes, iref - judge.iref_step))
     assert not below.holds and below.failed[0] in ("start_margin", "tank_amplitude", "startup_time")
 
 
@@ -206,6 +220,131 @@ def test_a_kit_without_a_size_section_fails(monkeypatch):
     monkeypatch.setattr(size, "load_kit", lambda name: kit)
     with pytest.raises(size.SizeError, match=r"\[size\]"):
         size.Sizer("sky130")
+
+
+# ------------------------------------------------------------- gate bound -------
+def gate_sizer(monkeypatch, base, value):
+    kit = copy.deepcopy(base.kit)
+    kit["size"]["min_gate_v"] = value
+    monkeypatch.setattr(size, "load_kit", lambda name: kit)
+    return size.Sizer(kit["name"], limits=base.limits, tables=base.tables, tank=base.tank)
+
+
+def gate_voltages_by_corner(judge, design):
+    model = Core(design, judge.tables, judge.tank)
+    return {corner.name: min(value for _, value in size.gate_voltages(model.dc(corner))) for corner in judge.corners}
+
+
+@pytest.mark.parametrize("offset, holds", [(1e-6, False), (-1e-6, True)])
+def test_a_gate_bound_just_past_the_least_gate_voltage_misses(monkeypatch, sg13g2_sizer, offset, holds):
+    design = load_design(SG13G2)
+    least = gate_voltages_by_corner(sg13g2_sizer, design)
+    corner = min(least, key=least.get)
+    judge = gate_sizer(monkeypatch, sg13g2_sizer, least[corner] + offset)
+    verdict, _ = judge.judge(design, full=True)
+    if holds:
+        assert verdict.holds
+    else:
+        assert not verdict.holds
+        assert verdict.failed[:2] == ("gate", corner)
+        assert verdict.failed[3] == pytest.approx(least[corner], abs=1e-9)
+        assert f"V at {corner}" in judge.failure_text(verdict)
+
+
+def test_the_gate_shortfall_is_the_greatest_in_both_orders(monkeypatch, sg13g2_sizer):
+    # the bound just over the two least gate voltages, each at its own corner
+    design = load_design(SG13G2)
+    least = gate_voltages_by_corner(sg13g2_sizer, design)
+    lowest, second = sorted(least, key=least.get)[:2]
+    assert least[lowest] < least[second]
+    bound = least[second] + 1e-3
+    judge = gate_sizer(monkeypatch, sg13g2_sizer, bound)
+    for order in (list(judge.corners), list(reversed(judge.corners))):
+        judge.order = order
+        verdict, _ = judge.judge(design, full=True)
+        first = next(corner.name for corner in order if corner.name in (lowest, second))
+        assert verdict.failed[:2] == ("gate", first)
+        # the shortfall is a share of the bound, as a row's is of its target
+        assert verdict.shortfall == pytest.approx((bound - least[lowest]) / bound, abs=1e-9)
+
+
+@pytest.mark.parametrize("value, good", [(0.0, True), (1.19, True), (-1e-3, False), (1.2, False), (1.3, False),
+                                         ("0.1", False), (True, False), (None, False), ([0.1], False)])
+def test_a_garbled_gate_bound_fails(monkeypatch, sg13g2_sizer, value, good):
+    if good:
+        assert gate_sizer(monkeypatch, sg13g2_sizer, value).min_gate_v == value
+    else:
+        with pytest.raises(size.SizeError, match="min_gate_v"):
+            gate_sizer(monkeypatch, sg13g2_sizer, value)
+
+
+def test_a_missing_gate_bound_fails(monkeypatch, sg13g2_sizer):
+    kit = copy.deepcopy(sg13g2_sizer.kit)
+    del kit["size"]["min_gate_v"]
+    monkeypatch.setattr(size, "load_kit", lambda name: kit)
+    with pytest.raises(size.SizeError, match="min_gate_v"):
+        size.Sizer("sg13g2")
+
+
+# -------------------------------------------------------- amplitude limits -------
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_rising_reads_the_amplitude_on_its_current_limit(sizer, sg13g2_sizer, kit_name):
+    judge = sizer if kit_name == "sky130" else sg13g2_sizer
+    kept = [row for row in judge.rows if row.figure != "steady.idd_ma"]
+    assert len(kept) == len(judge.rows) - 1
+    assert judge.other_rows() == kept
+    rising = judge.rising()
+    assert [row.name for row in rising] == [row.name for row in kept]
+    for row, original in zip(rising, kept):
+        if original.key == "amplitude_extracted_v":
+            assert row.key == "amplitude_current_extracted_v"
+        else:
+            assert row.key == original.key
+        assert row == replace(original, key=row.key)
+    assert "amplitude_current_extracted_v" in [row.key for row in rising]
+
+
+def test_the_amplitude_is_the_lesser_limit_in_both_orders(sg13g2_sizer):
+    # tt is held by its current limit, ff_hot by its voltage limit
+    model = Core(load_design(SG13G2), sg13g2_sizer.tables, sg13g2_sizer.tank)
+    corners = {corner.name: corner for corner in sg13g2_sizer.corners}
+    cs_f = sg13g2_sizer.cs_values[0]
+    lesser = {}
+    for name in ("tt", "ff_hot"):
+        corner = corners[name]
+        point = model.dc(corner)
+        values = model.small_signal(corner, point)
+        figures = model.predict(corner, cs_f, point, values)
+        current = 4 / math.pi * point["i_tail_osc_a"] * figures["rp_extracted_ohm"]
+        voltage = corner.vdd - max(point["vdsat_t_v"], 0.0) - values["vov_n_v"] - values["vov_p_v"]
+        assert figures["amplitude_current_extracted_v"] == pytest.approx(current, rel=1e-12)
+        assert figures["amplitude_extracted_v"] == pytest.approx(min(current, voltage), rel=1e-12)
+        lesser[name] = "current" if current < voltage else "voltage"
+    assert lesser == {"tt": "current", "ff_hot": "voltage"}
+
+
+# ------------------------------------------------------------- predictions -------
+def test_predict_prints_every_corner_and_both_crossings(capsys):
+    assert cli.main(["predict", "--kit", "sg13g2"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    limits = read_limits("sg13g2")
+    wanted = [corner["name"] for corner in limits["corner"]] + ["ss_cold x", "ff_hot x"]
+    assert wanted[:5] == ["tt", "ss_hot", "ff_cold", "sf", "fs"]
+
+    start = lines.index("DC point with en high (crossings marked x)") + 2
+    end = lines.index("", start)
+    assert [line[:10].strip() for line in lines[start:end]] == wanted
+
+    start = next(index for index, line in enumerate(lines) if line.startswith("Predictions per corner")) + 3
+    end = lines.index("", start)
+    names = [line[:10].strip() for line in lines[start:end]]
+    assert names == [name for name in wanted for _ in range(2)]
+    assert not any("MISS" in line for line in lines)
+
+
+def test_predict_refuses_a_design_of_the_other_kit(capsys):
+    assert cli.main(["predict", "--kit", "sky130", "--design", str(SG13G2)]) == 2
+    assert "is a design on sg13g2, not on sky130" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------ design file -------

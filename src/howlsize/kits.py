@@ -2,7 +2,9 @@
 # kits.py : process data for each supported kit
 # ------------------------------------------------------------------------------
 
+import functools
 import os
+import re
 import tomllib
 from pathlib import Path
 
@@ -60,6 +62,69 @@ def other_libraries(kit):
         except (KeyError, TypeError):
             raise KitError(f"kit {kit['name']}: each [[models.other]] needs a name, a library and a section") from None
     return found
+
+
+# ---------------------------------------------------------- length scale -----
+LIB_LINE     = re.compile(r'^\s*\.lib\s+"?([^"\s]+)"?\s+(\S+)\s*$', re.IGNORECASE)
+INCLUDE_LINE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?', re.IGNORECASE)
+SCALE_OPTION = re.compile(r'^\s*\.options?\b.*\bscale\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)', re.IGNORECASE)
+SCALE_SUFFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
+# deeper than any kit's chain of .lib and .include
+MAX_DEPTH = 12
+
+
+def scale_options(path, section=None, depth=0, seen=None):
+    """The scale options a model file sets, in the given .lib section or in the whole file,
+    following its .lib and .include lines."""
+    seen = set() if seen is None else seen
+    key = (str(path), section)
+    if key in seen or depth > MAX_DEPTH:
+        return []
+    seen.add(key)
+    if not Path(path).is_file():
+        raise KitError(f"the model file {path} is missing")
+    found, inside = [], section is None
+    for line in Path(path).read_text(errors="replace").splitlines():
+        words = line.split()
+        if section is not None and words and words[0].lower() in (".lib", ".endl"):
+            if words[0].lower() == ".lib" and len(words) == 2:
+                inside = inside or words[1].lower() == section.lower()
+                continue
+            if words[0].lower() == ".endl":
+                if inside:
+                    break
+                continue
+        if not inside:
+            continue
+        option = SCALE_OPTION.match(line)
+        if option:
+            suffix = option.group(2).lower()
+            if suffix not in SCALE_SUFFIX:
+                raise KitError(f"{path}: can't read the scale option {line.strip()!r}")
+            found.append(float(option.group(1)) * SCALE_SUFFIX[suffix])
+        library = LIB_LINE.match(line)
+        include = INCLUDE_LINE.match(line)
+        if library:
+            found += scale_options(Path(path).parent / library.group(1), library.group(2), depth + 1, seen)
+        elif include:
+            found += scale_options(Path(path).parent / include.group(1), None, depth + 1, seen)
+    return found
+
+
+@functools.lru_cache(maxsize=None)
+def library_scale_of(path, section):
+    scales = set(scale_options(Path(path), section))
+    if len(scales) > 1:
+        raise KitError(f"{path} section {section} sets more than one scale: {sorted(scales)}")
+    return scales.pop() if scales else 1.0
+
+
+def library_scale(kit, process="tt"):
+    """The length in metres of a bare number in the kit's transistor models at a process
+    corner: the scale option its model library sets (SKY130's 1.0u), or 1 where none is set.
+    The cell netlist is read back at this scale, apart from the kit file's own unit rule."""
+    path = model_lines(kit, process)[0].split()[1]
+    return library_scale_of(path, kit["models"]["sections"][process])
 
 
 def model_lines(kit, process="tt", expand=True):

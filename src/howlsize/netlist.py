@@ -9,7 +9,7 @@ import re
 import jinja2
 
 from . import design as designs
-from .kits import KitError, load_kit
+from .kits import KitError, library_scale, load_kit
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
@@ -26,9 +26,10 @@ def number(value):
 
 
 # ------------------------------------------------------------------ units -----
-# A kit's [netlist] units says what its device models read a bare length in:
-# "um" where the model library scales lengths (SKY130's .option scale=1.0u),
-# "m" where they read metres (SG13G2), so the tool writes the suffix u there.
+# A kit's [netlist] units says how the tool writes a length: "um" bare, for a
+# model library that scales lengths (SKY130's .option scale=1.0u), "m" with the
+# suffix u, for models that read metres (SG13G2). The cell is read back at the
+# scale the library itself sets, so a wrong rule is refused.
 UNITS = {"um": ("", 1e-6), "m": ("u", 1.0)}
 
 # the SPICE scale suffixes a written length may carry
@@ -56,12 +57,13 @@ def length(value_um, kit):
     return number(value_um) + UNITS[kit_netlist(kit)["units"]][0]
 
 
-def metres(text, kit):
-    """The length in metres that the kit's models read from a written value."""
+def metres(text, kit, scale=None):
+    """The length in metres that the kit's models read from a written value, at the scale
+    that the kit's model library sets (not at the kit file's own unit rule)."""
     found = LENGTH.match(text.strip())
     if not found or found.group(2).lower() == "meg":
         raise KitError(f"{text!r} is not a length")
-    scale = UNITS[kit_netlist(kit)["units"]][1]
+    scale = library_scale(kit) if scale is None else scale
     return float(found.group(1)) * SUFFIX[found.group(2).lower()] * scale
 
 
@@ -89,6 +91,7 @@ def capacitor_writer(design, kit):
 def device_sizes(text, kit):
     """Each instance of a cell netlist as its name, model and its L, W and m, the lengths in metres."""
     found = {}
+    scale = library_scale(kit)
     for line in text.splitlines():
         words = line.split()
         if not words or not words[0].upper().startswith("X"):
@@ -103,8 +106,16 @@ def device_sizes(text, kit):
             raise KitError(f"{words[0]}: no model of kit {kit['name']} on the line {line.strip()!r}")
         if "l" not in parameters or "w" not in parameters:
             raise KitError(f"{words[0]}: no L or no W on the line {line.strip()!r}")
-        found[words[0][1:]] = {"model": model, "l_m": metres(parameters["l"], kit), "w_m": metres(parameters["w"], kit),
-                               "m": int(parameters.get("m", "1"))}
+        if words[0][1:] in found:
+            raise KitError(f"{words[0]} is written twice")
+        try:
+            sizes = {"l_m": metres(parameters["l"], kit, scale), "w_m": metres(parameters["w"], kit, scale)}
+        except KitError as error:
+            raise KitError(f"{words[0]}: {error}") from None
+        multiplier = parameters.get("m", "1")
+        if not multiplier.isdigit():
+            raise KitError(f"{words[0]}: m={multiplier} is not a whole number")
+        found[words[0][1:]] = dict(sizes, model=model, m=int(multiplier))
     return found
 
 

@@ -382,7 +382,9 @@ class Sizer:
                 continue
             for what, value in gate_voltages(point):
                 if not value >= self.min_gate_v:
-                    miss("gate", corner, math.nan, value, self.min_gate_v, self.min_gate_v - value)
+                    # as a share of the bound, as every row's shortfall is of its target
+                    short = (self.min_gate_v - value) / self.min_gate_v if self.min_gate_v > 0 else math.inf
+                    miss("gate", corner, math.nan, value, self.min_gate_v, short)
             for cs_f, figure in zip(self.cs_values, figures):
                 entry = dict(figure, corner=corner.name, crossing=corner.crossing, cs_pf=cs_f * 1e12, point=point)
                 found.append(entry)

@@ -2,8 +2,10 @@
 # sg13g2_trial_design.toml : hand-written SG13G2 core for the DC check
 # ------------------------------------------------------------------------------
 # Not a sized design. Its sizes only keep the stack inside the gm/ID tables at
-# 1.2 V, so the DC solver can be held against an .op on the second kit before
-# the sizer writes designs/lcosc_sg13g2.toml.
+# 1.2 V. The DC solver was first held against an .op on the second kit with it,
+# before the sizer wrote designs/lcosc_sg13g2.toml, and still is, on a deck of
+# one finger an instance; the kit's starting point in [size.start] is drawn
+# from it.
 
 [design]
 cell    = "lcosc_core"
