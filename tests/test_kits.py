@@ -11,6 +11,7 @@ import sys
 import pytest
 
 from howlsize import ROOT
+from howlsize import kits
 from howlsize.kits import KitError, load_kit, model_lines, other_libraries
 from howlsize.netlist import kit_netlist, length, metres
 
@@ -121,3 +122,44 @@ def test_nokit_on_the_command_line(tmp_path, command):
     assert "unknown kit 'nokit'; known kits: sg13g2, sky130" in result.stderr
     assert not any(tmp_path.iterdir())
     assert not (ROOT / "build" / "nokit").exists()
+
+
+# ------------------------------------------------------------ length scale ----
+
+def model_tree(folder, top, files):
+    for name, text in files.items():
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_text(text)
+    return folder / top
+
+
+def test_each_kit_library_sets_its_own_scale():
+    assert kits.library_scale(load_kit("sky130")) == pytest.approx(1e-6)
+    assert kits.library_scale(load_kit("sg13g2")) == 1.0
+
+
+def test_a_scale_is_followed_through_lib_and_include(tmp_path):
+    top = model_tree(tmp_path, "top.lib", {
+        "top.lib": ".lib other\n.option scale=1n\n.endl other\n.lib typical\n.include \"parts/all.sp\"\n.endl typical\n",
+        "parts/all.sp": "* models\n.options parser scale=1.0u\n"})
+    kits.library_scale_of.cache_clear()
+    assert kits.library_scale_of(str(top), "typical") == pytest.approx(1e-6)
+    assert kits.library_scale_of(str(top), "other") == pytest.approx(1e-9)
+
+
+def test_no_scale_reads_metres(tmp_path):
+    top = model_tree(tmp_path, "top.lib", {"top.lib": ".lib typical\n.model n nmos\n.endl typical\n"})
+    assert kits.library_scale_of(str(top), "typical") == 1.0
+
+
+@pytest.mark.parametrize("files, message", [
+    ({"top.lib": ".lib typical\n.include missing.sp\n.endl typical\n"}, "missing.sp is missing"),
+    ({"top.lib": ".lib other\n.endl other\n"}, "has no .lib section typical"),
+    ({"top.lib": ".lib typical\n.option scale=1.0q\n.endl typical\n"}, "can't read the scale option"),
+    ({"top.lib": ".lib typical\n.option scale=1u\n.include b.sp\n.endl typical\n", "b.sp": ".option scale=1n\n"},
+     "more than one scale"),
+])
+def test_a_broken_model_tree_fails(tmp_path, files, message):
+    top = model_tree(tmp_path, "top.lib", files)
+    with pytest.raises(KitError, match=message):
+        kits.library_scale_of(str(top), "typical")

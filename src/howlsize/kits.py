@@ -83,12 +83,13 @@ def scale_options(path, section=None, depth=0, seen=None):
     seen.add(key)
     if not Path(path).is_file():
         raise KitError(f"the model file {path} is missing")
-    found, inside = [], section is None
+    found, inside, matched = [], section is None, section is None
     for line in Path(path).read_text(errors="replace").splitlines():
         words = line.split()
         if section is not None and words and words[0].lower() in (".lib", ".endl"):
             if words[0].lower() == ".lib" and len(words) == 2:
                 inside = inside or words[1].lower() == section.lower()
+                matched = matched or inside
                 continue
             if words[0].lower() == ".endl":
                 if inside:
@@ -108,6 +109,8 @@ def scale_options(path, section=None, depth=0, seen=None):
             found += scale_options(Path(path).parent / library.group(1), library.group(2), depth + 1, seen)
         elif include:
             found += scale_options(Path(path).parent / include.group(1), None, depth + 1, seen)
+    if not matched:
+        raise KitError(f"{path} has no .lib section {section}")
     return found
 
 
