@@ -38,7 +38,6 @@ AC_STOP_GHZ       = 10.0
 AC_POINTS_PER_DEC = 500
 
 
-
 class BenchError(Exception):
     pass
 

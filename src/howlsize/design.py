@@ -107,11 +107,11 @@ def cfix_pf(design, kit):
     capacitor = kit.get("capacitor", {})
     if "ff_per_um2" not in capacitor:
         raise DesignError(f"kit {kit['name']} has no [capacitor] ff_per_um2, so Cfix can't be known")
-    for key in ("ff_per_um2", "ff_per_um", "grow_um"):
+    for key, least in (("ff_per_um2", "above 0"), ("ff_per_um", "of 0 or more"), ("grow_um", "of 0 or more")):
         value = capacitor.get(key, 0.0)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0 \
                 or (key == "ff_per_um2" and not value > 0):
-            raise DesignError(f"kit {kit['name']}: [capacitor] {key} must be a number above 0, not {value!r}")
+            raise DesignError(f"kit {kit['name']}: [capacitor] {key} must be a number {least}, not {value!r}")
     grow = capacitor.get("grow_um", 0.0)
     w_um, l_um = design["cfix"]["w_um"], design["cfix"]["l_um"]
     area = (w_um + grow) * (l_um + grow)

@@ -2,9 +2,8 @@
 # netlist.py : renders the cell and its testbenches
 # ------------------------------------------------------------------------------
 
-from pathlib import Path
-
 import re
+from pathlib import Path
 
 import jinja2
 
@@ -30,7 +29,7 @@ def number(value):
 # model library that scales lengths (SKY130's .option scale=1.0u), "m" with the
 # suffix u, for models that read metres (SG13G2). The cell is read back at the
 # scale the library itself sets, so a wrong rule is refused.
-UNITS = {"um": ("", 1e-6), "m": ("u", 1.0)}
+UNITS = {"um": "", "m": "u"}
 
 # the SPICE scale suffixes a written length may carry
 SUFFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
@@ -54,7 +53,7 @@ def kit_netlist(kit):
 
 def length(value_um, kit):
     """A length of the design file written as the kit's models read it."""
-    return number(value_um) + UNITS[kit_netlist(kit)["units"]][0]
+    return number(value_um) + UNITS[kit_netlist(kit)["units"]]
 
 
 def metres(text, kit, scale=None):

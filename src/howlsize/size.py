@@ -380,7 +380,7 @@ class Sizer:
                     self.first(corner)
                     return Verdict(False, design["bias"]["iref_ua"], failed=failed, shortfall=shortfall), found
                 continue
-            for what, value in gate_voltages(point):
+            for _, value in gate_voltages(point):
                 if not value >= self.min_gate_v:
                     # as a share of the bound, as every row's shortfall is of its target
                     short = (self.min_gate_v - value) / self.min_gate_v if self.min_gate_v > 0 else math.inf

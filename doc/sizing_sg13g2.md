@@ -170,9 +170,17 @@ The worst figures of the same run are listed below.
 
 The crossings, ss at -40 C and ff at 85 C with typical and with crossed passives,
 meet every row on the schematic too (the note *lcosc_core on SG13G2: runs at the
-crossings*). The DC stack was held against an ngspice `.op` of the cell at sf and
-at ss, -40 C by `tests/test_core_runs.py`. The start-up kick with KLU was held
-against the default solver (the stage-time note, section 3).
+crossings*). The start-up and steady benches with KLU were held against the
+default solver (the stage-time note, section 3.1).
+
+The equations' DC stack was held against an ngspice `.op` of the cell netlist by
+`tests/test_core_runs.py`, which requires MT's current within 5% and v(tail)
+within 10 mV. Its figures are listed below.
+
+| corner | MT current, equations | MT current, `.op` | v(tail), equations | v(tail), `.op` |
+|---|---|---|---|---|
+| sf | 1.2137 mA | 1.2125 mA | 0.1690 V | 0.1691 V |
+| ss, -40 C | 0.8472 mA | 0.8476 mA | 0.0703 V | 0.0702 V |
 
 ## 5. What stays open
 
