@@ -1,6 +1,6 @@
 # lcosc_core: sign-off results and stage times
 
-## 1. Results
+## 1. Results on SKY130
 
 The sized SKY130 core (the note *Sizing lcosc_core on SKY130*) was signed off from
 a clean build with `make signoff KIT=sky130`, which sizes the design file again
@@ -179,3 +179,24 @@ gives a voltage variance of 2.056e-8 V^2 against 2.091e-8 V^2 from the `.noise`
 integral of the same network, a ratio of 0.983 at the bench's seed. Over four
 other seeds the ratio ranged from 1.00 to 1.17. With NA doubled the ratio is 3.93,
 and without the roll-off correction 0.753, both outside the check's 20%.
+
+## 5. SG13G2 on the schematic
+
+The sized SG13G2 core (the note *Sizing lcosc_core on SG13G2*) has no layout yet,
+so `signoff run signoff/lcosc_sg13g2.toml` holds each row on the schematic at the
+five corners and over 30 mismatch samples at tt, and ends SIGNOFF OPEN with the
+rows themselves listed as waiting for the layout. Every schematic item is met;
+the worst figures are in that note, section 4. The drawn checks have nothing to
+judge and are not applicable, and no SG13G2 fault is entered yet.
+
+`make test` sizes the SG13G2 core, writes its netlist and benches and runs that
+sign-off after the SKY130 comparison. In the clean-clone CI of commit e3880cc on
+two cores (`taskset -c 0,1`, an empty HOME) the SG13G2 sign-off took 42.9 s wall
+and 1.29 processor-minutes (69.4 s user, 8.0 s system; spec 42 s), against the
+plan's 32 for the spec stage, and its sizer 8.8 s of processor time. In the same
+run the SKY130 sign-off passed in 308 s wall and 10.0 processor-minutes (577 s
+user, 25 s system; spec 272 s, faults 36 s), the gm/ID tables took 1.17
+processor-minutes on SKY130 and 1.01 on SG13G2, and the whole of `.ci/run`,
+pytest's 609 tests included, took 9 min 28 s and 16.1 processor-minutes (921 s
+user, 47 s system).
+

@@ -126,7 +126,8 @@ smallsignal bench and 9.48 and 5.47 mS from the opinfo bench at tt, gives
 ## 4. Predicted and simulated figures
 
 Sign-off judges the SG13G2 rows on the schematic until the layout exists. The run
-of `make signoff KIT=sg13g2` on the tree of commit 0f5ed18 (two cores) ended
+of `make signoff KIT=sg13g2` on the tree of commit 0f5ed18 (two cores), and the
+same run in the clean-clone CI of commit e3880cc with equal figures, ended
 SIGNOFF OPEN: every row met on the schematic at the five corners and over 30
 mismatch samples at tt, and each row itself still open because the cell has no
 layout. The table below sets the equations' schematic view beside that run's
