@@ -46,11 +46,14 @@ def load_kit(name, folder=KIT_FOLDER):
     return kit
 
 
-def model_library(kit):
-    text = kit["models"]["library"]
+def expanded(text, what="model"):
     if "$PDK_ROOT" in text and "PDK_ROOT" not in os.environ:
-        raise KitError("PDK_ROOT is not set, so the model library can't be found")
+        raise KitError(f"PDK_ROOT is not set, so the {what} library {text} can't be found")
     return os.path.expandvars(text)
+
+
+def model_library(kit):
+    return expanded(kit["models"]["library"])
 
 
 def other_libraries(kit):
@@ -145,9 +148,7 @@ def model_lines(kit, process="tt", expand=True):
     for what, text, section in entries:
         path = text
         if expand:
-            if "$PDK_ROOT" in text and "PDK_ROOT" not in os.environ:
-                raise KitError(f"PDK_ROOT is not set, so the {what} library {text} can't be found")
-            path = os.path.expandvars(text)
+            path = expanded(text, what)
             if not Path(path).is_file():
                 raise KitError(f"kit {kit['name']}: the {what} library {path} is missing")
         lines.append(f".lib {path} {section}")
