@@ -17,7 +17,7 @@ TABLES  := build/gmid/$(KIT)/physics.json
 SIZED   := $(BUILD)/design/lcosc_$(KIT).toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: venv gmid size design predict tank netlist layout compare-sim compare compare-corners signoff demo \
+.PHONY: venv gmid size design predict tank netlist layout check-layout compare-sim compare compare-corners signoff demo \
         test pytest clean
 
 # ---------------------------------------------------------------- venv -------
@@ -58,6 +58,10 @@ layout: venv
 	mkdir -p $(BUILD)/gds
 	klayout -zz -r src/howlsize/layout/build.py -rd design=$(DESIGN) -rd out=$(GDS)
 
+# the own check of guard rings, centroids and dummies, on the GDS and its record
+check-layout: venv
+	$(TOOL) check-layout --kit $(KIT)
+
 # ---------------------------------------------------------- comparison -----
 # the schematic runs are made before sign-off, so its fault copies hold them
 compare-sim: netlist
@@ -71,9 +75,10 @@ compare: venv $(TABLES)
 compare-corners: venv $(TABLES)
 	$(TOOL) compare --kit $(KIT) --corners-only
 
-# what each kit's sign-off judges: SKY130 its layout and the comparison's runs
-# too; SG13G2 has no layout yet, so its sign-off holds the schematic alone
-SIGNOFF_NEEDS_sky130 := size netlist layout compare-sim
+# what each kit's sign-off judges: SKY130 its layout, checked by the own layout
+# check first, and the comparison's runs too; SG13G2 has no layout yet, so its
+# sign-off holds the schematic alone
+SIGNOFF_NEEDS_sky130 := size netlist layout check-layout compare-sim
 SIGNOFF_NEEDS_sg13g2 := size netlist
 
 # bash's time counts every ngspice, Magic and KLayout run that sign-off waits for

@@ -19,6 +19,7 @@ from .gmid import GmidError
 from .core import CoreError
 from .size import SizeError
 from .compare import CompareError
+from .layoutcheck import LayoutCheckError
 
 
 def design_path(kit):
@@ -220,6 +221,22 @@ def command_gmid(options):
         raise gmid.GmidError("gm/ID tables: " + "; ".join(failed))
 
 
+def command_check_layout(options):
+    from . import layoutcheck
+
+    if options.design:
+        raise layoutcheck.LayoutCheckError("check-layout reads a GDS and its record, not a design file; give --gds")
+    kit = load_kit(options.kit)
+    gds = Path(options.gds) if options.gds else build_folder(options.kit) / "gds" / "lcosc_core.gds"
+    record = Path(options.record) if options.record else layoutcheck.record_path(gds)
+    report = layoutcheck.check(gds, record, kit)
+    print(f"own layout check of {shown(gds)} with {shown(record)}")
+    for line in report.lines():
+        print(line)
+    if not report.passed:
+        raise layoutcheck.LayoutCheckError("the layout check failed")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="howlsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -230,7 +247,8 @@ def main(argv=None):
                                  ("tank", command_tank, "print the tank and sensor figures"),
                                  ("size", command_size, "size the core and write its design file"),
                                  ("compare-sim", command_compare_sim, "simulate the schematic for the comparison"),
-                                 ("compare", command_compare, "hold the predictions against ngspice")):
+                                 ("compare", command_compare, "hold the predictions against ngspice"),
+                                 ("check-layout", command_check_layout, "check the guard rings, centroids and dummies")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--kit", default="sky130")
         sub.add_argument("--design", help="design file (default designs/lcosc_KIT.toml)")
@@ -253,6 +271,9 @@ def main(argv=None):
                              help="judge the three corners alone, from build/compare/KIT")
             sub.add_argument("--signoff", help="the sign-off run's folder (default build/signoff/lcosc_KIT)")
             sub.add_argument("--figures", help="compare-sim's figures file (default build/compare/KIT/figures.json)")
+        if name == "check-layout":
+            sub.add_argument("--gds", help="GDS to check (default build/KIT/gds/lcosc_core.gds)")
+            sub.add_argument("--record", help="the layout's record (default beside the GDS, .fingers.json)")
         if name == "tank":
             sub.add_argument("--gate-us", type=float, default=500.0,
                              help="counter gate time in us (default half the 1 ms sample period)")
@@ -261,7 +282,7 @@ def main(argv=None):
     try:
         options.function(options)
     except (KitError, DesignError, BenchError, KickError, SpiceError, TankError, GmidError, CoreError, SizeError,
-            CompareError) as error:
+            CompareError, LayoutCheckError) as error:
         print(f"howlsize: {error}", file=sys.stderr)
         return 2
     return 0

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 # klayout -zz -r src/howlsize/layout/build.py -rd design=FILE -rd out=FILE.gds
 
+import json
 import sys
 from pathlib import Path
 
@@ -12,7 +13,8 @@ if str(SOURCE) not in sys.path:
 
 from howlsize.design import load_design  # noqa: E402
 from howlsize.kits import load_kit  # noqa: E402
-from howlsize.layout.floorplan import build  # noqa: E402
+from howlsize.layout.floorplan import build, layout_record  # noqa: E402
+from howlsize.layoutcheck import record_path  # noqa: E402
 
 
 def write(design_path, out_path):
@@ -21,6 +23,7 @@ def write(design_path, out_path):
     out = Path(out_path)
     out.parent.mkdir(parents=True, exist_ok=True)
     sheet.write(out)
+    record_path(out).write_text(json.dumps(layout_record(sheet, design), indent=1) + "\n")
     x0, y0, x1, y1 = sheet.bbox()
     print(f"{out}: {design['design']['cell']} {x1 - x0:.3f} x {y1 - y0:.3f} um")
     return sheet

@@ -33,6 +33,8 @@ ORDER = {
     "pmos_high": ("tankp", "tankn", "ibias", "vg", "enb"),
 }
 ROUTED = ("ibias", "en", "enb", "vg")
+# owner of a dummy finger in the layout's record
+DUMMY = "dummy"
 # nets the router draws from their drop pads, with no track drawn by placement
 GATHERED = ("tail",)
 
@@ -52,21 +54,28 @@ def split_order(outer_pairs, inner_pairs):
     return [0] * left + [1] * inner_pairs + [0] * (outer_pairs - left)
 
 
-def paired_island(kind, device, owners, terminals, rail, directions, gate_dir="down", dummies=(True, True), name="", ends=1):
-    """Fingers in pairs round a drain, sources shared; each end dummy sits wholly on rail."""
+def paired_island(kind, device, owners, terminals, rail, directions, gate_dir="down", dummies=(True, True), name="", ends=1,
+                  names=None):
+    """Fingers in pairs round a drain, sources shared; each end dummy sits wholly on rail.
+
+    names[owner] is the device each owner's fingers belong to (default the device's own names).
+    """
+    names = names or device["names"]
     source = terminals[0][2]
-    sds, gates = [source], []
+    sds, gates, fingers = [source], [], []
     if dummies[0]:
-        sds, gates = [rail, source], [(rail, 1)]
+        sds, gates, fingers = [rail, source], [(rail, 1)], [DUMMY]
     for owner in owners:
         drain, gate, _ = terminals[owner]
         gates.append((gate, 2))
         sds += [drain, source]
+        fingers += [names[owner]] * 2
     if dummies[1]:
         gates.append((rail, 1))
         sds.append(rail)
+        fingers.append(DUMMY)
     return Island(kind, device["finger_w_um"], device["l_um"], sds, gates,
-                  [directions(net) for net in sds], gate_dir, name, ends)
+                  [directions(net) for net in sds], gate_dir, name, ends, fingers)
 
 
 def single_island(device, terminals, directions, name=""):
@@ -80,11 +89,12 @@ def single_island(device, terminals, directions, name=""):
         gates.append((gate, 1))
         sds.append(drain)
     return Island(device["kind"], device["finger_w_um"], device["l_um"], sds, gates,
-                  [directions(net) for net in sds], "down", name)
+                  [directions(net) for net in sds], "down", name, owners=[device["names"][0]] * device["fingers"])
 
 
 def dummy_island(kind, device, rail, name=""):
-    return Island(kind, device["finger_w_um"], device["l_um"], [rail, rail], [(rail, 1)], ["up", "up"], "up", name)
+    return Island(kind, device["finger_w_um"], device["l_um"], [rail, rail], [(rail, 1)], ["up", "up"], "up", name,
+                  owners=[DUMMY])
 
 
 def rows(design):
@@ -111,7 +121,8 @@ def rows(design):
 
     order = split_order(mt["fingers"] // 2, md["fingers"] // 2)
     if (mt["l_um"], mt["finger_w_um"]) == (md["l_um"], md["finger_w_um"]):
-        mirror = [paired_island("nmos", mt, order, CIRCUIT["mt"] + CIRCUIT["md"], "vss", tail_side, name="tail mirror")]
+        mirror = [paired_island("nmos", mt, order, CIRCUIT["mt"] + CIRCUIT["md"], "vss", tail_side, name="tail mirror",
+                                names=mt["names"] + md["names"])]
     else:
         # MT and MD of unlike fingers get their own diffusion, still MT, MD, MT in a row
         left = order.index(1)
@@ -211,13 +222,18 @@ def side_nets(islands):
 
 
 def place(sheet, islands, centre, bottom):
-    """Places a row's islands side by side, centred on centre; returns their terminals and extent."""
+    """Places a row's islands side by side, centred on centre; returns their terminals and extent.
+
+    A narrower island sits on the row's centre line, not its bottom, so that MD's fingers
+    share their centroid with MT's in both axes.
+    """
     gap = sheet.rules["diff_space"]
     spans = [island.span(sheet) for island in islands]
+    height = max(island.width for island in islands)
     left = sheet.snap(centre - (sum(spans) + gap * (len(spans) - 1)) / 2)
     terminals = []
     for island, span in zip(islands, spans):
-        terminals += island.draw(sheet, left, bottom)
+        terminals += island.draw(sheet, left, bottom + sheet.snap((height - island.width) / 2))
         left += span + gap
     box = (min(island.drawn[0] for island in islands), bottom, left - gap, bottom + max(island.width for island in islands))
     implant = "psdm" if islands[0].kind == "pmos" else "nsdm"
@@ -313,6 +329,27 @@ def build(design, kit):
     sheet.plan.update({"rows": groups, "rings": {"p": p_outer, "n": n_outer}, "mims": (left, right), "axis": centre,
                        "spines": extent, "rows_drawn": {"tail": tail_box, "nmos": nmos_box, "pmos": pmos_box}})
     return sheet
+
+
+def layout_record(sheet, design):
+    """Which finger belongs to which device, row by row from the bottom up and left to right,
+    with the matched groups and the rings. It holds no position: the own layout check takes
+    every position from the GDS."""
+    groups = sheet.plan["rows"]
+    devices = design["devices"]
+    return {
+        "cell": design["design"]["cell"],
+        "kit": sheet.kit["name"],
+        "rows": [{"name": name, "kind": groups[name][0].kind, "rail": rail,
+                  "fingers": [owner for island in groups[name] for owner in island.owners]}
+                 for name, rail in (("tail", "vss"), ("nmos", "vss"), ("pmos", "vdd"))],
+        "groups": [{"name": "MP1/MP2", "row": "pmos", "devices": devices["mp"]["names"]},
+                   {"name": "MN1/MN2", "row": "nmos", "devices": devices["mn"]["names"]},
+                   {"name": "MT/MD", "row": "tail", "devices": devices["mt"]["names"] + devices["md"]["names"]}],
+        "rings": [{"name": "p", "tap": "p", "net": "vss", "rows": ["tail", "nmos"]},
+                  {"name": "n", "tap": "n", "net": "vdd", "rows": ["pmos"]}],
+        "dummy": DUMMY,
+    }
 
 
 def wire(sheet, channels, spine_x, centre, route_x, bars, mims):

@@ -73,7 +73,7 @@ class Island:
     between them, boxed in by the two gate bars, leaves on met3.
     """
 
-    def __init__(self, kind, width, length, sds, gates, sd_dirs, gate_dir="down", name="", ends=1):
+    def __init__(self, kind, width, length, sds, gates, sd_dirs, gate_dir="down", name="", ends=1, owners=None):
         if kind not in ("nmos", "pmos"):
             raise LayoutError(f"{name}: kind is nmos or pmos, not {kind!r}")
         if sum(count for _, count in gates) + 1 != len(sds) or len(sd_dirs) != len(sds):
@@ -85,6 +85,10 @@ class Island:
         self.kind, self.width, self.length, self.name = kind, width, length, name
         self.sds, self.gates, self.sd_dirs, self.gate_dir = list(sds), list(gates), list(sd_dirs), gate_dir
         self.ends = ends
+        # the device each finger belongs to, left to right, for the layout's record
+        self.owners = list(owners) if owners is not None else [name] * len(self.fingers())
+        if len(self.owners) != len(self.fingers()):
+            raise LayoutError(f"{name}: {len(self.owners)} finger owners for {len(self.fingers())} fingers")
 
     def fingers(self):
         return [net for net, count in self.gates for _ in range(count)]

@@ -1,0 +1,406 @@
+# ------------------------------------------------------------------------------
+# layoutcheck.py : guard rings, centroids and dummies of a built cell
+# ------------------------------------------------------------------------------
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from .kits import KitError
+
+# layers read from the GDS; each must be in the kit's [layers]
+LAYERS = ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3",
+          "met4", "psdm", "nsdm")
+LABELS = ("li", "met1", "met2", "met3", "met4")
+# conductors joined by the cut between them, bottom up
+STACK = (("li", "mcon", "met1"), ("met1", "via1", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4"))
+
+
+class LayoutCheckError(Exception):
+    pass
+
+
+def record_path(gds_path):
+    """The layout's record beside its GDS, as the layout generator writes it."""
+    return Path(gds_path).with_suffix(".fingers.json")
+
+
+@dataclass
+class Item:
+    rule: str
+    name: str
+    passed: bool
+    text: str
+    figure: float = math.nan
+
+
+@dataclass
+class Report:
+    items: list = field(default_factory=list)
+
+    def add(self, rule, name, passed, text, figure=math.nan):
+        self.items.append(Item(rule, name, passed, text, figure))
+
+    @property
+    def passed(self):
+        return bool(self.items) and all(item.passed for item in self.items)
+
+    def lines(self):
+        found = [f"{'PASS' if item.passed else 'FAIL'}  {item.rule:<9}{item.name:<10}{item.text}" for item in self.items]
+        failed = sum(not item.passed for item in self.items)
+        found.append(f"LAYOUT CHECK {'PASS' if self.passed else 'FAIL'}: {len(self.items) - failed} of "
+                     f"{len(self.items)} items passed")
+        return found
+
+
+# ------------------------------------------------------------------- inputs -----
+
+def settings(kit):
+    table = kit.get("layoutcheck")
+    if not isinstance(table, dict):
+        raise KitError(f"kit {kit['name']} has no [layoutcheck] section")
+    for key in ("ring_contact_gap_um",):
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise KitError(f"kit {kit['name']}: [layoutcheck] {key} must be a number above 0, not {value!r}")
+    missing = [name for name in LAYERS if name not in kit.get("layers", {})]
+    missing += [f"label {name}" for name in LABELS if name not in kit.get("layers", {}).get("label", {})]
+    if missing:
+        raise KitError(f"kit {kit['name']}: [layers] has no {', '.join(missing)}")
+    return table
+
+
+def read_record(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutCheckError(f"no layout record {path}")
+    try:
+        record = json.loads(path.read_text())
+        rows = {row["name"]: {"kind": row["kind"], "rail": row["rail"], "fingers": list(row["fingers"])}
+                for row in record["rows"]}
+        order = [row["name"] for row in record["rows"]]
+        groups = [(group["name"], group["row"], list(group["devices"])) for group in record["groups"]]
+        rings = [(ring["name"], ring["tap"], ring["net"], list(ring["rows"])) for ring in record["rings"]]
+        dummy = record["dummy"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise LayoutCheckError(f"{path.name}: not a layout record ({type(error).__name__}: {error})") from None
+    for name, row, devices in groups:
+        if row not in rows or not devices or len(devices) % 2:
+            raise LayoutCheckError(f"{path.name}: group {name} names no row of the record or no pair of devices")
+    for name, tap, _, members in rings:
+        if tap not in ("p", "n") or not set(members) <= set(rows):
+            raise LayoutCheckError(f"{path.name}: ring {name} has tap {tap!r} or rows not in the record")
+    return {"rows": rows, "order": order, "groups": groups, "rings": rings, "dummy": dummy}
+
+
+class Geometry:
+    """The flattened layers, labels and connectivity of the top cell of a GDS."""
+
+    def __init__(self, gds_path, kit):
+        path = Path(gds_path)
+        if not path.is_file():
+            raise LayoutCheckError(f"no GDS {path}")
+        self.layout = db.Layout()
+        try:
+            self.layout.read(str(path))
+        except RuntimeError as error:
+            raise LayoutCheckError(f"{path.name}: KLayout can't read it: {str(error).splitlines()[0]}") from None
+        tops = self.layout.top_cells()
+        if len(tops) != 1:
+            raise LayoutCheckError(f"{path.name}: {len(tops)} top cells, not one")
+        self.cell = tops[0]
+        self.dbu = self.layout.dbu
+        self.kit = kit
+        self.index = {name: self.layout.layer(*kit["layers"][name]) for name in LAYERS}
+        self.label_index = {name: self.layout.layer(*kit["layers"]["label"][name]) for name in LABELS}
+        self.regions = {name: db.Region(self.cell.begin_shapes_rec(index)).merged() for name, index in self.index.items()}
+        if self.regions["poly"].is_empty() or self.regions["diff"].is_empty():
+            raise LayoutCheckError(f"{path.name}: no poly or no diffusion in {self.cell.name}")
+        self.netlist = None
+
+    def um(self, value):
+        return value * self.dbu
+
+    def connect(self):
+        """Extracts the nets of the conductors, named by the labels on them."""
+        if self.netlist is not None:
+            return self.netlist
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.cell, []))
+        layer = {name: l2n.make_layer(index, name) for name, index in self.index.items()}
+        sd = layer["diff"] - layer["poly"]
+        l2n.register(sd, "sd")
+        for name in ("sd", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4"):
+            l2n.connect(sd if name == "sd" else layer[name])
+        for lower in (sd, layer["tap"], layer["poly"]):
+            l2n.connect(lower, layer["licon"])
+        l2n.connect(layer["licon"], layer["li"])
+        for lower, cut, upper in STACK:
+            l2n.connect(layer[lower], layer[cut])
+            l2n.connect(layer[cut], layer[upper])
+        for name, index in self.label_index.items():
+            text = l2n.make_text_layer(index, f"{name}_label")
+            l2n.connect(layer[name], text)
+        l2n.extract_netlist()
+        self.netlist = (l2n, layer, sd)
+        return self.netlist
+
+    def net_at(self, layer_name, x, y):
+        """The name of the net of a conductor at a point in dbu, or '' where it is unnamed or absent."""
+        l2n, layer, sd = self.connect()
+        region = sd if layer_name == "sd" else layer[layer_name]
+        net = l2n.probe_net(region, db.Point(int(round(x)), int(round(y))))
+        if net is None:
+            return None
+        return net.expanded_name()
+
+
+# -------------------------------------------------------------------- gates -----
+
+def gate_boxes(geometry):
+    """Every gate (poly over diffusion) as its box in dbu, with whether it sits in nwell."""
+    gates = (geometry.regions["poly"] & geometry.regions["diff"]).merged()
+    nwell = geometry.regions["nwell"]
+    found = []
+    for polygon in gates.each():
+        box = polygon.bbox()
+        inside = not (db.Region(polygon) & nwell).is_empty()
+        found.append({"box": box, "area": polygon.area(), "pmos": inside,
+                      "x": (box.left + box.right) / 2, "y": (box.bottom + box.top) / 2})
+    return found
+
+
+def gate_rows(gates):
+    """Gates grouped into rows of overlapping height, bottom up, each left to right."""
+    rows = []
+    for gate in sorted(gates, key=lambda gate: (gate["box"].bottom, gate["box"].left)):
+        for row in rows:
+            if gate["box"].bottom < row["top"] and gate["box"].top > row["bottom"]:
+                row["gates"].append(gate)
+                row["top"] = max(row["top"], gate["box"].top)
+                row["bottom"] = min(row["bottom"], gate["box"].bottom)
+                break
+        else:
+            rows.append({"gates": [gate], "bottom": gate["box"].bottom, "top": gate["box"].top})
+    rows.sort(key=lambda row: row["bottom"])
+    for row in rows:
+        row["gates"].sort(key=lambda gate: gate["x"])
+    return rows
+
+
+def match_rows(geometry, record, report):
+    """The GDS's gate rows against the record's rows, bottom up; None where they do not match."""
+    rows = gate_rows(gate_boxes(geometry))
+    names = record["order"]
+    if len(rows) != len(names):
+        report.add("rows", "all", False, f"the GDS holds {len(rows)} rows of gates, the record {len(names)}")
+        return None
+    matched = {}
+    for name, row in zip(names, rows):
+        expected = record["rows"][name]
+        count = len(row["gates"])
+        kinds = {gate["pmos"] for gate in row["gates"]}
+        problem = ""
+        if count != len(expected["fingers"]):
+            problem = f"{count} gates in the GDS, {len(expected['fingers'])} fingers in the record"
+        elif kinds != {expected["kind"] == "pmos"}:
+            problem = f"gates {'in and out of' if len(kinds) > 1 else 'not in'} nwell for a {expected['kind']} row"
+        report.add("rows", name, not problem, problem or f"{count} gates, as the record lists")
+        if not problem:
+            matched[name] = [dict(gate, owner=owner) for gate, owner in zip(row["gates"], expected["fingers"])]
+    return matched
+
+
+# ---------------------------------------------------------------- centroids -----
+
+def centroid(gates):
+    """The centroid of a set of gates, each weighted by its area, in dbu."""
+    area = sum(gate["area"] for gate in gates)
+    return (sum(gate["x"] * gate["area"] for gate in gates) / area, sum(gate["y"] * gate["area"] for gate in gates) / area)
+
+
+def centroid_offset(first, second):
+    """The distance between two devices' centroids, in dbu."""
+    (x0, y0), (x1, y1) = centroid(first), centroid(second)
+    return math.hypot(x1 - x0, y1 - y0)
+
+
+def check_centroids(geometry, record, rows, report):
+    """Each matched group's centroids within one grid step; returns each group's offset in um."""
+    grid = geometry.kit["layout"]["grid_um"]
+    offsets = {}
+    for name, row, devices in record["groups"]:
+        if row not in rows:
+            report.add("centroid", name, False, f"row {row} does not match the record")
+            continue
+        half = len(devices) // 2
+        sides = [[gate for gate in rows[row] if gate["owner"] in devices[:half]],
+                 [gate for gate in rows[row] if gate["owner"] in devices[half:]]]
+        if not sides[0] or not sides[1]:
+            report.add("centroid", name, False, f"no gate of {' or '.join(devices)} in row {row}")
+            continue
+        offset = geometry.um(centroid_offset(*sides))
+        offsets[name] = offset
+        report.add("centroid", name, offset <= grid + 1e-9,
+                   f"centroids {1000 * offset:.1f} nm apart (at most {1000 * grid:g} nm), "
+                   f"{len(sides[0])} and {len(sides[1])} fingers", offset)
+    return offsets
+
+
+def worst_offset(offsets):
+    """The group with the greatest centroid offset; of equal offsets the first is kept."""
+    if not offsets:
+        raise LayoutCheckError("no centroid offset to pick the worst from")
+    name = max(offsets, key=lambda key: offsets[key])
+    return name, offsets[name]
+
+
+# ------------------------------------------------------------------ dummies -----
+
+def check_dummies(geometry, record, rows, report):
+    """Each matched group's fingers run between two dummies whose gate and diffusion are on the row's rail."""
+    step = geometry.kit["layout"]["grid_um"] / geometry.dbu
+    for name, row, devices in record["groups"]:
+        if row not in rows:
+            report.add("dummy", name, False, f"row {row} does not match the record")
+            continue
+        gates = rows[row]
+        owned = [index for index, gate in enumerate(gates) if gate["owner"] in devices]
+        rail = record["rows"][row]["rail"]
+        for side, index in (("left", owned[0] - 1), ("right", owned[-1] + 1)):
+            if not 0 <= index < len(gates) or gates[index]["owner"] != record["dummy"]:
+                report.add("dummy", name, False, f"the {side} end of {'/'.join(devices)} is no dummy finger in the record")
+                continue
+            box = gates[index]["box"]
+            y = (box.bottom + box.top) / 2
+            nets = {"gate": geometry.net_at("poly", (box.left + box.right) / 2, y),
+                    "left diffusion": geometry.net_at("sd", box.left - step, y),
+                    "right diffusion": geometry.net_at("sd", box.right + step, y)}
+            wrong = [f"{what} on {net or 'no named net'}" for what, net in nets.items() if net != rail]
+            report.add("dummy", name, not wrong,
+                       f"{side} dummy: " + (", ".join(wrong) if wrong else f"gate and both diffusions on {rail}"))
+
+
+# -------------------------------------------------------------------- rings -----
+
+def ring_loops(region):
+    """The polygons of a merged region that close round exactly one hole."""
+    return [polygon for polygon in region.each() if polygon.holes() == 1]
+
+
+def check_rings(geometry, record, gates, report):
+    """Each ring a closed loop of tap, li and met1 on its net, round every gate of its rows, and contacted."""
+    limit = geometry.kit["layoutcheck"]["ring_contact_gap_um"]
+    regions = geometry.regions
+    nwell = regions["nwell"]
+    gaps = {}
+    for name, tap, net, members in record["rings"]:
+        implant = regions["psdm" if tap == "p" else "nsdm"]
+        taps = regions["tap"] & implant
+        taps = (taps & nwell) if tap == "n" else (taps - nwell)
+        loops = ring_loops(taps.merged())
+        if len(loops) != 1:
+            report.add("ring", name, False, f"no closed loop of {tap}+ tap" if not loops else
+                       f"{len(loops)} closed loops of {tap}+ tap, not one")
+            continue
+        loop = loops[0]
+        hole = db.Polygon(list(loop.each_point_hole(0)))
+        metals = {}
+        for layer in ("li", "met1"):
+            over = [polygon for polygon in ring_loops(regions[layer].merged())
+                    if not (db.Region(polygon) & db.Region(loop)).is_empty()
+                    and polygon.bbox().contains(loop.bbox().center())]
+            metals[layer] = over
+        missing = [layer for layer, found in metals.items() if not found]
+        if missing:
+            report.add("ring", name, False, f"the {tap}+ tap loop has no closed loop of {' or '.join(missing)} over it")
+            continue
+        label = geometry.net_at("met1", *edge_point(loop))
+        if label != net:
+            report.add("ring", name, False, f"the ring's met1 is on {label or 'no named net'}, not {net}")
+            continue
+        # every gate of the ring's kind: NMOS in the p+ ring, PMOS in the n+ ring
+        member_gates = [gate for gate in gates if gate["pmos"] == (tap == "n")]
+        kind = "PMOS" if tap == "n" else "NMOS"
+        outside = [gate for gate in member_gates if not inside_hole(gate["box"], hole)]
+        if not member_gates:
+            report.add("ring", name, False, f"no {kind} gate found for the ring round rows {', '.join(members)}")
+            continue
+        report.add("ring", name, not outside,
+                   f"closed {tap}+ tap, li and met1 loop on {net}, round "
+                   + (f"all {len(member_gates)} {kind} gates" if not outside else
+                      f"{len(member_gates) - len(outside)} of {len(member_gates)} {kind} gates; "
+                      f"{len(outside)} outside"))
+        for cut, joins in (("licon", "tap to li"), ("mcon", "li to met1")):
+            gap = contact_gap(geometry, loop, hole, regions[cut])
+            gaps[(name, cut)] = gap
+            report.add("contacts", name, gap <= limit + 1e-9,
+                       f"longest stretch without a {cut} ({joins}) {gap:.3f} um (at most {limit:g} um)", gap)
+    return gaps
+
+
+def edge_point(loop):
+    """A point on the ring itself: the middle of its bottom band."""
+    box = loop.bbox()
+    hole = min(point.y for point in loop.each_point_hole(0))
+    return (box.left + box.right) / 2, (box.bottom + hole) / 2
+
+
+def inside_hole(box, hole):
+    return (db.Region(box) - db.Region(hole)).is_empty()
+
+
+def contact_gap(geometry, loop, hole, licons):
+    """The longest stretch along the ring's centre line between the cuts that sit on it, in um.
+
+    The ring is a rectangle round a rectangular hole; each cut on it is projected onto the
+    centre line, and the gaps between neighbouring cuts are measured round the loop.
+    """
+    outer, inner = loop.bbox(), hole.bbox()
+    if loop.num_points_hull() != 4 or hole.num_points() != 4:
+        raise LayoutCheckError(f"the ring at {outer} is not a rectangle round a rectangular hole")
+    x0, y0 = (outer.left + inner.left) / 2, (outer.bottom + inner.bottom) / 2
+    x1, y1 = (outer.right + inner.right) / 2, (outer.top + inner.top) / 2
+    width, height = x1 - x0, y1 - y0
+    perimeter = 2 * (width + height)
+    spans = []
+    for cut in (licons & db.Region(loop)).each():
+        box = cut.bbox()
+        cx, cy = (box.left + box.right) / 2, (box.bottom + box.top) / 2
+        if cy < inner.bottom:
+            start, size = cx - x0, box.width()
+        elif cx > inner.right:
+            start, size = width + cy - y0, box.height()
+        elif cy > inner.top:
+            start, size = width + height + x1 - cx, box.width()
+        else:
+            start, size = 2 * width + height + y1 - cy, box.height()
+        spans.append(((start - size / 2) % perimeter, size))
+    if not spans:
+        return geometry.um(perimeter)
+    spans.sort()
+    longest = 0.0
+    for index, (start, size) in enumerate(spans):
+        following = spans[(index + 1) % len(spans)][0]
+        gap = (following - (start + size)) % perimeter if len(spans) > 1 else perimeter - size
+        longest = max(longest, gap)
+    return geometry.um(longest)
+
+
+# -------------------------------------------------------------------- check -----
+
+def check(gds_path, record_path, kit):
+    """Every rule on one GDS; returns the report, whose lines are printed one an item."""
+    settings(kit)
+    record = read_record(record_path)
+    geometry = Geometry(gds_path, kit)
+    report = Report()
+    gates = gate_boxes(geometry)
+    rows = match_rows(geometry, record, report)
+    check_rings(geometry, record, gates, report)
+    if rows is not None:
+        check_centroids(geometry, record, rows, report)
+        check_dummies(geometry, record, rows, report)
+    return report
