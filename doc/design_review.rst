@@ -11,8 +11,9 @@ the plan as revised after the first SKY130 sign-off. A further case, found on a
 second reading of the plan, stands as finding 18, findings 19 to 21 were found
 while the gm/ID tables were built, findings 22 to 24 while the design
 equations were written, findings 25 and 26 while the sizer was built,
-finding 27 while the predictions were held against ngspice, and findings 28 and
-29 while the SG13G2 core was netlisted and sized. Each finding is listed below
+finding 27 while the predictions were held against ngspice, findings 28 and
+29 while the SG13G2 core was netlisted and sized, and finding 30 by the first run
+of the own layout check. Each finding is listed below
 with the case that fails, its severity, the fix taken or the reason for none, and
 the test or run that covers it. Where that test or run is not built yet, the row
 names the open item in ``signoff/pending`` that holds it.
@@ -122,8 +123,10 @@ names the open item in ``signoff/pending`` that holds it.
      - high
      - Fingers are drawn in source-drain-source pairs so each row ends on a
        source, and every dummy has gate, source, drain and body on the rail.
-     - Sign-off's lvs check of the SKY130 layout in CI. The own dummy check is
-       open under ``howlsize:layoutcheck:sky130``.
+     - Sign-off's lvs check of the SKY130 layout in CI, and the dummy items of
+       ``make check-layout KIT=sky130``, which find each group's end dummies'
+       gate and both diffusions on the rail in the GDS. On SG13G2 the check is
+       open under ``howlsize:layoutcheck:sg13g2``.
    * - 10
      - The tool counted gds as tank loss while the bench subtracts it from the
        core, and t90 left out the tank's common-mode settling.
@@ -341,3 +344,15 @@ names the open item in ``signoff/pending`` that holds it.
      - ``tests/test_size.py``, and the sized SG13G2 core in the note *Sizing
        lcosc_core on SG13G2*, whose amplitude row binds at 0.693 V against
        0.69 V.
+   * - 30
+     - MT and MD were split round a common centre along the tail row, but MD's
+       narrower fingers (4 um against MT's 8 um) sat on the row's bottom edge,
+       so the two centroids lay 2.0 um apart across the row, and a gradient
+       across the row reached the mirror ratio.
+     - medium
+     - A narrower island of a row is placed on the row's centre line. DRC,
+       LVS and extraction pass on the rebuilt layout, and the centroids now
+       coincide within 0.1 nm.
+     - The centroid items of ``make check-layout KIT=sky130`` in CI, before
+       sign-off (the note *Layout checks of lcosc_core*).
+

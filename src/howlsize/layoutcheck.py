@@ -13,10 +13,10 @@ from .kits import KitError
 
 # layers read from the GDS; each must be in the kit's [layers]
 LAYERS = ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3",
-          "met4", "psdm", "nsdm")
+          "met4", "capm", "psdm", "nsdm")
 LABELS = ("li", "met1", "met2", "met3", "met4")
-# conductors joined by the cut between them, bottom up
-STACK = (("li", "mcon", "met1"), ("met1", "via1", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4"))
+# conductors joined by the cut between them, bottom up; via3 is split at the MIM (below)
+STACK = (("li", "mcon", "met1"), ("met1", "via1", "met2"), ("met2", "via2", "met3"))
 
 
 class LayoutCheckError(Exception):
@@ -40,6 +40,8 @@ class Item:
 @dataclass
 class Report:
     items: list = field(default_factory=list)
+    # the group whose centroids lie furthest apart, and that distance in um
+    worst: tuple = ()
 
     def add(self, rule, name, passed, text, figure=math.nan):
         self.items.append(Item(rule, name, passed, text, figure))
@@ -50,6 +52,8 @@ class Report:
 
     def lines(self):
         found = [f"{'PASS' if item.passed else 'FAIL'}  {item.rule:<9}{item.name:<10}{item.text}" for item in self.items]
+        if self.worst:
+            found.append(f"worst centroid offset {1000 * self.worst[1]:.1f} nm, {self.worst[0]}")
         failed = sum(not item.passed for item in self.items)
         found.append(f"LAYOUT CHECK {'PASS' if self.passed else 'FAIL'}: {len(self.items) - failed} of "
                      f"{len(self.items)} items passed")
@@ -87,6 +91,9 @@ def read_record(path):
         dummy = record["dummy"]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise LayoutCheckError(f"{path.name}: not a layout record ({type(error).__name__}: {error})") from None
+    for what, found in (("rows", rows), ("groups", groups), ("rings", rings)):
+        if not found:
+            raise LayoutCheckError(f"{path.name}: the record lists no {what}")
     for name, row, devices in groups:
         if row not in rows or not devices or len(devices) % 2:
             raise LayoutCheckError(f"{path.name}: group {name} names no row of the record or no pair of devices")
@@ -132,7 +139,7 @@ class Geometry:
         layer = {name: l2n.make_layer(index, name) for name, index in self.index.items()}
         sd = layer["diff"] - layer["poly"]
         l2n.register(sd, "sd")
-        for name in ("sd", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4"):
+        for name in ("sd", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "met4", "capm"):
             l2n.connect(sd if name == "sd" else layer[name])
         for lower in (sd, layer["tap"], layer["poly"]):
             l2n.connect(lower, layer["licon"])
@@ -140,6 +147,15 @@ class Geometry:
         for lower, cut, upper in STACK:
             l2n.connect(layer[lower], layer[cut])
             l2n.connect(layer[cut], layer[upper])
+        # A via3 on a MIM's top plate (capm) lands on the plate, not on the met3 bottom
+        # plate under it, so the two plates stay apart.
+        on_plate, on_met3 = layer["via3"] & layer["capm"], layer["via3"] - layer["capm"]
+        l2n.register(on_plate, "via3_plate")
+        l2n.register(on_met3, "via3_met3")
+        for lower, cut, upper in ((layer["met3"], on_met3, layer["met4"]), (layer["capm"], on_plate, layer["met4"])):
+            l2n.connect(cut)
+            l2n.connect(lower, cut)
+            l2n.connect(cut, upper)
         for name, index in self.label_index.items():
             text = l2n.make_text_layer(index, f"{name}_label")
             l2n.connect(layer[name], text)
@@ -148,13 +164,21 @@ class Geometry:
         return self.netlist
 
     def net_at(self, layer_name, x, y):
-        """The name of the net of a conductor at a point in dbu, or '' where it is unnamed or absent."""
+        """The label of the net of a conductor at a point in dbu: '' where it has none, None where
+        no conductor is there."""
         l2n, layer, sd = self.connect()
         region = sd if layer_name == "sd" else layer[layer_name]
         net = l2n.probe_net(region, db.Point(int(round(x)), int(round(y))))
         if net is None:
             return None
-        return net.expanded_name()
+        return net.name or ""
+
+    def net_id(self, layer_name, x, y):
+        """The net of a conductor at a point in dbu, named or not, to compare nets; None where absent."""
+        l2n, layer, sd = self.connect()
+        region = sd if layer_name == "sd" else layer[layer_name]
+        net = l2n.probe_net(region, db.Point(int(round(x)), int(round(y))))
+        return None if net is None else net.expanded_name()
 
 
 # -------------------------------------------------------------------- gates -----
@@ -257,6 +281,30 @@ def worst_offset(offsets):
     return name, offsets[name]
 
 
+def check_owners(geometry, record, rows, report):
+    """The record's owners against the wiring: each device's fingers share one gate net, and
+    the two sides of a group have different ones, so a finger wired as the other device fails."""
+    for name, row, devices in record["groups"]:
+        if row not in rows:
+            report.add("owners", name, False, f"row {row} does not match the record")
+            continue
+        nets = {}
+        for gate in rows[row]:
+            if gate["owner"] in devices:
+                box = gate["box"]
+                nets.setdefault(gate["owner"], set()).add(
+                    geometry.net_id("poly", (box.left + box.right) / 2, (box.bottom + box.top) / 2))
+        split = [device for device, found in nets.items() if len(found) != 1]
+        half = len(devices) // 2
+        sides = [set().union(*(nets.get(device, set()) for device in part)) for part in (devices[:half], devices[half:])]
+        if split:
+            report.add("owners", name, False, f"the fingers of {', '.join(split)} sit on more than one gate net")
+        elif sides[0] & sides[1]:
+            report.add("owners", name, False, f"{'/'.join(devices)}: both sides share a gate net")
+        else:
+            report.add("owners", name, True, f"each device's fingers on one gate net, the two sides on different nets")
+
+
 # ------------------------------------------------------------------ dummies -----
 
 def check_dummies(geometry, record, rows, report):
@@ -334,7 +382,11 @@ def check_rings(geometry, record, gates, report):
                       f"{len(member_gates) - len(outside)} of {len(member_gates)} {kind} gates; "
                       f"{len(outside)} outside"))
         for cut, joins in (("licon", "tap to li"), ("mcon", "li to met1")):
-            gap = contact_gap(geometry, loop, hole, regions[cut])
+            try:
+                gap = contact_gap(geometry, loop, hole, regions[cut])
+            except LayoutCheckError as error:
+                report.add("contacts", name, False, str(error))
+                continue
             gaps[(name, cut)] = gap
             report.add("contacts", name, gap <= limit + 1e-9,
                        f"longest stretch without a {cut} ({joins}) {gap:.3f} um (at most {limit:g} um)", gap)
@@ -401,6 +453,9 @@ def check(gds_path, record_path, kit):
     rows = match_rows(geometry, record, report)
     check_rings(geometry, record, gates, report)
     if rows is not None:
-        check_centroids(geometry, record, rows, report)
+        offsets = check_centroids(geometry, record, rows, report)
+        if offsets:
+            report.worst = worst_offset(offsets)
+        check_owners(geometry, record, rows, report)
         check_dummies(geometry, record, rows, report)
     return report

@@ -110,15 +110,30 @@ tool's margin formula, miss the bench's margin at tt by more than 5%.
 table, the misses and their causes are set out in the note *Predictions of
 howlsize against ngspice on SKY130*.
 
-## 7. Set-up
+## 7. Own layout checks
+
+`make check-layout KIT=sky130` (`howlsize check-layout --kit sky130 [--gds FILE]`)
+checks what sign-off does not judge, from the GDS: each guard ring is one closed
+loop of tap, li and met1 on its net round every gate of its kind, contacted along
+its length; the two devices of each matched group (MP1/MP2, MN1/MN2, MT/MD) share
+their centroid within one grid step and are wired each to one gate net; and each
+group's run of fingers ends in dummies whose gate and diffusions sit on the row's
+rail. Which finger belongs to which device is read from the record that the
+layout generator writes beside the GDS; every position comes from the GDS. It
+prints one line per item and exits non-zero on any failure. The rules, their
+figures and the damage draw that scores the check are set out in the note *Layout
+checks of lcosc_core*.
+
+## 8. Set-up
 
 Two commands build and test the project from a clean clone.
 
     make demo      # builds the default SKY130 core and prints its design report
                    # and the tool's predictions
     make test      # builds both kits' gm/ID tables, prints the SKY130 tank and
-                   # predictions, sizes the SKY130 core, runs the comparison's
-                   # schematic benches, signs the core off, holds the
+                   # predictions, sizes the SKY130 core, checks its layout,
+                   # runs the comparison's schematic benches, signs the core
+                   # off with its planted faults, holds the
                    # predictions against ngspice, then prints the SG13G2
                    # predictions, sizes and signs off the SG13G2 core on its
                    # schematic, prints the open items and runs pytest
@@ -127,7 +142,7 @@ Both make their own Python venv in `.venv` with numpy, scipy, jinja2, matplotlib
 klayout and pytest from PyPI. Every package named in the specification is served
 there, so none is replaced.
 
-## 8. Tools
+## 9. Tools
 
 The flow needs the tools below on PATH, and the kits under `PDK_ROOT`.
 
@@ -147,7 +162,7 @@ is still unmet. `signoff run signoff/lcosc_sg13g2.toml` judges the SG13G2 core,
 which has no layout yet: each row is held on the schematic, and the run ends
 SIGNOFF OPEN with the rows themselves listed as waiting for the layout.
 
-## 9. Layout of the repository
+## 10. Layout of the repository
 
 The folders are listed below.
 

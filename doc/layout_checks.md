@@ -1,0 +1,94 @@
+# Layout checks of lcosc_core
+
+## 1. The check
+
+Sign-off judges DRC, LVS and extraction, but not whether the guard rings are
+whole, the matched devices share their centroid or the rows end in dummies.
+`howlsize check-layout --kit sky130` (`make check-layout KIT=sky130`) checks
+those on the built GDS with KLayout's Python module. Every position and every net
+comes from the GDS: gates are poly over diffusion, nets are extracted from the
+conductors and their cuts and named by the labels on them. Which finger belongs
+to which device is read from the record that the layout generator writes beside
+the GDS (`lcosc_core.fingers.json`), row by row from the bottom up and left to
+right; the record holds no position. The check prints one line per item and a
+last line LAYOUT CHECK PASS or FAIL, and exits non-zero on any failure or on a GDS
+or record it cannot read. In CI it runs on the built SKY130 layout before
+sign-off.
+
+The rules are listed below, with the figure of each on the committed SKY130
+design, from `make check-layout KIT=sky130` on the tree of commit ef905e0 with the
+read-back mends of the next commit (the same build that `make signoff KIT=sky130`
+signed off).
+
+| item | rule | bound | SKY130 figure |
+|---|---|---|---|
+| rows | each row of gates in the GDS, bottom up, has as many gates as the record lists, all in nwell for a PMOS row and none for an NMOS row | exact | tail 15, nmos 34, pmos 44 |
+| ring | the p+ ring is one closed loop of p+ tap with closed li and met1 loops over it, its met1 on vss, round every NMOS gate; the n+ ring likewise in nwell on vdd round every PMOS gate | closed, all gates inside | 49 NMOS and 44 PMOS gates inside |
+| contacts | the longest stretch along each ring's centre line without a licon (tap to li), and without an mcon (li to met1) | 0.75 um (`kits/sky130.toml` `[layoutcheck]`) | p ring 0.525 and 0.385 um, n ring 0.535 and 0.465 um |
+| centroid | the area-weighted centroids of the two sides of each matched group (MP1/MP2, MN1/MN2, MT/MD) | one grid step, 5 nm | 0.0 nm for all three |
+| owners | the fingers the record gives each device share one gate net, and the two sides of a group sit on different ones | exact | all three groups |
+| dummy | the finger on each side of a group's run is a dummy in the record, and its gate and both diffusions are on the row's rail | rail net | six dummies on vss or vdd |
+
+The contact bound follows from the drawing. The rings carry their cuts at the
+least pitch, 0.34 um, and the corners leave the longest stretches, 0.54 um at
+most. Two neighbouring cuts missing leave 0.85 um and fail, as does one missing
+next to a corner. One cut missing along a side leaves 0.51 um, shorter than the
+intact corners, so no bound on the longest stretch can see it (section 3).
+
+The check found one fault in the layout on its first run: MD's 4 um fingers sat
+on the tail row's bottom edge beside MT's 8 um fingers, so the two centroids lay
+2000.0 nm apart across the row. A narrower island now sits on its row's centre
+line. DRC, LVS and extraction still pass, the centroids coincide, and the listed
+misses of `make compare KIT=sky130` moved by 0.1 percentage point at most (the
+extracted t90 at tt from -40.5% to -40.6%). The
+owners item was added after the damage draw's first reading of the code showed
+that a finger wired as the other device would pass the centroid item.
+
+## 2. Faults
+
+Three planted faults patch the layout generator in a copy of the project, which
+sign-off rebuilds with `make layout KIT=sky130`. Each patch's first lines say it
+is a deliberate test bug.
+
+| fault | patch | caught by |
+|---|---|---|
+| gate_open | the first tankn gate pad of the NMOS pair in each direction is left off the wiring, so two fingers of MN1 have an open gate | sign-off's lvs (8 nfet_01v8 in the layout against 7 merged in the schematic, and an unmatched gate net) |
+| spacing_cut | the first met2 track of the nmos_high channel (tankp) is drawn 0.1 um from tankn, below the 0.14 um rule | sign-off's drc (m2.2 in KLayout's deck, met2.2 in Magic's) |
+| guard_ring_removed | the p+ ring round the NMOS rows is left out, all but its met1 bars | `make check-layout KIT=sky130`, which prints "no closed loop of p+ tap" |
+
+A first spacing cut in the middle channel walled in the router's vg pin, so the
+build failed before any check could judge it; a crash is no catch, so the cut was
+moved to the two tank tracks. `make signoff KIT=sky130` on two cores caught all
+six faults of the SKY130 configuration (the two tail faults, the tank-loss fault
+and the three above) and ended SIGNOFF PASS, with the fault stage at 59 s.
+
+## 3. Damage draw
+
+`doc/layout_damage.py --seed N --count M` scores the check; it never gates. It
+applies M damages drawn with the seed, each alone to its own copy of the built
+GDS: a piece of 0.2 to 2 um cut across one ring layer (tap, li or met1), one gate
+finger's poly moved by one grid step, one dummy's poly over the diffusion removed,
+or one licon or mcon of a ring removed. It runs the check on each copy and prints
+the survivors. The run below took 28 s of processor time on the committed design:
+`.venv/bin/python doc/layout_damage.py --seed 2026 --count 200`.
+
+| damage | drawn | caught | survived |
+|---|---|---|---|
+| ring piece | 45 | 45 | 0 |
+| finger moved | 51 | 0 | 51 |
+| dummy deleted | 60 | 60 | 0 |
+| ring contact | 44 | 2 | 42 |
+| all | 200 | 107 | 93 |
+
+Every deleted dummy is caught by the row count, and every ring piece by the
+closed-loop item. The survivors are listed misses in `signoff/pending`.
+
+- A finger moved by 5 nm moves its device's centroid by 5 nm over its finger
+  count, 2.5 nm at most (MD's two fingers), inside the one-step bound. Magic's
+  full DRC, run once outside CI on each surviving copy, flags licon.11 (diffusion
+  contact to gate) on 45 of the 51, since every paired finger sits at the least
+  0.055 um from its contacts; sign-off's DRC would fail those. The other six, on
+  single-finger devices and one dummy, are harmless.
+- A single ring cut removed along a side survives (42 of 44); the two caught lay
+  next to a corner. One missing cut of 256 to 320 changes the ring's resistance
+  very little, but the check cannot see it.
