@@ -318,6 +318,13 @@ def test_built_sky130_layout_passes(built, kit):
     assert report.lines()[-1] == "LAYOUT CHECK PASS: 21 of 21 items passed"
 
 
+def test_a_record_of_another_cell_is_refused(tmp_path, kit):
+    gds, record = nmos_row(tmp_path)
+    record.write_text(record.read_text().replace('"cell": "nmos_row"', '"cell": "other_cell"'))
+    with pytest.raises(LayoutCheckError, match="the record is of cell other_cell, the GDS's top cell is nmos_row"):
+        layoutcheck.check(gds, record, kit)
+
+
 # ------------------------------------------------------------------------------
 # damage draw
 # ------------------------------------------------------------------------------

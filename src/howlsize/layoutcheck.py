@@ -89,6 +89,7 @@ def read_record(path):
         groups = [(group["name"], group["row"], list(group["devices"])) for group in record["groups"]]
         rings = [(ring["name"], ring["tap"], ring["net"], list(ring["rows"])) for ring in record["rings"]]
         dummy = record["dummy"]
+        cell = record["cell"]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise LayoutCheckError(f"{path.name}: not a layout record ({type(error).__name__}: {error})") from None
     for what, found in (("rows", rows), ("groups", groups), ("rings", rings)):
@@ -100,7 +101,7 @@ def read_record(path):
     for name, tap, _, members in rings:
         if tap not in ("p", "n") or not set(members) <= set(rows):
             raise LayoutCheckError(f"{path.name}: ring {name} has tap {tap!r} or rows not in the record")
-    return {"rows": rows, "order": order, "groups": groups, "rings": rings, "dummy": dummy}
+    return {"rows": rows, "order": order, "groups": groups, "rings": rings, "dummy": dummy, "cell": cell}
 
 
 class Geometry:
@@ -448,6 +449,8 @@ def check(gds_path, record_path, kit):
     settings(kit)
     record = read_record(record_path)
     geometry = Geometry(gds_path, kit)
+    if geometry.cell.name != record["cell"]:
+        raise LayoutCheckError(f"the record is of cell {record['cell']}, the GDS's top cell is {geometry.cell.name}")
     report = Report()
     gates = gate_boxes(geometry)
     rows = match_rows(geometry, record, report)

@@ -200,3 +200,19 @@ processor-minutes on SKY130 and 1.01 on SG13G2, and the whole of `.ci/run`,
 pytest's 609 tests included, took 9 min 28 s and 16.1 processor-minutes (921 s
 user, 47 s system).
 
+## 6. Layout faults and the own layout check
+
+The SKY130 configuration now carries six faults: the two tail faults, the
+tank-loss fault, and the three layout faults of the note *Layout checks of
+lcosc_core* (an open gate for LVS, a spacing cut for DRC and the removed guard
+ring for the own check). Each layout fault rebuilds the layout in its copy, which
+takes about 4 s. `make test` runs `make check-layout KIT=sky130` before sign-off;
+the check takes about 0.1 s of its own on the built cell. In the clean-clone CI of
+commit d154ceb on two cores (`taskset -c 0,1`, an empty HOME) the SKY130 sign-off
+passed in 365 s wall and 11.9 processor-minutes (684 s user, 29 s system), with
+the spec stage at 305 s and the faults at 60 s against the plan's 5
+processor-minutes for them. The SG13G2 sign-off took 44 s wall and 1.32
+processor-minutes, the gm/ID tables 1.14 processor-minutes on SKY130 and 1.05 on
+SG13G2, and the whole of `.ci/run`, pytest's 651 tests included, 10 min 41 s and
+18.3 processor-minutes (1,047 s user, 53 s system).
+
