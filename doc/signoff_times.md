@@ -210,8 +210,8 @@ takes about 4 s. `make test` runs `make check-layout KIT=sky130` before sign-off
 the check takes about 0.1 s of its own on the built cell. In the clean-clone CI of
 commit d154ceb on two cores (`taskset -c 0,1`, an empty HOME) the SKY130 sign-off
 passed in 365 s wall and 11.9 processor-minutes (684 s user, 29 s system), with
-the spec stage at 305 s and the faults at 60 s against the plan's 5
-processor-minutes for them. The SG13G2 sign-off took 44 s wall and 1.32
+the spec stage at 305 s and the faults at 60 s wall, which on two cores is at
+most 2 processor-minutes against the plan's 5 for them. The SG13G2 sign-off took 44 s wall and 1.32
 processor-minutes, the gm/ID tables 1.14 processor-minutes on SKY130 and 1.05 on
 SG13G2, and the whole of `.ci/run`, pytest's 651 tests included, 10 min 41 s and
 18.3 processor-minutes (1,047 s user, 53 s system).
