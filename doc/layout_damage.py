@@ -73,23 +73,6 @@ def cut_away(top, layer, region):
 
 # ------------------------------------------------------------------ scene -----
 
-def gate_rows(gates):
-    """Gates grouped into rows of overlapping height, bottom up, each left to right."""
-    rows = []
-    for gate in sorted(gates, key=lambda gate: (gate.bbox().bottom, gate.bbox().left)):
-        box = gate.bbox()
-        row = next((row for row in rows if box.bottom < row["top"] and box.top > row["bottom"]), None)
-        if row is None:
-            rows.append({"bottom": box.bottom, "top": box.top, "gates": [gate]})
-            continue
-        row["gates"].append(gate)
-        row["bottom"], row["top"] = min(row["bottom"], box.bottom), max(row["top"], box.top)
-    rows.sort(key=lambda row: row["bottom"])
-    for row in rows:
-        row["gates"].sort(key=lambda gate: gate.bbox().center().x)
-    return rows
-
-
 def hole_box(polygon, centre):
     """The box of the largest hole of a polygon that holds a point, or None."""
     boxes = [db.Polygon(list(polygon.each_point_hole(index))).bbox() for index in range(polygon.holes())]
@@ -145,7 +128,7 @@ class Scene:
 
         # fingers, bottom up and left to right
         self.gates = (regions["poly"] & regions["diff"]).merged()
-        rows = gate_rows(list(self.gates.each()))
+        rows = layoutcheck.gate_rows(layoutcheck.gates_in(regions))
         if len(rows) != len(record["order"]):
             raise DamageError(f"the GDS holds {len(rows)} rows of gates, the record {len(record['order'])}")
         self.fingers, self.dummies = [], []
@@ -155,7 +138,7 @@ class Scene:
                 raise DamageError(f"row {name}: {len(row['gates'])} gates in the GDS, "
                                   f"{len(listed)} fingers in the record")
             for index, (gate, owner) in enumerate(zip(row["gates"], listed)):
-                finger = {"gate": gate, "row": name, "index": index, "count": len(row["gates"]), "owner": owner}
+                finger = {"gate": gate["polygon"], "row": name, "index": index, "count": len(row["gates"]), "owner": owner}
                 self.fingers.append(finger)
                 if owner == record["dummy"]:
                     self.dummies.append(finger)

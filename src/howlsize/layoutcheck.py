@@ -186,13 +186,17 @@ class Geometry:
 
 def gate_boxes(geometry):
     """Every gate (poly over diffusion) as its box in dbu, with whether it sits in nwell."""
-    gates = (geometry.regions["poly"] & geometry.regions["diff"]).merged()
-    nwell = geometry.regions["nwell"]
+    return gates_in(geometry.regions)
+
+
+def gates_in(regions):
+    """The gates of merged poly, diff and nwell regions, each with its polygon and box."""
+    gates = (regions["poly"] & regions["diff"]).merged()
     found = []
     for polygon in gates.each():
         box = polygon.bbox()
-        inside = not (db.Region(polygon) & nwell).is_empty()
-        found.append({"box": box, "area": polygon.area(), "pmos": inside,
+        inside = not (db.Region(polygon) & regions["nwell"]).is_empty()
+        found.append({"polygon": polygon, "box": box, "area": polygon.area(), "pmos": inside,
                       "x": (box.left + box.right) / 2, "y": (box.bottom + box.top) / 2})
     return found
 
