@@ -6,15 +6,15 @@ import heapq
 import math
 from collections import namedtuple
 
-GRID_UM = 0.005
-UNITS_PER_UM = 200
+from howlsize.layout.routegrid import (UNITS_PER_UM, as_number, box_to_um, box_to_units, checked_positive, to_um,
+                                       to_units)
+from howlsize.layout.routemaps import BlockMaps, mirror_rows, or_bytes
+from howlsize.layout.spacing import (Violation, box_gaps, bridges, check_spacing, find_violations, gap_box,  # noqa: F401
+                                     is_covered, touching_groups, union_area)
 
 STEP_COST = 1000
 FAR = 1 << 60
 MAX_FILL_PASSES = 8
-
-Violation = namedtuple(
-    "Violation", "layer kind net_a box_a net_b box_b gap_um space_um")
 
 _Layer = namedtuple("_Layer", "name direction width space area")
 _Via = namedtuple("_Via", "lower upper cut size enclosure space")
@@ -23,396 +23,6 @@ _Pin = namedtuple("_Pin", "net layer box name")
 
 class RoutingError(Exception):
     pass
-
-
-# ==============================================================================
-# Units and input checks
-# ==============================================================================
-
-def _number(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ValueError(f"{what} must be a number, got {value!r}")
-    if not math.isfinite(value):
-        raise ValueError(f"{what} must be finite, got {value!r}")
-    return float(value)
-
-
-def _units(value, what, mode="exact", scale=UNITS_PER_UM):
-    scaled = _number(value, what) * scale
-    nearest = round(scaled)
-    if abs(scaled - nearest) < 1e-6:
-        return nearest
-    if mode == "exact":
-        raise ValueError(f"{what} = {value} um is off the {1 / scale:g} um grid")
-    return math.floor(scaled) if mode == "down" else math.ceil(scaled)
-
-
-def _positive(value, what):
-    if _number(value, what) <= 0:
-        raise ValueError(f"{what} must be positive, got {value}")
-    return value
-
-
-def _box_units(box, what, mode, scale=UNITS_PER_UM):
-    try:
-        x0, y0, x1, y1 = box
-    except (TypeError, ValueError):
-        raise ValueError(f"{what}: a box is (x0, y0, x1, y1), got {box!r}") from None
-    for value in (x0, y0, x1, y1):
-        _number(value, what)
-    if x1 <= x0 or y1 <= y0:
-        raise ValueError(f"{what}: box {tuple(box)} is empty or inverted")
-
-    # obstacles grow onto the grid, pins shrink onto it
-    if mode == "nearest":
-        result = tuple(round(value * scale) for value in (x0, y0, x1, y1))
-    else:
-        low, high = ("down", "up") if mode == "out" else ("up", "down")
-        result = (_units(x0, what, low, scale), _units(y0, what, low, scale),
-                  _units(x1, what, high, scale), _units(y1, what, high, scale))
-    if result[2] <= result[0] or result[3] <= result[1]:
-        raise ValueError(f"{what}: box {tuple(box)} holds no area on the {GRID_UM} um grid")
-    return result
-
-
-def _um(units):
-    return round(units * 5 / 1000, 3)
-
-
-def _box_um(box):
-    return tuple(_um(v) for v in box)
-
-
-# ==============================================================================
-# Spacing check
-# ==============================================================================
-
-def _gaps(a, b):
-    return max(b[0] - a[2], a[0] - b[2]), max(b[1] - a[3], a[1] - b[3])
-
-
-def _gap_box(a, b):
-    def between(low_a, high_a, low_b, high_b):
-        if high_a <= low_b:
-            return high_a, low_b
-        if high_b <= low_a:
-            return high_b, low_a
-        return max(low_a, low_b), min(high_a, high_b)
-
-    x0, x1 = between(a[0], a[2], b[0], b[2])
-    y0, y1 = between(a[1], a[3], b[1], b[3])
-
-    # a corner gap has no width on the aligned axis, so give it one unit
-    if x0 == x1:
-        x0, x1 = x0 - 1, x1 + 1
-    if y0 == y1:
-        y0, y1 = y0 - 1, y1 + 1
-    return x0, y0, x1, y1
-
-
-def _bridges(a, b, width):
-    """Rectangles that close the gap between a and b, each at least width wide."""
-    dx, dy = _gaps(a, b)
-    if dx >= 0 and dy >= 0:
-        spans = []
-        for axis in (0, 1):
-            low_a, high_a, low_b, high_b = a[axis], a[axis + 2], b[axis], b[axis + 2]
-            if high_a > low_b:
-                low_a, high_a, low_b, high_b = low_b, high_b, low_a, high_a
-            spans.append((max(low_a, high_a - width), min(high_b, low_b + width)))
-        return [(spans[0][0], spans[1][0], spans[0][1], spans[1][1])]
-
-    # the gap runs along one axis, the shapes overlap on the other
-    across = 0 if dx > 0 else 1
-    along = 1 - across
-    gap = _gap_box(a, b)
-    low, high = gap[along], gap[along + 2]
-    short = max(0, width - (high - low))
-    result = []
-    for shift in (short // 2, 0, short):
-        box = list(gap)
-        box[along], box[along + 2] = low - shift, high + short - shift
-        result.append(tuple(box))
-    return result
-
-
-def _covered(box, rects):
-    pieces = [box]
-    for rect in rects:
-        if not pieces:
-            break
-        remaining = []
-        for piece in pieces:
-            if rect[2] <= piece[0] or rect[0] >= piece[2] or \
-                    rect[3] <= piece[1] or rect[1] >= piece[3]:
-                remaining.append(piece)
-                continue
-            if piece[1] < rect[1]:
-                remaining.append((piece[0], piece[1], piece[2], rect[1]))
-            if rect[3] < piece[3]:
-                remaining.append((piece[0], rect[3], piece[2], piece[3]))
-            low, high = max(piece[1], rect[1]), min(piece[3], rect[3])
-            if piece[0] < rect[0]:
-                remaining.append((piece[0], low, rect[0], high))
-            if rect[2] < piece[2]:
-                remaining.append((rect[2], low, piece[2], high))
-        pieces = remaining
-    return not pieces
-
-
-def _groups(boxes):
-    """Indices of boxes that touch or overlap, gathered into connected groups."""
-    parent = list(range(len(boxes)))
-
-    def root(index):
-        while parent[index] != index:
-            parent[index] = parent[parent[index]]
-            index = parent[index]
-        return index
-
-    order = sorted(range(len(boxes)), key=lambda index: boxes[index])
-    for position, a in enumerate(order):
-        for b in order[position + 1:]:
-            if boxes[b][0] > boxes[a][2]:
-                break
-            dx, dy = _gaps(boxes[a], boxes[b])
-            if dx <= 0 and dy <= 0 and (dx < 0 or dy < 0):
-                parent[root(a)] = root(b)
-    groups = {}
-    for index in range(len(boxes)):
-        groups.setdefault(root(index), []).append(index)
-    return sorted(groups.values())
-
-
-def _union_area(boxes):
-    xs = sorted({x for box in boxes for x in (box[0], box[2])})
-    area = 0
-    for left, right in zip(xs, xs[1:]):
-        spans = sorted((box[1], box[3]) for box in boxes if box[0] <= left and box[2] >= right)
-        covered, top = 0, None
-        for low, high in spans:
-            if top is None or low > top:
-                covered += high - low
-                top = high
-            elif high > top:
-                covered += high - top
-                top = high
-        area += covered * (right - left)
-    return area
-
-
-def _distance(dx, dy, euclidean):
-    if euclidean and dx > 0 and dy > 0:
-        return math.hypot(dx, dy)
-    return max(dx, dy)
-
-
-def _find_violations(items, spaces, cut_layers, euclidean=False):
-    """Violations among (layer, net, box, movable) items in integer units.
-
-    Pairs of two fixed items are not checked.
-    """
-    by_layer = {}
-    same_net = {}
-    for item in items:
-        by_layer.setdefault(item[0], []).append(item)
-        if item[1] is not None:
-            same_net.setdefault((item[0], item[1]), []).append(item[2])
-
-    found = []
-    for layer in sorted(by_layer):
-        space = spaces[layer]
-        is_cut = layer in cut_layers
-        ordered = sorted(by_layer[layer], key=lambda it: (it[2], str(it[1]), it[3]))
-        for index, a in enumerate(ordered):
-            for b in ordered[index + 1:]:
-                if b[2][0] >= a[2][2] + space:
-                    break
-                if not (a[3] or b[3]):
-                    continue
-                dx, dy = _gaps(a[2], b[2])
-                gap = _distance(dx, dy, euclidean)
-                if gap >= space:
-                    continue
-                one_net = a[1] is not None and a[1] == b[1]
-                if is_cut:
-                    if one_net and a[2] == b[2]:
-                        continue
-                    kind = "cut spacing"
-                elif not one_net:
-                    kind = "short" if gap <= 0 else "spacing"
-                else:
-                    if gap <= 0:
-                        continue
-                    if _covered(_gap_box(a[2], b[2]), same_net[(layer, a[1])]):
-                        continue
-                    kind = "same-net gap"
-                found.append((layer, kind, a[1], a[2], b[1], b[2], gap, space))
-    return found
-
-
-def check_spacing(shapes, layers, vias=None, fixed=(), metric="square"):
-    """Spacing violations among shapes, and between shapes and fixed ones.
-
-    Different nets must keep the layer's space_um edge to edge. Shapes of one
-    net may touch or overlap, but a gap below space_um between them counts
-    unless same-net metal fills it. Cuts keep their space whatever the net.
-    A net of None never matches another shape. metric "square" also flags
-    corners closer than space_um on both axes, "euclidean" measures corners
-    on the diagonal.
-    """
-    if metric not in ("square", "euclidean"):
-        raise ValueError(f"metric must be 'square' or 'euclidean', got {metric!r}")
-
-    # spacing per layer in nm
-    spaces = {}
-    for layer in layers:
-        try:
-            name, space = layer["name"], layer["space_um"]
-        except (TypeError, KeyError):
-            raise ValueError(f"a layer needs 'name' and 'space_um', got {layer!r}") from None
-        spaces[name] = _units(_positive(space, f"{name} space_um"), f"{name} space_um",
-                              "up", 1000)
-    cut_layers = set()
-    for key, via in (vias or {}).items():
-        if not isinstance(via, dict) or "cut" not in via:
-            raise ValueError(f"via {key!r} needs a 'cut' layer name")
-        cut_layers.add(via["cut"])
-        if via.get("space_um") is not None:
-            spaces[via["cut"]] = _units(_positive(via["space_um"], f"{via['cut']} space_um"),
-                                        f"{via['cut']} space_um", "up", 1000)
-
-    items = []
-    for movable, group in ((True, shapes), (False, fixed)):
-        for shape in group:
-            try:
-                net, layer, box = shape
-            except (TypeError, ValueError):
-                raise ValueError(f"a shape is (net, layer, box), got {shape!r}") from None
-            if layer not in spaces:
-                if layer in cut_layers:
-                    continue
-                raise ValueError(f"shape on unknown layer {layer!r}")
-            items.append((layer, net, _box_units(box, f"{net} on {layer}", "nearest", 1000),
-                          movable))
-
-    result = []
-    for layer, kind, net_a, box_a, net_b, box_b, gap, space in _find_violations(
-            items, spaces, cut_layers, metric == "euclidean"):
-        result.append(Violation(layer, kind, net_a, tuple(v / 1000 for v in box_a),
-                                net_b, tuple(v / 1000 for v in box_b),
-                                round(gap / 1000, 6), space / 1000))
-    return result
-
-
-# ==============================================================================
-# Lattice marking
-# ==============================================================================
-
-def _inside(low, high, origin, pitch, count):
-    first = (low - origin) // pitch + 1
-    last = -((origin - high) // pitch) - 1
-    return max(first, 0), min(last, count - 1)
-
-
-def _crossing(low, high, origin, pitch, count):
-    first = (low - origin) // pitch
-    last = -((origin - high) // pitch) - 1
-    return max(first, 0), min(last, count - 2)
-
-
-def _or_bytes(a, b):
-    size = len(a)
-    return bytearray((int.from_bytes(a, "little") | int.from_bytes(b, "little"))
-                     .to_bytes(size, "little"))
-
-
-def _mirror_rows(data, nx, ny, pivot):
-    """Mirror each row so that new[i] = old[pivot - i], blocking cells with no source."""
-    result = bytearray(b"\x01" * (nx * ny))
-    first = max(0, pivot - (nx - 1))
-    last = min(nx - 1, pivot)
-    if first > last:
-        return result
-    for j in range(ny):
-        base = j * nx
-        source = data[base + pivot - last: base + pivot - first + 1]
-        result[base + first: base + last + 1] = source[::-1]
-    return result
-
-
-class _Maps:
-    """Blocked flags for one net: wire nodes, edges and via sites."""
-
-    def __init__(self, router, count_layers, count_vias):
-        size = count_layers * router.nxy
-        self.router = router
-        self.node = bytearray(size)
-        self.hedge = bytearray(size)
-        self.vedge = bytearray(size)
-        self.via = [bytearray(router.nxy) for _ in range(count_vias)]
-
-    def mark(self, data, offset, box, grow, edges=None):
-        grid = self.router
-        x0, y0, x1, y1 = box[0] - grow, box[1] - grow, box[2] + grow, box[3] + grow
-        i0, i1 = _inside(x0, x1, grid.ox, grid.pitch, grid.nx)
-        j0, j1 = _inside(y0, y1, grid.oy, grid.pitch, grid.ny)
-        if i0 <= i1:
-            fill = b"\x01" * (i1 - i0 + 1)
-            for j in range(j0, j1 + 1):
-                base = offset + j * grid.nx
-                data[base + i0: base + i1 + 1] = fill
-        if edges is None:
-            return
-
-        # a thin box can sit between two lattice points
-        hedge, vedge = edges
-        e0, e1 = _crossing(x0, x1, grid.ox, grid.pitch, grid.nx)
-        if e0 <= e1:
-            fill = b"\x01" * (e1 - e0 + 1)
-            for j in range(j0, j1 + 1):
-                base = offset + j * grid.nx
-                hedge[base + e0: base + e1 + 1] = fill
-        e0, e1 = _crossing(y0, y1, grid.oy, grid.pitch, grid.ny)
-        if i0 <= i1:
-            fill = b"\x01" * (i1 - i0 + 1)
-            for j in range(e0, e1 + 1):
-                base = offset + j * grid.nx
-                vedge[base + i0: base + i1 + 1] = fill
-
-    def keep_inside(self, data, offset, half):
-        grid = self.router
-        low = -(-half // grid.pitch)
-        high_x = (grid.nx - 1) * grid.pitch - half
-        high_y = (grid.ny - 1) * grid.pitch - half
-        last_i = high_x // grid.pitch if high_x >= 0 else -1
-        last_j = high_y // grid.pitch if high_y >= 0 else -1
-        for j in range(grid.ny):
-            base = offset + j * grid.nx
-            if j < low or j > last_j:
-                data[base: base + grid.nx] = b"\x01" * grid.nx
-                continue
-            if low > 0:
-                data[base: base + min(low, grid.nx)] = b"\x01" * min(low, grid.nx)
-            if last_i + 1 < grid.nx:
-                start = max(last_i + 1, 0)
-                data[base + start: base + grid.nx] = b"\x01" * (grid.nx - start)
-
-    def keep_side(self, data, offset, axis2, side, clearance2):
-        """Block the columns whose shape comes within clearance2 / 2 of the axis."""
-        grid = self.router
-        step2 = 2 * grid.pitch
-        if side > 0:
-            first, last = 0, -((2 * grid.ox - axis2 - clearance2) // step2) - 1
-        else:
-            first, last = (axis2 - clearance2 - 2 * grid.ox) // step2 + 1, grid.nx - 1
-        first, last = max(first, 0), min(last, grid.nx - 1)
-        if first > last:
-            return
-        fill = b"\x01" * (last - first + 1)
-        for j in range(grid.ny):
-            base = offset + j * grid.nx
-            data[base + first: base + last + 1] = fill
 
 
 # ==============================================================================
@@ -428,8 +38,8 @@ class GridRouter:
         self.vias = dict(vias or {})
 
         # lattice
-        self.pitch = _units(_positive(pitch_um, "pitch_um"), "pitch_um")
-        self.bounds = _box_units(bounds, "bounds", "in")
+        self.pitch = to_units(checked_positive(pitch_um, "pitch_um"), "pitch_um")
+        self.bounds = box_to_units(bounds, "bounds", "in")
         x0, y0, x1, y1 = self.bounds
         self.ox, self.oy = x0, y0
         self.nx = (x1 - x0) // self.pitch + 1
@@ -440,8 +50,8 @@ class GridRouter:
                              f"pitch {pitch_um} um")
 
         # costs
-        self.via_cost = round(_number(via_cost, "via_cost") * STEP_COST)
-        self.turn_cost = round(_number(turn_cost, "turn_cost") * STEP_COST)
+        self.via_cost = round(as_number(via_cost, "via_cost") * STEP_COST)
+        self.turn_cost = round(as_number(turn_cost, "turn_cost") * STEP_COST)
         if self.via_cost < 0 or self.turn_cost < 0:
             raise ValueError("via_cost and turn_cost must not be negative")
         if isinstance(max_expansions, bool) or not isinstance(max_expansions, int) \
@@ -490,15 +100,15 @@ class GridRouter:
             if direction not in ("h", "v", None):
                 raise ValueError(f"layer {name}: direction must be 'h', 'v' or None, "
                                  f"got {direction!r}")
-            width = _units(_positive(layer["width_um"], f"{name} width_um"), f"{name} width_um")
+            width = to_units(checked_positive(layer["width_um"], f"{name} width_um"), f"{name} width_um")
             if width % 2:
                 raise ValueError(f"layer {name}: width_um must be a multiple of 0.01 um "
                                  "so the wire centres on the grid")
-            space = _units(_positive(layer["space_um"], f"{name} space_um"),
+            space = to_units(checked_positive(layer["space_um"], f"{name} space_um"),
                            f"{name} space_um", "up")
             area = layer.get("min_area_um2")
             if area is not None:
-                area = math.ceil(_number(_positive(area, f"{name} min_area_um2"),
+                area = math.ceil(as_number(checked_positive(area, f"{name} min_area_um2"),
                                          f"{name} min_area_um2") * UNITS_PER_UM ** 2 - 1e-6)
             result.append(_Layer(name, direction, width, space, area))
         return result
@@ -527,7 +137,7 @@ class GridRouter:
             cuts.add(cut)
             if "size_um" not in via or "enclosure_um" not in via:
                 raise ValueError(f"via {key} needs size_um and enclosure_um")
-            size = _units(_positive(via["size_um"], f"{cut} size_um"), f"{cut} size_um")
+            size = to_units(checked_positive(via["size_um"], f"{cut} size_um"), f"{cut} size_um")
             if size % 2:
                 raise ValueError(f"{cut} size_um must be a multiple of 0.01 um")
             enclosure = via["enclosure_um"]
@@ -537,12 +147,12 @@ class GridRouter:
                 raise ValueError(f"{cut} enclosure_um is one number or a pair, got {enclosure!r}")
             pair = []
             for value in enclosure:
-                if _number(value, f"{cut} enclosure_um") < 0:
+                if as_number(value, f"{cut} enclosure_um") < 0:
                     raise ValueError(f"{cut} enclosure_um must not be negative")
-                pair.append(_units(value, f"{cut} enclosure_um", "up"))
+                pair.append(to_units(value, f"{cut} enclosure_um", "up"))
             space = via.get("space_um")
             if space is not None:
-                space = _units(_positive(space, f"{cut} space_um"), f"{cut} space_um", "up")
+                space = to_units(checked_positive(space, f"{cut} space_um"), f"{cut} space_um", "up")
             result.append(_Via(lower, upper, cut, size, tuple(pair), space))
         return result
 
@@ -574,7 +184,7 @@ class GridRouter:
     def block(self, layer, box, net=None):
         """An obstacle; a box owned by a net is free for that net only."""
         self._layer(layer, allow_cut=True)
-        units = _box_units(box, f"obstacle on {layer}", "out")
+        units = box_to_units(box, f"obstacle on {layer}", "out")
         self._obstacles.append((layer, units, net))
 
     def add_pin(self, net, layer, box, name=None):
@@ -584,14 +194,14 @@ class GridRouter:
         self._layer(layer)
         if net in self._routed:
             raise ValueError(f"net {net} is already routed")
-        units = _box_units(box, f"pin of {net} on {layer}", "in")
+        units = box_to_units(box, f"pin of {net} on {layer}", "in")
         x0, y0, x1, y1 = self.bounds
         if units[0] < x0 or units[1] < y0 or units[2] > x1 or units[3] > y1:
             raise ValueError(f"pin of {net} on {layer} at {tuple(box)} lies outside the bounds "
-                             f"{_box_um(self.bounds)}")
+                             f"{box_to_um(self.bounds)}")
         if name is None:
             count = sum(1 for pin in self._pins if pin.net == net)
-            name = f"pin {count} on {layer} at {_box_um(units)}"
+            name = f"pin {count} on {layer} at {box_to_um(units)}"
         self._pins.append(_Pin(net, self._index[layer], units, name))
 
     # --------------------------------------------------------------------------
@@ -615,12 +225,12 @@ class GridRouter:
                 widths.append(layer.width)
                 continue
             what = f"net {net} width on {layer.name}"
-            width = _units(_positive(value, what), what)
+            width = to_units(checked_positive(value, what), what)
             if width % 2:
                 raise ValueError(f"{what} must be a multiple of 0.01 um")
             if width < layer.width:
                 raise ValueError(f"{what} ({value} um) is below the layer's "
-                                 f"{_um(layer.width)} um minimum")
+                                 f"{to_um(layer.width)} um minimum")
             widths.append(width)
         return widths
 
@@ -647,7 +257,7 @@ class GridRouter:
     def _extras(self, half, halo_um, net):
         if halo_um is None:
             return [0] * len(self._layers)
-        halo = _units(_positive(halo_um, f"net {net} halo_um"), f"net {net} halo_um", "up")
+        halo = to_units(checked_positive(halo_um, f"net {net} halo_um"), f"net {net} halo_um", "up")
         return [max(0, halo - half[k] - layer.space) for k, layer in enumerate(self._layers)]
 
     # --------------------------------------------------------------------------
@@ -681,7 +291,7 @@ class GridRouter:
 
     def _maps(self, net, geometry, extras):
         half, arrays = geometry
-        maps = _Maps(self, len(self._layers), len(self._vias))
+        maps = BlockMaps(self, len(self._layers), len(self._vias))
 
         # lattice edge
         for k in range(len(self._layers)):
@@ -712,14 +322,14 @@ class GridRouter:
             for data, mirror_data, shift in ((maps.node, mirror_maps.node, 0),
                                              (maps.vedge, mirror_maps.vedge, 0),
                                              (maps.hedge, mirror_maps.hedge, 1)):
-                mirrored = _mirror_rows(mirror_data[start:start + size], self.nx, self.ny,
+                mirrored = mirror_rows(mirror_data[start:start + size], self.nx, self.ny,
                                         pivot - shift)
-                data[start:start + size] = _or_bytes(data[start:start + size], mirrored)
+                data[start:start + size] = or_bytes(data[start:start + size], mirrored)
             maps.keep_side(maps.node, start, axis2, side,
                            2 * half[k] + layer.space + extras[k])
         for v, via in enumerate(self._vias):
-            mirrored = _mirror_rows(mirror_maps.via[v], self.nx, self.ny, pivot)
-            maps.via[v] = _or_bytes(maps.via[v], mirrored)
+            mirrored = mirror_rows(mirror_maps.via[v], self.nx, self.ny, pivot)
+            maps.via[v] = or_bytes(maps.via[v], mirrored)
             clearance2 = max(2 * arrays[v][2][s] + self._layers[k].space + extras[k]
                              for s, k in enumerate((via.lower, via.upper)))
             maps.keep_side(maps.via[v], 0, axis2, side, clearance2)
@@ -948,10 +558,10 @@ class GridRouter:
         self._check_routable(net_b)
 
         # axis on the lattice or midway between lines
-        axis2 = _units(2 * _number(axis_x_um, "axis_x_um"), "axis_x_um", "exact")
+        axis2 = to_units(2 * as_number(axis_x_um, "axis_x_um"), "axis_x_um", "exact")
         if (axis2 - 2 * self.ox) % self.pitch:
             raise ValueError(f"{label}: the axis must lie on a grid line or midway "
-                             f"between two, at pitch {_um(self.pitch)} um")
+                             f"between two, at pitch {to_um(self.pitch)} um")
 
         # pins must mirror exactly
         pins_a = [pin for pin in self._pins if pin.net == net_a]
@@ -1005,7 +615,7 @@ class GridRouter:
             on_pin, free = self._landing(pin, maps, half)
             if not on_pin:
                 raise RoutingError(f"{label}: {pin.name} holds no grid point at pitch "
-                                   f"{_um(self.pitch)} um")
+                                   f"{to_um(self.pitch)} um")
             if not free:
                 if plain is not None and any(not plain[node] for node in on_pin):
                     reason = "the mirror image of every landing collides"
@@ -1084,14 +694,14 @@ class GridRouter:
         def clear(k, rect, metal):
             if rect[0] < self.ox or rect[1] < self.oy or rect[2] > x1 or rect[3] > y1:
                 return False
-            if any(max(_gaps(rect, box)) < clearance for box, clearance in foreign.get(k, ())):
+            if any(max(box_gaps(rect, box)) < clearance for box, clearance in foreign.get(k, ())):
                 return False
             if axis2 is None:
                 return True
 
             # the mirror image belongs to the other net of the pair
             clearance = self._layers[k].space + extras[k]
-            return all(max(_gaps(rect, self._mirror_box(box, axis2))) >= clearance
+            return all(max(box_gaps(rect, self._mirror_box(box, axis2))) >= clearance
                        for layer_k, box in metal + [(k, rect)] if layer_k == k)
 
         metal = self._grow(metal, own_fixed, clear, label)
@@ -1105,9 +715,9 @@ class GridRouter:
                 continue
             routed = [box for layer_k, box in metal if layer_k == k]
             boxes = routed + [box for layer_k, box in own_fixed if layer_k == k]
-            for group in _groups(boxes):
+            for group in touching_groups(boxes):
                 members = [boxes[index] for index in group]
-                if min(group) >= len(routed) or _union_area(members) >= layer.area:
+                if min(group) >= len(routed) or union_area(members) >= layer.area:
                     continue
                 x0 = min(box[0] for box in members)
                 y0 = min(box[1] for box in members)
@@ -1131,7 +741,7 @@ class GridRouter:
                         break
                 if grown is None:
                     raise RoutingError(f"{label}: no room to bring the {layer.name} island "
-                                       f"at {_box_um((x0, y0, x1, y1))} up to the minimum "
+                                       f"at {box_to_um((x0, y0, x1, y1))} up to the minimum "
                                        "area")
                 metal.append((k, grown))
         return sorted(set(metal))
@@ -1153,17 +763,17 @@ class GridRouter:
                             break
                         if not (routed_a or routed_b):
                             continue
-                        dx, dy = _gaps(a, b)
+                        dx, dy = box_gaps(a, b)
                         if max(dx, dy) <= 0 or max(dx, dy) >= layer.space:
                             continue
                         filled = boxes + [box for layer_k, box in added if layer_k == k]
-                        gap = _gap_box(a, b)
-                        if _covered(gap, filled):
+                        gap = gap_box(a, b)
+                        if is_covered(gap, filled):
                             continue
 
                         # a bridge that other metal already widens needs only the gap
-                        for bridge in _bridges(a, b, layer.width):
-                            if _covered(bridge, filled + [gap]):
+                        for bridge in bridges(a, b, layer.width):
+                            if is_covered(bridge, filled + [gap]):
                                 bridge = gap
                             if clear(k, bridge, metal):
                                 added.append((k, bridge))
@@ -1194,10 +804,10 @@ class GridRouter:
             for cut, box in routed["cuts"]:
                 items.append((cut, net, box, True))
 
-        found = _find_violations(items, spaces, self._cut_names)
+        found = find_violations(items, spaces, self._cut_names)
         if found:
-            lines = [f"{kind} on {layer}: {net_a} {_box_um(box_a)} and {net_b} "
-                     f"{_box_um(box_b)}, gap {_um(gap)} um below {_um(space)} um"
+            lines = [f"{kind} on {layer}: {net_a} {box_to_um(box_a)} and {net_b} "
+                     f"{box_to_um(box_b)}, gap {to_um(gap)} um below {to_um(space)} um"
                      for layer, kind, net_a, box_a, net_b, box_b, gap, space in found[:3]]
             more = f" and {len(found) - 3} more" if len(found) > 3 else ""
             raise RoutingError(f"{label}: the route breaks spacing ({'; '.join(lines)}{more})")
@@ -1212,14 +822,14 @@ class GridRouter:
         result = []
         for net, routed in self._routed.items():
             for k, box in routed["metal"]:
-                result.append((net, self._layers[k].name, _box_um(box)))
+                result.append((net, self._layers[k].name, box_to_um(box)))
             for cut, box in routed["cuts"]:
-                result.append((net, cut, _box_um(box)))
+                result.append((net, cut, box_to_um(box)))
         return sorted(result)
 
     def violations(self, metric="square"):
         """Spacing violations of the routed shapes against each other and every input."""
-        fixed = [(owner, layer, _box_um(box)) for layer, box, owner in self._obstacles]
-        fixed += [(pin.net, self._layers[pin.layer].name, _box_um(pin.box))
+        fixed = [(owner, layer, box_to_um(box)) for layer, box, owner in self._obstacles]
+        fixed += [(pin.net, self._layers[pin.layer].name, box_to_um(pin.box))
                   for pin in self._pins]
         return check_spacing(self.shapes(), self.layers, self.vias, fixed, metric)
