@@ -12,9 +12,9 @@ import pytest
 import klayout.db as db
 
 from howlsize.design import DesignError, drawn_fingers, load_design
-from howlsize.kits import load_kit
+from howlsize.kits import KitError, load_kit
 from howlsize.layout import build as build_script
-from howlsize.layout.floorplan import Channel, build, centroid_order, drop_vias, paired_island, CIRCUIT
+from howlsize.layout.floorplan import CIRCUIT, Channel, Parts, build, centroid_order, drop_vias, paired_island, route_layers
 from howlsize.layout.geometry import LayoutError, Sheet
 from howlsize.layout.primitives import Island, column_widths, mim, ring, via_stack
 
@@ -52,7 +52,7 @@ def um(value):
 def test_pair_island_has_the_design_fingers_at_the_pitch(design, kit):
     mp = design["devices"]["mp"]
     sheet = Sheet(kit, "island")
-    island = paired_island("pmos", mp, centroid_order(mp["fingers"] // 2), CIRCUIT["mp"], "vdd", lambda net: "up")
+    island = paired_island(Island, "pmos", mp, centroid_order(mp["fingers"] // 2), CIRCUIT["mp"], "vdd", lambda net: "up")
     island.draw(sheet, 0.0, 0.0)
     found = sorted(gates(sheet).each(), key=lambda polygon: polygon.bbox().left)
     assert len(found) == 2 * mp["fingers"] + 2
@@ -67,7 +67,7 @@ def test_pair_island_has_the_design_fingers_at_the_pitch(design, kit):
 
 def test_pair_island_ends_on_its_rail_with_matched_centroids(design):
     mn = design["devices"]["mn"]
-    island = paired_island("nmos", mn, centroid_order(mn["fingers"] // 2), CIRCUIT["mn"], "vss", lambda net: "up")
+    island = paired_island(Island, "nmos", mn, centroid_order(mn["fingers"] // 2), CIRCUIT["mn"], "vss", lambda net: "up")
     assert island.sds[0] == island.sds[-1] == "vss"
     assert island.gates[0] == island.gates[-1] == ("vss", 1)
     order = centroid_order(mn["fingers"] // 2)
@@ -102,7 +102,7 @@ def test_every_pair_finger_has_a_gate_contact_at_both_ends(cell):
 def test_one_ended_island_has_no_far_contact(design, kit):
     mn = design["devices"]["mn"]
     sheet = Sheet(kit, "island")
-    island = paired_island("nmos", mn, centroid_order(mn["fingers"] // 2), CIRCUIT["mn"], "vss", lambda net: "up")
+    island = paired_island(Island, "nmos", mn, centroid_order(mn["fingers"] // 2), CIRCUIT["mn"], "vss", lambda net: "up")
     island.draw(sheet, 0.0, 0.0)
     assert all(below and not above for below, above in contacted_ends(sheet, island))
 
@@ -110,7 +110,7 @@ def test_one_ended_island_has_no_far_contact(design, kit):
 def test_boxed_drains_leave_on_met3(design, kit):
     mp = design["devices"]["mp"]
     sheet = Sheet(kit, "island")
-    island = paired_island("pmos", mp, centroid_order(mp["fingers"] // 2), CIRCUIT["mp"], "vdd", lambda net: "up", ends=2)
+    island = paired_island(Island, "pmos", mp, centroid_order(mp["fingers"] // 2), CIRCUIT["mp"], "vdd", lambda net: "up", ends=2)
     terminals = island.draw(sheet, 0.0, 0.0)
     lifted = [terminal for terminal in terminals if terminal[5] == "met3"]
     assert len(lifted) == mp["fingers"]
@@ -314,3 +314,40 @@ def test_klayout_run_fails_on_a_missing_design(tmp_path):
                           "-rd", f"out={tmp_path / 'out.gds'}"], capture_output=True, text=True, timeout=60)
     assert run.returncode != 0
     assert "no design file" in run.stdout + run.stderr
+
+
+# ------------------------------------------------------------ kit drawing -----
+
+def test_a_kit_missing_a_routing_layer_fails_with_its_name():
+    kit = copy.deepcopy(load_kit("sky130"))
+    del kit["layers"]["met3"]
+    with pytest.raises(LayoutError, match="the routing layer met3 is not in \\[layers\\]"):
+        route_layers(kit)
+
+
+def test_a_routing_rule_that_is_missing_fails_with_its_name():
+    kit = copy.deepcopy(load_kit("sky130"))
+    del kit["rules"]["spine_width"]
+    with pytest.raises(LayoutError, match="lacks 'spine_width'"):
+        route_layers(kit)
+
+
+def test_the_sky130_router_layers():
+    layers, cut = route_layers(load_kit("sky130"))
+    assert [(layer["name"], layer["direction"]) for layer in layers] == [("met2", "h"), ("met3", "v")]
+    assert cut["cut"] == "via2" and cut["size_um"] == pytest.approx(0.2)
+
+
+def test_an_unknown_drawing_fails():
+    kit = copy.deepcopy(load_kit("sky130"))
+    kit["layout"]["drawing"] = "nokit"
+    with pytest.raises(LayoutError, match="drawing is one of own"):
+        Parts(kit)
+
+
+def test_a_design_on_nokit_is_refused(tmp_path):
+    text = DESIGN.read_text().replace('kit      = "sky130"', 'kit      = "nokit"')
+    assert 'kit      = "nokit"' in text
+    (tmp_path / "nokit.toml").write_text(text)
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        build_script.write(tmp_path / "nokit.toml", tmp_path / "nokit.gds")

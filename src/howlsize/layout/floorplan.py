@@ -4,8 +4,9 @@
 
 import math
 
+import importlib
+
 from howlsize.layout.geometry import DBU, LayoutError, Sheet, grow, nm
-from howlsize.layout.primitives import Island, gate_reach, mim, ring, via
 from howlsize.layout.router import GridRouter, RoutingError
 
 PORTS = ("tankp", "tankn", "en", "ibias", "vdd", "vss")
@@ -35,6 +36,32 @@ ORDER = {
 ROUTED = ("ibias", "en", "enb", "vg")
 # owner of a dummy finger in the layout's record
 DUMMY = "dummy"
+
+# what each drawing of a kit's [layout] drawing provides, and the modules it comes from
+PARTS = ("Island", "gate_reach", "mim", "ring", "via", "link_mims", "router_fences")
+DRAWINGS = {"own": ("howlsize.layout.primitives",)}
+
+
+class Parts:
+    """The device and passive drawing of one kit, as the floorplan calls it."""
+
+    def __init__(self, kit):
+        name = kit["layout"].get("drawing", "own")
+        if name not in DRAWINGS:
+            raise LayoutError(f"kit {kit['name']}: [layout] drawing is one of {', '.join(DRAWINGS)}, not {name!r}")
+        modules = [importlib.import_module(module) for module in DRAWINGS[name]]
+        for part in PARTS:
+            found = [module for module in modules if hasattr(module, part)]
+            if not found:
+                raise LayoutError(f"kit {kit['name']}: the {name} drawing has no {part}")
+            setattr(self, part, getattr(found[0], part))
+
+
+def parts_of(sheet):
+    """The drawing of the sheet's kit, made once a sheet."""
+    if sheet.parts is None:
+        sheet.parts = Parts(sheet.kit)
+    return sheet.parts
 # nets the router draws from their drop pads, with no track drawn by placement
 GATHERED = ("tail",)
 
@@ -54,8 +81,8 @@ def split_order(outer_pairs, inner_pairs):
     return [0] * left + [1] * inner_pairs + [0] * (outer_pairs - left)
 
 
-def paired_island(kind, device, owners, terminals, rail, directions, gate_dir="down", dummies=(True, True), name="", ends=1,
-                  names=None):
+def paired_island(island, kind, device, owners, terminals, rail, directions, gate_dir="down", dummies=(True, True), name="",
+                  ends=1, names=None):
     """Fingers in pairs round a drain, sources shared; each end dummy sits wholly on rail.
 
     names[owner] is the device each owner's fingers belong to (default the device's own names).
@@ -74,11 +101,11 @@ def paired_island(kind, device, owners, terminals, rail, directions, gate_dir="d
         gates.append((rail, 1))
         sds.append(rail)
         fingers.append(DUMMY)
-    return Island(kind, device["finger_w_um"], device["l_um"], sds, gates,
+    return island(kind, device["finger_w_um"], device["l_um"], sds, gates,
                   [directions(net) for net in sds], gate_dir, name, ends, fingers)
 
 
-def single_island(device, terminals, directions, name=""):
+def single_island(island, device, terminals, directions, name=""):
     """A small device: pairs of fingers round a drain, and one more finger when the count is odd."""
     drain, gate, source = terminals
     sds, gates = [source], []
@@ -88,51 +115,51 @@ def single_island(device, terminals, directions, name=""):
     if device["fingers"] % 2:
         gates.append((gate, 1))
         sds.append(drain)
-    return Island(device["kind"], device["finger_w_um"], device["l_um"], sds, gates,
+    return island(device["kind"], device["finger_w_um"], device["l_um"], sds, gates,
                   [directions(net) for net in sds], "down", name, owners=[device["names"][0]] * device["fingers"])
 
 
-def dummy_island(kind, device, rail, name=""):
-    return Island(kind, device["finger_w_um"], device["l_um"], [rail, rail], [(rail, 1)], ["up", "up"], "up", name,
+def dummy_island(island, kind, device, rail, name=""):
+    return island(kind, device["finger_w_um"], device["l_um"], [rail, rail], [(rail, 1)], ["up", "up"], "up", name,
                   owners=[DUMMY])
 
 
-def rows(design):
+def rows(design, island):
     devices = design["devices"]
     mp, mn, mt, md = (devices[role] for role in ("mp", "mn", "mt", "md"))
 
     def up(net):
         return "up"
 
-    pmos = [paired_island("pmos", mp, centroid_order(mp["fingers"] // 2), CIRCUIT["mp"], "vdd", up, name="pmos pair", ends=2),
-            single_island(devices["minv_p"], CIRCUIT["minv_p"][0], up, "minv_p"),
-            single_island(devices["mpass_p"], CIRCUIT["mpass_p"][0], up, "mpass_p")]
+    pmos = [paired_island(island, "pmos", mp, centroid_order(mp["fingers"] // 2), CIRCUIT["mp"], "vdd", up, name="pmos pair", ends=2),
+            single_island(island, devices["minv_p"], CIRCUIT["minv_p"][0], up, "minv_p"),
+            single_island(island, devices["mpass_p"], CIRCUIT["mpass_p"][0], up, "mpass_p")]
 
     def nmos_side(net):
         return "down" if net == "tail" else "up"
 
-    nmos = [dummy_island("nmos", mn, "vss", "nmos dummy"),
-            paired_island("nmos", mn, centroid_order(mn["fingers"] // 2), CIRCUIT["mn"], "vss", nmos_side,
+    nmos = [dummy_island(island, "nmos", mn, "vss", "nmos dummy"),
+            paired_island(island, "nmos", mn, centroid_order(mn["fingers"] // 2), CIRCUIT["mn"], "vss", nmos_side,
                           dummies=(False, False), name="nmos pair", ends=2),
-            dummy_island("nmos", mn, "vss", "nmos dummy")]
+            dummy_island(island, "nmos", mn, "vss", "nmos dummy")]
 
     def tail_side(net):
         return "down" if net == "vss" else "up"
 
     order = split_order(mt["fingers"] // 2, md["fingers"] // 2)
     if (mt["l_um"], mt["finger_w_um"]) == (md["l_um"], md["finger_w_um"]):
-        mirror = [paired_island("nmos", mt, order, CIRCUIT["mt"] + CIRCUIT["md"], "vss", tail_side, name="tail mirror",
+        mirror = [paired_island(island, "nmos", mt, order, CIRCUIT["mt"] + CIRCUIT["md"], "vss", tail_side, name="tail mirror",
                                 names=mt["names"] + md["names"])]
     else:
         # MT and MD of unlike fingers get their own diffusion, still MT, MD, MT in a row
         left = order.index(1)
-        mirror = [paired_island("nmos", mt, order[:left], CIRCUIT["mt"], "vss", tail_side, dummies=(True, False), name="mt"),
-                  paired_island("nmos", md, [0] * order.count(1), CIRCUIT["md"], "vss", tail_side, dummies=(False, False), name="md"),
-                  paired_island("nmos", mt, order[left + order.count(1):], CIRCUIT["mt"], "vss", tail_side,
+        mirror = [paired_island(island, "nmos", mt, order[:left], CIRCUIT["mt"], "vss", tail_side, dummies=(True, False), name="mt"),
+                  paired_island(island, "nmos", md, [0] * order.count(1), CIRCUIT["md"], "vss", tail_side, dummies=(False, False), name="md"),
+                  paired_island(island, "nmos", mt, order[left + order.count(1):], CIRCUIT["mt"], "vss", tail_side,
                                 dummies=(False, True), name="mt")]
-    tail = mirror + [single_island(devices["mpass_n"], CIRCUIT["mpass_n"][0], tail_side, "mpass_n"),
-                     single_island(devices["moff"], CIRCUIT["moff"][0], tail_side, "moff"),
-                     single_island(devices["minv_n"], CIRCUIT["minv_n"][0], tail_side, "minv_n")]
+    tail = mirror + [single_island(island, devices["mpass_n"], CIRCUIT["mpass_n"][0], tail_side, "mpass_n"),
+                     single_island(island, devices["moff"], CIRCUIT["moff"][0], tail_side, "moff"),
+                     single_island(island, devices["minv_n"], CIRCUIT["minv_n"][0], tail_side, "minv_n")]
     return {"pmos": pmos, "nmos": nmos, "tail": tail}
 
 
@@ -197,14 +224,14 @@ def drop_vias(sheet, channel):
             if layer == "met3":
                 if net in GATHERED:
                     raise LayoutError(f"{net} is gathered by the router and takes no met3 drop")
-                via(sheet, "met2", "met3", (x0, low, x1, high))
+                parts_of(sheet).via(sheet, "met2", "met3", (x0, low, x1, high))
             elif runs and x0 < runs[-1][1] + close:
                 runs[-1][1] = max(runs[-1][1], x1)
             else:
                 runs.append([x0, x1])
         for x0, x1 in runs:
             sheet.box("met1", x0, low, x1, high)
-            via(sheet, "met1", "met2", (x0, low, x1, high), rules["via1_enclosure"], rules["via1_end"])
+            parts_of(sheet).via(sheet, "met1", "met2", (x0, low, x1, high), rules["via1_enclosure"], rules["via1_end"])
             if net in GATHERED:
                 # Pads are widened past the wire, because on a narrower pad the router lands off the track.
                 short = max(0.0, rules["wire_width"] + rules["route_pitch"] - (x1 - x0))
@@ -248,11 +275,12 @@ def place(sheet, islands, centre, bottom):
 # ------------------------------------------------------------------------------
 def build(design, kit):
     sheet = Sheet(kit, design["design"]["cell"])
+    parts = parts_of(sheet)
     rules = sheet.rules
-    groups = rows(design)
+    groups = rows(design, parts.Island)
     nets = {name: side_nets(islands) for name, islands in groups.items()}
     tap, spread = rules["ring_tap_width"], (rules["ring_met1_width"] - rules["ring_tap_width"]) / 2
-    space, reach = rules["track_space"], sheet.snap_up(gate_reach(rules))
+    space, reach = rules["track_space"], sheet.snap_up(parts.gate_reach(rules))
     cfix = design["cfix"]
 
     # columns: tank bars beside the MIM pair, routed control nets to the right
@@ -287,15 +315,15 @@ def build(design, kit):
     p_high = nmos_high.top + space + spread + tap
     margin = rules["ring_margin"] + tap
     p_outer = (min(tail_box[0], nmos_box[0]) - margin, p_low, max(tail_box[2], nmos_box[2]) + margin, p_high)
-    p_bars = ring(sheet, "p", p_outer)
+    p_bars = parts.ring(sheet, "p", p_outer)
 
     # MIM pair between the rings
     bus = rules["mim_bus_width"]
     low_bus = (p_high + rules["mim_margin"], p_high + rules["mim_margin"] + bus)
     plate_gap_y = max(rules["met4_space_wide"], rules["capm_via3_space"])
     cap_y = low_bus[1] + plate_gap_y
-    left = mim(sheet, left_cap, cap_y, cfix["w_um"], cfix["l_um"])
-    right = mim(sheet, right_cap, cap_y, cfix["w_um"], cfix["l_um"])
+    left = parts.mim(sheet, left_cap, cap_y, cfix["w_um"], cfix["l_um"])
+    right = parts.mim(sheet, right_cap, cap_y, cfix["w_um"], cfix["l_um"])
     high_bus = (left["capm"][3] + plate_gap_y, left["capm"][3] + plate_gap_y + bus)
 
     # n ring and pmos row
@@ -307,13 +335,13 @@ def build(design, kit):
     pmos_high = Channel(sheet, "pmos_high", pmos_box[3] + space + far, nets["pmos"]["up"] - {"vdd"})
     n_high = pmos_high.top + space + spread + tap
     n_outer = (pmos_box[0] - margin, n_low, pmos_box[2] + margin, n_high)
-    n_bars = ring(sheet, "n", n_outer)
+    n_bars = parts.ring(sheet, "n", n_outer)
 
     # terminals to tracks and rails
     connect(sheet, tail_terms, {"down": (tail_low, "vss", p_bars["bottom"]), "up": (middle, None, None)})
     connect(sheet, nmos_terms, {"down": (middle, None, None), "up": (nmos_high, "vss", p_bars["top"])})
     connect(sheet, pmos_terms, {"down": (pmos_low, "vdd", n_bars["bottom"]), "up": (pmos_high, "vdd", n_bars["top"])})
-    bars = link_mims(sheet, left, right, low_bus, high_bus, spine_x)
+    bars = parts.link_mims(sheet, left, right, low_bus, high_bus, spine_x)
     extent = wire(sheet, (tail_low, middle, nmos_high, pmos_low, pmos_high), spine_x, centre, route_x, bars, (left, right))
 
     # ports and boundary
@@ -394,28 +422,12 @@ def wire(sheet, channels, spine_x, centre, route_x, bars, mims):
             left, right = channel.spans[net]
             owned.append((net, "met2", sheet.box("met2", min(left, x0), low, max(right, x1), high)))
             pins.append((net, "met3", sheet.box("met3", x0, band[0], x1, band[1])))
-            via(sheet, "met2", "met3", (x0, low, x1, high))
+            parts_of(sheet).via(sheet, "met2", "met3", (x0, low, x1, high))
     pins += [(net, "met3", box) for net, box in bars.items()]
 
     extent = route(sheet, pins, owned, centre, mims)
     extent.update(bars)
     return extent
-
-
-def link_mims(sheet, left, right, low_bus, high_bus, spine_x):
-    """Top plates straight out to their bars, bottom plates over a met4 bus to the far bar; returns the bars."""
-    bars = {}
-    for net in TANKS:
-        bars[net] = sheet.box("met3", spine_x[net][0], low_bus[0], spine_x[net][1], high_bus[1])
-    plate_link(sheet, left, "down", low_bus, spine_x["tankn"][1])
-    plate_link(sheet, right, "up", high_bus, spine_x["tankp"][0])
-    for cap, net in ((left, "tankp"), (right, "tankn")):
-        x0, x1 = spine_x[net]
-        sheet.box("met4", min(x0, cap["capm"][0]), cap["capm"][1], max(x1, cap["capm"][2]), cap["capm"][3])
-        via(sheet, "met3", "met4", (x0, cap["capm"][1], x1, cap["capm"][3]))
-    for bus, net in ((low_bus, "tankn"), (high_bus, "tankp")):
-        via(sheet, "met3", "met4", (spine_x[net][0], bus[0], spine_x[net][1], bus[1]))
-    return bars
 
 
 def route(sheet, pins, owned, centre, mims):
@@ -431,33 +443,29 @@ def route(sheet, pins, owned, centre, mims):
     high = max([drawn[3]] + [box[3] + margin for box in control])
     right = max(box[2] for box in control) + rules["route_width"] - rules["route_stub"]
     bounds = (0.0, sheet.snap(low), right, high)
-    layers = [{"name": "met2", "direction": "h", "width_um": rules["route_met2_width"], "space_um": rules["met2_space_wide"]},
-              {"name": "met3", "direction": "v", "width_um": rules["spine_width"], "space_um": rules["met3_space_wide"]}]
-    cut = {"cut": "via2", "size_um": rules["via2_size"], "space_um": rules["via2_space"],
-           "enclosure_um": (rules["via2_end"], rules["via2_end"])}
-    router = GridRouter(bounds, pitch, layers, via_cost=rules["route_via_cost"], vias={("met2", "met3"): cut})
+    layers, cut = route_layers(sheet.kit)
+    horizontal, vertical = (layer["name"] for layer in layers)
+    router = GridRouter(bounds, pitch, layers, via_cost=rules["route_via_cost"], vias={(horizontal, vertical): cut})
 
     # everything drawn so far is an obstacle, free only for its own net where the net is known
     pinned = {(layer, tuple(nm(value) for value in box)) for _, layer, box in pins}
     owners = {(layer, tuple(nm(value) for value in box)): net for net, layer, box in owned}
-    for layer in ("met2", "met3", "via2"):
+    for layer in (horizontal, vertical, cut["cut"]):
         for shape in sheet.cell.shapes(sheet.index(layer)).each():
             corners = (shape.box.left, shape.box.bottom, shape.box.right, shape.box.top)
             if (layer, corners) not in pinned:
                 router.block(layer, tuple(value * DBU for value in corners), owners.get((layer, corners)))
 
-    # met3 keeps the MIM's own distance from capm, wider than the metal space
-    fence = rules["capm_met3_space"] - rules["met3_space_wide"]
-    for cap in mims:
-        router.block("met3", grow(cap["capm"], fence))
+    for layer, box in parts_of(sheet).router_fences(sheet, mims):
+        router.block(layer, box)
 
     for net, layer, box in pins:
         router.add_pin(net, layer, box)
     try:
         router.route_mirrored("tankp", "tankn", centre,
-                              width_um={"met2": rules["tank_wire_width"], "met3": rules["tank_spine_width"]})
+                              width_um={horizontal: rules["tank_wire_width"], vertical: rules["tank_spine_width"]})
         for net in GATHERED:
-            router.route(net, width_um={"met2": rules["wire_width"]})
+            router.route(net, width_um={horizontal: rules["wire_width"]})
         for net in ROUTED:
             if sum(1 for pin in pins if pin[0] == net) > 1:
                 router.route(net)
@@ -474,12 +482,21 @@ def route(sheet, pins, owned, centre, mims):
     return {net: box for net, (_, box) in longest.items()}
 
 
-def plate_link(sheet, cap, direction, bus_y, far_x):
-    """Bottom plate out to a met4 bus running to the far tank bar."""
-    plate = cap["plate"]
-    if direction == "down":
-        sheet.box("met3", plate[0], bus_y[0], plate[2], plate[1])
-    else:
-        sheet.box("met3", plate[0], plate[3], plate[2], bus_y[1])
-    sheet.box("met4", min(plate[0], far_x), bus_y[0], max(plate[2], far_x), bus_y[1])
-    via(sheet, "met3", "met4", (plate[0], bus_y[0], plate[2], bus_y[1]))
+def route_layers(kit):
+    """The grid router's two layers, horizontal then vertical, and the cut between them, from the kit's
+    [route] table, whose widths and spaces name entries of [rules]."""
+    table, rules = kit.get("route"), kit.get("rules", {})
+    try:
+        layers = [{"name": entry["name"], "direction": direction, "width_um": rules[entry["width"]],
+                   "space_um": rules[entry["space"]]}
+                  for entry, direction in zip((table["horizontal"], table["vertical"]), ("h", "v"))]
+        via = table["via"]
+        cut = {"cut": via["cut"], "size_um": rules[via["size"]], "space_um": rules[via["space"]],
+               "enclosure_um": (rules[via["end"]], rules[via["end"]])}
+    except (KeyError, TypeError) as error:
+        raise LayoutError(f"kit {kit['name']}: [route] or the [rules] it names lacks {error}") from None
+    for name in [layer["name"] for layer in layers] + [cut["cut"]]:
+        if name not in kit.get("layers", {}):
+            raise LayoutError(f"kit {kit['name']}: the routing layer {name} is not in [layers]")
+    return layers, cut
+

@@ -29,6 +29,8 @@ class Sheet:
         self.cell = self.layout.create_cell(cell_name)
         self.indices = {}
         self.plan = {}
+        # the kit's device and passive drawing, set by the floorplan
+        self.parts = None
 
     def index(self, name, purpose=None):
         key = (name, purpose)

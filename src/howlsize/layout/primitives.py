@@ -316,3 +316,41 @@ def via_stack(sheet, box, lower="li", upper="met4"):
     for name in STACK[first:last + 1]:
         sheet.box(name, *box)
     return sum(via(sheet, below, above, box) for below, above in zip(STACK[first:last], STACK[first + 1:last + 1]))
+
+
+# ------------------------------------------------------------------------------
+# MIM plates to the tank bars
+# ------------------------------------------------------------------------------
+def link_mims(sheet, left, right, low_bus, high_bus, spine_x):
+    """Top plates straight out to their bars, bottom plates over a met4 bus to the far bar; returns the bars."""
+    bars = {}
+    for net in ("tankp", "tankn"):
+        bars[net] = sheet.box("met3", spine_x[net][0], low_bus[0], spine_x[net][1], high_bus[1])
+    plate_link(sheet, left, "down", low_bus, spine_x["tankn"][1])
+    plate_link(sheet, right, "up", high_bus, spine_x["tankp"][0])
+    for cap, net in ((left, "tankp"), (right, "tankn")):
+        x0, x1 = spine_x[net]
+        sheet.box("met4", min(x0, cap["capm"][0]), cap["capm"][1], max(x1, cap["capm"][2]), cap["capm"][3])
+        via(sheet, "met3", "met4", (x0, cap["capm"][1], x1, cap["capm"][3]))
+    for bus, net in ((low_bus, "tankn"), (high_bus, "tankp")):
+        via(sheet, "met3", "met4", (spine_x[net][0], bus[0], spine_x[net][1], bus[1]))
+    return bars
+
+
+def plate_link(sheet, cap, direction, bus_y, far_x):
+    """Bottom plate out to a met4 bus running to the far tank bar."""
+    plate = cap["plate"]
+    if direction == "down":
+        sheet.box("met3", plate[0], bus_y[0], plate[2], plate[1])
+    else:
+        sheet.box("met3", plate[0], plate[3], plate[2], bus_y[1])
+    sheet.box("met4", min(plate[0], far_x), bus_y[0], max(plate[2], far_x), bus_y[1])
+    via(sheet, "met3", "met4", (plate[0], bus_y[0], plate[2], bus_y[1]))
+
+
+def router_fences(sheet, mims):
+    """Boxes the router keeps clear beside the MIMs: met3 keeps the MIM's own distance from capm,
+    wider than the metal space."""
+    rules = sheet.rules
+    fence = rules["capm_met3_space"] - rules["met3_space_wide"]
+    return [("met3", grow(cap["capm"], fence)) for cap in mims]

@@ -1,0 +1,195 @@
+# ------------------------------------------------------------------------------
+# sg13g2_primitives.py : own SG13G2 tap ring, cmim, vias and plate links
+# ------------------------------------------------------------------------------
+
+import importlib
+import os
+import sys
+
+import klayout.db as db
+
+from howlsize.layout.geometry import DBU, LayoutError, grow, nm
+
+STACK = ("met1", "met2", "met3", "met4", "met5", "topmetal1")
+CUTS = {("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3", ("met4", "met5"): "via4",
+        ("met5", "topmetal1"): "topvia1"}
+TANKS = ("tankp", "tankn")
+LIBRARY = "SG13_dev"
+
+
+# ------------------------------------------------------------------------------
+# kit PCells
+# ------------------------------------------------------------------------------
+def kit_library():
+    """The kit's SG13_dev library, registered from PDK_ROOT on first use."""
+    library = db.Library.library_by_name(LIBRARY)
+    if library is not None:
+        return library
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LayoutError(f"PDK_ROOT is not set, so the {LIBRARY} PCells can't be loaded")
+    python = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "python")
+    for path in (python, os.path.join(python, "pycell4klayout-api", "source", "python")):
+        if path not in sys.path:
+            sys.path.append(path)
+    # The library writes <module>_pre.py into the temporary folder, so parallel runs need their own TMPDIR.
+    importlib.import_module("sg13g2_pycell_lib")
+    library = db.Library.library_by_name(LIBRARY)
+    if library is None:
+        raise LayoutError(f"sg13g2_pycell_lib did not register {LIBRARY}")
+    return library
+
+
+def si(value):
+    return f"{round(value, 3):g}u"
+
+
+def on_grid(sheet, what, *values):
+    if any(nm(value) % sheet.grid for value in values):
+        raise LayoutError(f"{what} at {values} is off the {sheet.grid} nm grid")
+
+
+# ------------------------------------------------------------------------------
+# tap ring
+# ------------------------------------------------------------------------------
+def ring(sheet, kind, outer):
+    """Closed tap ring with outer edge outer; kind "p" to the substrate, "n" in its own nwell."""
+    if kind not in ("p", "n"):
+        raise LayoutError(f"a ring is of kind p or n, not {kind!r}")
+    rules = sheet.rules
+    tap, metal = rules["ring_tap_width"], rules["ring_met1_width"]
+    size, space, enclosure = rules["licon_size"], rules["licon_space"], rules["licon_tap_enclosure"]
+    x0, y0, x1, y1 = outer
+    if x1 - x0 < 4 * tap or y1 - y0 < 4 * tap:
+        raise LayoutError(f"guard ring {outer} is too small")
+    if tap < size + 2 * enclosure or metal < tap:
+        raise LayoutError(f"ring tap {tap} um under met1 {metal} um holds no contact")
+    spread = (metal - tap) / 2
+    bars = {}
+    for side in ("bottom", "top", "left", "right"):
+        if side in ("bottom", "top"):
+            low = y0 if side == "bottom" else y1 - tap
+            box = (x0, low, x1, low + tap)
+            along = enclosure
+            bars[side] = sheet.box("met1", x0 - spread, low - spread, x1 + spread, low + tap + spread)
+        else:
+            low = x0 if side == "left" else x1 - tap
+            box = (low, y0 + tap, low + tap, y1 - tap)
+            # side cuts keep a contact space from the end cuts of the bottom and top bars
+            along = space - enclosure
+            bars[side] = sheet.box("met1", low - spread, y0 + tap, low + tap + spread, y1 - tap)
+        sheet.box("tap", *box)
+        if kind == "p":
+            sheet.box("psdm", *grow(box, rules["implant_enclosure"]))
+        if side in ("bottom", "top"):
+            sheet.cuts("licon", box, size, space, along, enclosure)
+        else:
+            sheet.cuts("licon", box, size, space, enclosure, along)
+    if kind == "n":
+        sheet.box("nwell", *grow(outer, rules["nwell_enclosure"]))
+    return bars
+
+
+# ------------------------------------------------------------------------------
+# MIM capacitor
+# ------------------------------------------------------------------------------
+def mim(sheet, x, y, width, length):
+    """cmim PCell of MIM width x length at (x, y): Metal5 bottom plate, Vmim to a TopMetal1 top plate."""
+    on_grid(sheet, "cmim", x, y, width, length)
+    kit_library()
+    cell = sheet.layout.create_cell("cmim", LIBRARY, {"w": si(width), "l": si(length)})
+    if cell is None:
+        raise LayoutError(f"{LIBRARY} made no cmim of {width:g} x {length:g} um")
+    sheet.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(x), nm(y))))
+
+    def drawn(name):
+        region = db.Region(cell.begin_shapes_rec(sheet.index(name)))
+        if region.is_empty():
+            raise LayoutError(f"cmim of {width:g} x {length:g} um has nothing on {name}")
+        box = region.bbox()
+        return tuple(round(offset + corner * DBU, 6)
+                     for offset, corner in zip((x, y, x, y), (box.left, box.bottom, box.right, box.top)))
+
+    capm = drawn("mim")
+    if any(abs(got - want) > 1e-6 for got, want in zip(capm, (x, y, x + width, y + length))):
+        raise LayoutError(f"cmim of {width:g} x {length:g} um at ({x:g}, {y:g}) draws its MIM at {capm}")
+    return {"capm": capm, "plate": drawn("met5"), "top": drawn("topmetal1")}
+
+
+# ------------------------------------------------------------------------------
+# vias
+# ------------------------------------------------------------------------------
+def cut_rules(rules, cut):
+    return rules[f"{cut}_size"], rules[f"{cut}_space"], rules[f"{cut}_end"]
+
+
+def via(sheet, lower, upper, area, margin_x=None, margin_y=None):
+    """Cuts between two adjacent layers over area, the metal already drawn; margins default to the end enclosure."""
+    if (lower, upper) not in CUTS:
+        raise LayoutError(f"no via joins {lower} to {upper}")
+    cut = CUTS[(lower, upper)]
+    size, space, end = cut_rules(sheet.rules, cut)
+    margin_x = end if margin_x is None else margin_x
+    return sheet.cuts(cut, area, size, space, margin_x, end if margin_y is None else margin_y)
+
+
+def via_stack(sheet, box, lower="met1", upper="topmetal1"):
+    """Metal on every layer from lower to upper over box, with cut arrays between them."""
+    if lower not in STACK or upper not in STACK:
+        raise LayoutError(f"a via stack runs on {', '.join(STACK)}, not from {lower} to {upper}")
+    first, last = STACK.index(lower), STACK.index(upper)
+    if last <= first:
+        raise LayoutError(f"a via stack runs upward, not from {lower} to {upper}")
+    least = sheet.rules["topmetal1_width"]
+    if upper == "topmetal1" and min(box[2] - box[0], box[3] - box[1]) < least - 1e-9:
+        raise LayoutError(f"via stack {box} is narrower than topmetal1's {least} um")
+    for name in STACK[first:last + 1]:
+        sheet.box(name, *box)
+    return sum(via(sheet, below, above, box) for below, above in zip(STACK[first:last], STACK[first + 1:last + 1]))
+
+
+# ------------------------------------------------------------------------------
+# plate links
+# ------------------------------------------------------------------------------
+def link_mims(sheet, left, right, low_bus, high_bus, spine_x):
+    """Top plates out on topmetal1 and down a stack onto the near bar, bottom plates over a met4 bus to the far bar.
+
+    The left MIM's top plate goes to tankp and the right one's to tankn; returns the met3 bars.
+    """
+    rules = sheet.rules
+    apart = right["top"][0] - left["top"][2]
+    if apart < rules["topmetal1_space"] - 1e-9:
+        raise LayoutError(f"top plates of the MIM pair are {apart:g} um apart, under {rules['topmetal1_space']} um")
+    for cap, net, gap in ((left, "tankp", left["plate"][0] - spine_x["tankp"][1]),
+                          (right, "tankn", spine_x["tankn"][0] - right["plate"][2])):
+        if gap < rules["met5_space_wide"] - 1e-9:
+            raise LayoutError(f"{net} bar's met5 is {gap:g} um from the other plate, under {rules['met5_space_wide']} um")
+
+    bars = {}
+    for net in TANKS:
+        bars[net] = sheet.box("met3", spine_x[net][0], low_bus[0], spine_x[net][1], high_bus[1])
+
+    # top plates to the near bar
+    for cap, net in ((left, "tankp"), (right, "tankn")):
+        x0, x1 = spine_x[net]
+        top = cap["top"]
+        sheet.box("topmetal1", min(x0, top[0]), top[1], max(x1, top[2]), top[3])
+        via_stack(sheet, (x0, top[1], x1, top[3]), "met3", "topmetal1")
+
+    # bottom plates to the far bar
+    plate_link(sheet, left, "down", low_bus, spine_x["tankn"][1])
+    plate_link(sheet, right, "up", high_bus, spine_x["tankp"][0])
+    for bus, net in ((low_bus, "tankn"), (high_bus, "tankp")):
+        via(sheet, "met3", "met4", (spine_x[net][0], bus[0], spine_x[net][1], bus[1]))
+    return bars
+
+
+def plate_link(sheet, cap, direction, bus_y, far_x):
+    """Bottom plate on met5 out to a met4 bus running to the far tank bar."""
+    plate = cap["plate"]
+    if direction == "down":
+        sheet.box("met5", plate[0], bus_y[0], plate[2], plate[1])
+    else:
+        sheet.box("met5", plate[0], plate[3], plate[2], bus_y[1])
+    sheet.box("met4", min(plate[0], far_x), bus_y[0], max(plate[2], far_x), bus_y[1])
+    via(sheet, "met4", "met5", (plate[0], bus_y[0], plate[2], bus_y[1]))
