@@ -20,9 +20,7 @@ from howlsize.kits import KitError, load_kit
 ROOT = Path(__file__).resolve().parents[1]
 
 KINDS = ("ring piece", "finger moved", "dummy deleted", "ring contact")
-LAYERS = ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1")
-RING_LAYERS = ("tap", "li", "met1")
-RING_CUTS = ("licon", "mcon")
+BASE_LAYERS = ("nwell", "diff", "tap", "poly")
 PIECE_UM = (0.2, 2.0)
 
 
@@ -97,10 +95,15 @@ class Scene:
     def __init__(self, layout, top, kit, record):
         self.dbu = layout.dbu
         self.grid = round(kit["layout"]["grid_um"] / layout.dbu)
-        missing = [name for name in LAYERS if name not in kit.get("layers", {})]
-        if missing:
-            raise DamageError(f"kit {kit['name']}: [layers] has no {', '.join(missing)}")
-        self.layers = {name: layout.layer(*kit["layers"][name]) for name in LAYERS}
+        # the ring's layers and cuts are the check's own, from the kit's [layoutcheck]
+        try:
+            checked = layoutcheck.settings(kit)
+        except KitError as error:
+            raise DamageError(str(error)) from None
+        self.ring_layers = ("tap",) + tuple(checked["ring_metals"])
+        self.ring_cuts = tuple(cut for cut, _ in checked["ring_cuts"])
+        names = BASE_LAYERS + self.ring_layers[1:] + self.ring_cuts
+        self.layers = {name: layout.layer(*kit["layers"][name]) for name in dict.fromkeys(names)}
         regions = {name: db.Region(top.begin_shapes_rec(index)).merged() for name, index in self.layers.items()}
 
         # rings, named by their tap
@@ -113,12 +116,12 @@ class Scene:
                 raise DamageError(f"more than one {name}+ tap loop")
             centre = db.Polygon(list(loop.each_point_hole(0))).bbox().center()
             bands = {}
-            for layer in RING_LAYERS:
+            for layer in self.ring_layers:
                 bands[layer] = ring_band(regions[layer], loop, centre)
                 if bands[layer] is None:
                     raise DamageError(f"the {name}+ tap loop has no closed loop of {layer} on it")
             cuts = {cut: [polygon.bbox() for polygon in regions[cut].interacting(db.Region(loop)).each()]
-                    for cut in RING_CUTS}
+                    for cut in self.ring_cuts}
             for cut, found in cuts.items():
                 if not found:
                     raise DamageError(f"the {name}+ tap loop carries no {cut}")
@@ -190,7 +193,7 @@ def piece_boxes(outer, inner, start, length, grid):
 
 def ring_piece(rng, scene):
     ring = sorted(scene.rings)[rng.integers(len(scene.rings))]
-    layer = RING_LAYERS[rng.integers(len(RING_LAYERS))]
+    layer = scene.ring_layers[rng.integers(len(scene.ring_layers))]
     outer, inner = scene.rings[ring]["bands"][layer]
     step_um = scene.grid * scene.dbu
     length = scene.grid * int(round(rng.uniform(*PIECE_UM) / step_um))
@@ -254,7 +257,7 @@ def dummy_deleted(rng, scene):
 
 
 def ring_contact(rng, scene):
-    cut = RING_CUTS[rng.integers(len(RING_CUTS))]
+    cut = scene.ring_cuts[rng.integers(len(scene.ring_cuts))]
     ring = sorted(scene.rings)[rng.integers(len(scene.rings))]
     found = scene.rings[ring]["cuts"][cut]
     box = found[rng.integers(len(found))]

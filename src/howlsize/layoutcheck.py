@@ -11,12 +11,9 @@ import klayout.db as db
 
 from .kits import KitError
 
-# layers read from the GDS; each must be in the kit's [layers]
-LAYERS = ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3",
-          "met4", "capm", "psdm", "nsdm")
-LABELS = ("li", "met1", "met2", "met3", "met4")
-# conductors joined by the cut between them, bottom up; via3 is split at the MIM (below)
-STACK = (("li", "mcon", "met1"), ("met1", "via1", "met2"), ("met2", "via2", "met3"))
+# layers every kit's check reads; the conductors and cuts above licon come from the kit's
+# [layoutcheck] stack, and each name must be in the kit's [layers]
+BASE_LAYERS = ("nwell", "diff", "tap", "poly", "licon", "psdm")
 
 
 class LayoutCheckError(Exception):
@@ -63,18 +60,37 @@ class Report:
 # ------------------------------------------------------------------- inputs -----
 
 def settings(kit):
+    """The kit's [layoutcheck] table: the contact bound, the metal that licon lands on and the
+    conductor stack above it as (lower, cut, upper) steps, the MIM's plate and cut layers, the ring's layers and cuts, and
+    how an n+ tap is told apart (by nsdm, or by the lack of psdm)."""
     table = kit.get("layoutcheck")
     if not isinstance(table, dict):
         raise KitError(f"kit {kit['name']} has no [layoutcheck] section")
-    for key in ("ring_contact_gap_um",):
-        value = table.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise KitError(f"kit {kit['name']}: [layoutcheck] {key} must be a number above 0, not {value!r}")
-    missing = [name for name in LAYERS if name not in kit.get("layers", {})]
-    missing += [f"label {name}" for name in LABELS if name not in kit.get("layers", {}).get("label", {})]
+    value = table.get("ring_contact_gap_um")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise KitError(f"kit {kit['name']}: [layoutcheck] ring_contact_gap_um must be a number above 0, not {value!r}")
+    try:
+        first = table["first_metal"]
+        stack = [tuple(step) for step in table["stack"]]
+        plate = dict(table["mim"])
+        ring_metals = list(table["ring_metals"])
+        ring_cuts = [tuple(entry) for entry in table["ring_cuts"]]
+        n_tap = table["n_tap"]
+        if any(len(step) != 3 for step in stack) or set(plate) != {"plate", "cut", "lower", "upper"} \
+                or any(len(entry) != 2 for entry in ring_cuts) or n_tap not in ("nsdm", "no psdm"):
+            raise ValueError("a garbled entry")
+    except (KeyError, TypeError, ValueError) as error:
+        raise KitError(f"kit {kit['name']}: [layoutcheck] needs first_metal, stack, mim, ring_metals, ring_cuts and n_tap "
+                       f"({type(error).__name__}: {error})") from None
+    names = set(BASE_LAYERS) | {first} | {name for step in stack for name in step} | set(plate.values()) | set(ring_metals)
+    names |= {cut for cut, _ in ring_cuts} | ({"nsdm"} if n_tap == "nsdm" else set())
+    missing = sorted(name for name in names if name not in kit.get("layers", {}))
+    labels = sorted({first} | {step[0] for step in stack} | {step[2] for step in stack})
+    missing += [f"label {name}" for name in labels if name not in kit.get("layers", {}).get("label", {})]
     if missing:
         raise KitError(f"kit {kit['name']}: [layers] has no {', '.join(missing)}")
-    return table
+    return {"gap": value, "first_metal": first, "stack": stack, "mim": plate, "ring_metals": ring_metals, "ring_cuts": ring_cuts,
+            "n_tap": n_tap, "layers": sorted(names), "labels": labels}
 
 
 def read_record(path):
@@ -122,8 +138,9 @@ class Geometry:
         self.cell = tops[0]
         self.dbu = self.layout.dbu
         self.kit = kit
-        self.index = {name: self.layout.layer(*kit["layers"][name]) for name in LAYERS}
-        self.label_index = {name: self.layout.layer(*kit["layers"]["label"][name]) for name in LABELS}
+        self.settings = settings(kit)
+        self.index = {name: self.layout.layer(*kit["layers"][name]) for name in self.settings["layers"]}
+        self.label_index = {name: self.layout.layer(*kit["layers"]["label"][name]) for name in self.settings["labels"]}
         self.regions = {name: db.Region(self.cell.begin_shapes_rec(index)).merged() for name, index in self.index.items()}
         if self.regions["poly"].is_empty() or self.regions["diff"].is_empty():
             raise LayoutCheckError(f"{path.name}: no poly or no diffusion in {self.cell.name}")
@@ -140,23 +157,29 @@ class Geometry:
         layer = {name: l2n.make_layer(index, name) for name, index in self.index.items()}
         sd = layer["diff"] - layer["poly"]
         l2n.register(sd, "sd")
-        for name in ("sd", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "met4", "capm"):
-            l2n.connect(sd if name == "sd" else layer[name])
+        stack, plate = self.settings["stack"], self.settings["mim"]
+        conductors = {"tap", "poly", "licon", self.settings["first_metal"]} | {name for step in stack for name in step}
+        l2n.connect(sd)
+        for name in sorted(conductors | {plate["plate"]}):
+            l2n.connect(layer[name])
         for lower in (sd, layer["tap"], layer["poly"]):
             l2n.connect(lower, layer["licon"])
-        l2n.connect(layer["licon"], layer["li"])
-        for lower, cut, upper in STACK:
-            l2n.connect(layer[lower], layer[cut])
-            l2n.connect(layer[cut], layer[upper])
-        # A via3 on a MIM's top plate (capm) lands on the plate, not on the met3 bottom
-        # plate under it, so the two plates stay apart.
-        on_plate, on_met3 = layer["via3"] & layer["capm"], layer["via3"] - layer["capm"]
-        l2n.register(on_plate, "via3_plate")
-        l2n.register(on_met3, "via3_met3")
-        for lower, cut, upper in ((layer["met3"], on_met3, layer["met4"]), (layer["capm"], on_plate, layer["met4"])):
-            l2n.connect(cut)
-            l2n.connect(lower, cut)
-            l2n.connect(cut, upper)
+        l2n.connect(layer["licon"], layer[self.settings["first_metal"]])
+        # A cut on a MIM's top plate lands on the plate, not on the metal of the bottom plate
+        # under it, so the two plates stay apart.
+        on_plate = layer[plate["cut"]] & layer[plate["plate"]]
+        l2n.register(on_plate, f"{plate['cut']}_plate")
+        l2n.connect(on_plate)
+        l2n.connect(layer[plate["plate"]], on_plate)
+        l2n.connect(on_plate, layer[plate["upper"]])
+        for lower, cut, upper in stack:
+            region = layer[cut]
+            if cut == plate["cut"] and lower == plate["lower"]:
+                region = layer[cut] - layer[plate["plate"]]
+                l2n.register(region, f"{cut}_{lower}")
+                l2n.connect(region)
+            l2n.connect(layer[lower], region)
+            l2n.connect(region, layer[upper])
         for name, index in self.label_index.items():
             text = l2n.make_text_layer(index, f"{name}_label")
             l2n.connect(layer[name], text)
@@ -345,14 +368,18 @@ def ring_loops(region):
 
 def check_rings(geometry, record, gates, report):
     """Each ring a closed loop of tap, li and met1 on its net, round every gate of its rows, and contacted."""
-    limit = geometry.kit["layoutcheck"]["ring_contact_gap_um"]
+    checked = geometry.settings
+    limit = checked["gap"]
     regions = geometry.regions
     nwell = regions["nwell"]
     gaps = {}
     for name, tap, net, members in record["rings"]:
-        implant = regions["psdm" if tap == "p" else "nsdm"]
-        taps = regions["tap"] & implant
-        taps = (taps & nwell) if tap == "n" else (taps - nwell)
+        if tap == "p":
+            taps = (regions["tap"] & regions["psdm"]) - nwell
+        elif checked["n_tap"] == "nsdm":
+            taps = regions["tap"] & regions["nsdm"] & nwell
+        else:
+            taps = (regions["tap"] & nwell) - regions["psdm"]
         loops = ring_loops(taps.merged())
         if len(loops) != 1:
             report.add("ring", name, False, f"no closed loop of {tap}+ tap" if not loops else
@@ -361,7 +388,7 @@ def check_rings(geometry, record, gates, report):
         loop = loops[0]
         hole = db.Polygon(list(loop.each_point_hole(0)))
         metals = {}
-        for layer in ("li", "met1"):
+        for layer in checked["ring_metals"]:
             over = [polygon for polygon in ring_loops(regions[layer].merged())
                     if not (db.Region(polygon) & db.Region(loop)).is_empty()
                     and polygon.bbox().contains(loop.bbox().center())]
@@ -382,11 +409,11 @@ def check_rings(geometry, record, gates, report):
             report.add("ring", name, False, f"no {kind} gate found for the ring round rows {', '.join(members)}")
             continue
         report.add("ring", name, not outside,
-                   f"closed {tap}+ tap, li and met1 loop on {net}, round "
+                   f"closed {tap}+ tap, {' and '.join(checked['ring_metals'])} loop on {net}, round "
                    + (f"all {len(member_gates)} {kind} gates" if not outside else
                       f"{len(member_gates) - len(outside)} of {len(member_gates)} {kind} gates; "
                       f"{len(outside)} outside"))
-        for cut, joins in (("licon", "tap to li"), ("mcon", "li to met1")):
+        for cut, joins in checked["ring_cuts"]:
             try:
                 gap = contact_gap(geometry, loop, hole, regions[cut])
             except LayoutCheckError as error:

@@ -14,29 +14,38 @@ STACK = ("met1", "met2", "met3", "met4", "met5", "topmetal1")
 CUTS = {("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3", ("met4", "met5"): "via4",
         ("met5", "topmetal1"): "topvia1"}
 TANKS = ("tankp", "tankn")
-LIBRARY = "SG13_dev"
 
 
 # ------------------------------------------------------------------------------
 # kit PCells
 # ------------------------------------------------------------------------------
-def kit_library():
-    """The kit's SG13_dev library, registered from PDK_ROOT on first use."""
-    library = db.Library.library_by_name(LIBRARY)
+def pcell_table(kit):
+    table = kit.get("pcells")
+    needed = ("library", "module", "path", "mim")
+    if not isinstance(table, dict) or any(key not in table for key in needed):
+        raise LayoutError(f"kit {kit.get('name')} has no [pcells] table with {', '.join(needed)}")
+    return table
+
+
+def pcell_library(kit):
+    """The kit's PCell library, registered from the PDK on first use."""
+    table = pcell_table(kit)
+    library = db.Library.library_by_name(table["library"])
     if library is not None:
         return library
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LayoutError(f"PDK_ROOT is not set, so the {LIBRARY} PCells can't be loaded")
-    python = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "python")
-    for path in (python, os.path.join(python, "pycell4klayout-api", "source", "python")):
+    for entry in table["path"]:
+        path = os.path.expandvars(entry)
+        if "$" in path:
+            raise LayoutError(f"PDK_ROOT is not set, so the PCell folder {entry} can't be found")
+        if not os.path.isdir(path):
+            raise LayoutError(f"the PCell folder {path} is missing")
         if path not in sys.path:
             sys.path.append(path)
     # The library writes <module>_pre.py into the temporary folder, so parallel runs need their own TMPDIR.
-    importlib.import_module("sg13g2_pycell_lib")
-    library = db.Library.library_by_name(LIBRARY)
+    importlib.import_module(table["module"])
+    library = db.Library.library_by_name(table["library"])
     if library is None:
-        raise LayoutError(f"sg13g2_pycell_lib did not register {LIBRARY}")
+        raise LayoutError(f"{table['module']} did not register the library {table['library']}")
     return library
 
 
@@ -62,7 +71,7 @@ def ring(sheet, kind, outer):
     x0, y0, x1, y1 = outer
     if x1 - x0 < 4 * tap or y1 - y0 < 4 * tap:
         raise LayoutError(f"guard ring {outer} is too small")
-    if tap < size + 2 * enclosure or metal < tap:
+    if tap < size + 2 * enclosure - 1e-9 or metal < tap:
         raise LayoutError(f"ring tap {tap} um under met1 {metal} um holds no contact")
     spread = (metal - tap) / 2
     bars = {}
@@ -94,12 +103,13 @@ def ring(sheet, kind, outer):
 # MIM capacitor
 # ------------------------------------------------------------------------------
 def mim(sheet, x, y, width, length):
-    """cmim PCell of MIM width x length at (x, y): Metal5 bottom plate, Vmim to a TopMetal1 top plate."""
+    """The kit's cmim PCell of MIM width x length at (x, y): Metal5 bottom plate, Vmim to a TopMetal1 top plate."""
     on_grid(sheet, "cmim", x, y, width, length)
-    kit_library()
-    cell = sheet.layout.create_cell("cmim", LIBRARY, {"w": si(width), "l": si(length)})
+    library = pcell_library(sheet.kit)
+    pcell = pcell_table(sheet.kit)["mim"]
+    cell = sheet.layout.create_cell(pcell, library.name(), {"w": si(width), "l": si(length)})
     if cell is None:
-        raise LayoutError(f"{LIBRARY} made no cmim of {width:g} x {length:g} um")
+        raise LayoutError(f"{library.name()} made no {pcell} of {width:g} x {length:g} um")
     sheet.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(x), nm(y))))
 
     def drawn(name):
@@ -157,11 +167,11 @@ def link_mims(sheet, left, right, low_bus, high_bus, spine_x):
     The left MIM's top plate goes to tankp and the right one's to tankn; returns the met3 bars.
     """
     rules = sheet.rules
-    apart = right["top"][0] - left["top"][2]
-    if apart < rules["topmetal1_space"] - 1e-9:
-        raise LayoutError(f"top plates of the MIM pair are {apart:g} um apart, under {rules['topmetal1_space']} um")
-    for cap, net, gap in ((left, "tankp", left["plate"][0] - spine_x["tankp"][1]),
-                          (right, "tankn", spine_x["tankn"][0] - right["plate"][2])):
+    for name, key, least in (("bottom", "plate", rules["met5_space_wide"]), ("top", "top", rules["topmetal1_space"])):
+        apart = right[key][0] - left[key][2]
+        if apart < least - 1e-9:
+            raise LayoutError(f"{name} plates of the MIM pair are {apart:g} um apart, under {least} um")
+    for net, gap in (("tankp", left["plate"][0] - spine_x["tankp"][1]), ("tankn", spine_x["tankn"][0] - right["plate"][2])):
         if gap < rules["met5_space_wide"] - 1e-9:
             raise LayoutError(f"{net} bar's met5 is {gap:g} um from the other plate, under {rules['met5_space_wide']} um")
 
@@ -170,11 +180,16 @@ def link_mims(sheet, left, right, low_bus, high_bus, spine_x):
         bars[net] = sheet.box("met3", spine_x[net][0], low_bus[0], spine_x[net][1], high_bus[1])
 
     # top plates to the near bar
+    # The stack adds no met3 of its own, because the router takes every met3 box but the bar for an obstacle.
     for cap, net in ((left, "tankp"), (right, "tankn")):
         x0, x1 = spine_x[net]
         top = cap["top"]
+        pad = (x0, top[1], x1, top[3])
         sheet.box("topmetal1", min(x0, top[0]), top[1], max(x1, top[2]), top[3])
-        via_stack(sheet, (x0, top[1], x1, top[3]), "met3", "topmetal1")
+        sheet.box("met4", *pad)
+        sheet.box("met5", *pad)
+        for below, above in (("met3", "met4"), ("met4", "met5"), ("met5", "topmetal1")):
+            via(sheet, below, above, pad)
 
     # bottom plates to the far bar
     plate_link(sheet, left, "down", low_bus, spine_x["tankn"][1])
@@ -193,3 +208,11 @@ def plate_link(sheet, cap, direction, bus_y, far_x):
         sheet.box("met5", plate[0], plate[3], plate[2], bus_y[1])
     sheet.box("met4", min(plate[0], far_x), bus_y[0], max(plate[2], far_x), bus_y[1])
     via(sheet, "met4", "met5", (plate[0], bus_y[0], plate[2], bus_y[1]))
+
+
+def router_fences(sheet, mims):
+    """Boxes the router keeps clear beside the MIMs: met3 stays out from under the bottom plates,
+    as far from capm as a tank bar's stack must."""
+    rules = sheet.rules
+    fence = rules["capm_met3_space"] - rules["met3_space_wide"]
+    return [("met3", grow(cap["capm"], fence)) for cap in mims]
