@@ -54,9 +54,10 @@ tank: venv $(TABLES)
 netlist: venv
 	$(TOOL) netlist --kit $(KIT)
 
+# the SG13G2 PCell library writes a module into the temporary folder, so each run has its own
 layout: venv
-	mkdir -p $(BUILD)/gds
-	klayout -zz -r src/howlsize/layout/build.py -rd design=$(DESIGN) -rd out=$(GDS)
+	mkdir -p $(BUILD)/gds $(BUILD)/tmp
+	TMPDIR=$(CURDIR)/$(BUILD)/tmp klayout -zz -r src/howlsize/layout/build.py -rd design=$(DESIGN) -rd out=$(GDS)
 
 # the own check of guard rings, centroids and dummies, on the GDS and its record
 check-layout: venv
@@ -75,11 +76,10 @@ compare: venv $(TABLES)
 compare-corners: venv $(TABLES)
 	$(TOOL) compare --kit $(KIT) --corners-only
 
-# what each kit's sign-off judges: SKY130 its layout, checked by the own layout
-# check first, and the comparison's runs too; SG13G2 has no layout yet, so its
-# sign-off holds the schematic alone
+# what each kit's sign-off judges: its layout, checked by the own layout check
+# first; on SKY130 the comparison's runs too
 SIGNOFF_NEEDS_sky130 := size netlist layout check-layout compare-sim
-SIGNOFF_NEEDS_sg13g2 := size netlist
+SIGNOFF_NEEDS_sg13g2 := size netlist layout check-layout
 
 # bash's time counts every ngspice, Magic and KLayout run that sign-off waits for
 signoff: $(SIGNOFF_NEEDS_$(KIT))

@@ -162,3 +162,139 @@ def test_built_cell_matches_the_kit_calibration():
             value = gate.gate_resistance(EXTRACTED, net, model)
             assert math.isfinite(value) and value > 0
             assert calibrated[kind] == pytest.approx(value, rel=CALIBRATION_TOLERANCE)
+
+
+# ------------------------------------------------------------ second kit -----
+SG13G2_PAIR = CASES / "extracted_sg13g2_pair.spice"
+
+
+def sg13g2():
+    kit = load_kit("sg13g2")
+    return gate.kinds_of(kit), gate.unit_um(kit)
+
+
+def test_spice_suffixes_are_read():
+    assert gate.number("6u", "x") == pytest.approx(6e-6)
+    assert gate.number("1.14p", "x") == pytest.approx(1.14e-12)
+    assert gate.number("20m", "x") == pytest.approx(0.02)
+    assert gate.number("1meg", "x") == pytest.approx(1e6)
+    assert gate.number("1e-3", "x") == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("text", ["6x", "8u0", "u", "", "1..2"])
+def test_garbled_numbers_fail(text):
+    with pytest.raises(GateError, match="not a number"):
+        gate.number(text, "x")
+
+
+def test_sg13g2_sizes_in_metres_become_um():
+    kinds, scale = sg13g2()
+    assert scale == 1e6
+    _, resistors, devices = gate.read_netlist(SG13G2_PAIR, tuple(kinds.values()), scale)
+    assert len(devices) == 5
+    assert (devices[0].model, devices[0].w, devices[0].l) == (kinds["nmos"], pytest.approx(6.0), pytest.approx(0.18))
+    assert ("tankp", "tankp__g1", pytest.approx(0.02)) in resistors
+
+
+def test_sg13g2_calibration_rows():
+    kinds, scale = sg13g2()
+    rows = {(row[0], row[1]): row for row in gate.calibrate(SG13G2_PAIR, 7.0, kinds, scale)}
+    net, kind, count, w, l, extracted, estimate, factor = rows[("tankn", "nmos")]
+    assert (count, w, l) == (2, 6.0, 0.18)
+    assert extracted == pytest.approx(15)
+    assert estimate == pytest.approx(7.0 * 6 / (12 * 0.18 * 2))
+    assert rows[("tankp", "nmos")][5] == pytest.approx(0.02)
+    assert rows[("tankp", "pmos")][5] == pytest.approx(1000)
+    assert rows[("tankn", "pmos")][5] == pytest.approx(15)
+
+
+def test_a_garbled_suffix_fails():
+    kinds, scale = sg13g2()
+    with pytest.raises(GateError, match="not a number"):
+        gate.read_netlist(CASES / "extracted_sg13g2_bad_suffix.spice", tuple(kinds.values()), scale)
+
+
+def test_the_sky130_models_do_not_read_the_sg13g2_netlist():
+    with pytest.raises(GateError, match="no sky130_fd_pr__nfet_01v8 finger"):
+        gate.gate_resistance(SG13G2_PAIR, "tankn", NMOS)
+
+
+def test_kit_without_models_units_or_sheet_fails():
+    with pytest.raises(GateError, match="names no nmos"):
+        gate.kinds_of({"name": "nokit", "devices": {"nmos": "n"}})
+    with pytest.raises(GateError, match="units"):
+        gate.unit_um({"name": "nokit", "netlist": {"units": "mm"}})
+    with pytest.raises(GateError, match="poly_ohm_per_square"):
+        gate.kit_sheet({"name": "nokit", "gate": {}})
+    with pytest.raises(GateError, match="poly_ohm_per_square"):
+        gate.kit_sheet({"name": "nokit", "gate": {"poly_ohm_per_square": 0}})
+
+
+def test_command_on_nokit_fails(capsys):
+    assert gate.main([str(SG13G2_PAIR), "--kit", "nokit"]) != 0
+    assert "nokit" in capsys.readouterr().err
+
+
+def test_command_reads_the_sg13g2_kit(capsys):
+    assert gate.main([str(SG13G2_PAIR), "--kit", "sg13g2", "--sheet", "7"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "poly sheet 7.00 ohm/sq"
+    assert lines[2].split()[:5] == ["tankn", "nmos", "2", "6.00", "0.18"]
+
+
+# ----------------------------------------------- second computation in ngspice -----
+def network_by_ngspice(netlist, net, model, scale, folder):
+    from howlsize import spice
+    log = spice.run(gate.network_deck(netlist, net, model, scale), folder, "network.sp")
+    return gate.read_power(log)
+
+
+def test_ngspice_gives_the_hand_figure_of_the_pair(tmp_path):
+    # 50 ohm shared, then 100 ohm to each of two fingers
+    assert network_by_ngspice(PAIR, "tankn", NMOS, 1.0, tmp_path / "run") == pytest.approx(100, rel=1e-6)
+
+
+def test_ngspice_on_unequal_branches(tmp_path):
+    assert network_by_ngspice(PAIR, "tankn", PMOS, 1.0, tmp_path / "run") == pytest.approx(75, rel=1e-6)
+
+
+def test_network_deck_refuses_a_net_without_fingers():
+    with pytest.raises(GateError, match="no sky130_fd_pr__pfet_01v8x finger"):
+        gate.network_deck(PAIR, "tankp", "sky130_fd_pr__pfet_01v8x")
+    with pytest.raises(GateError, match="not a port"):
+        gate.network_deck(PAIR, "tail", NMOS)
+
+
+@pytest.mark.parametrize("log", ["", "power = 1.0\npower = 2.0\n", "power = one\n"])
+def test_a_missing_or_garbled_power_line_fails(log):
+    with pytest.raises(GateError):
+        gate.read_power(log)
+
+
+# the one-point check of the SG13G2 calibration: sign-off's extraction of the built cell,
+# which `make test` runs before pytest
+SG13G2_EXTRACTED = ROOT / "build" / "signoff" / "lcosc_sg13g2" / "netlists" / "lcosc_core.spice"
+ONE_POINT_TOLERANCE = 0.02
+
+
+def test_sg13g2_gate_resistance_against_ngspice(tmp_path):
+    assert SG13G2_EXTRACTED.is_file(), "no extracted SG13G2 netlist under build/signoff; run make signoff KIT=sg13g2"
+    kinds, scale = sg13g2()
+    lumped = gate.gate_resistance(SG13G2_EXTRACTED, "tankp", kinds["nmos"], scale)
+    simulated = network_by_ngspice(SG13G2_EXTRACTED, "tankp", kinds["nmos"], scale, tmp_path / "run")
+    assert lumped > 0
+    assert simulated == pytest.approx(lumped, rel=ONE_POINT_TOLERANCE)
+
+
+def test_built_sg13g2_cell_matches_the_kit_calibration():
+    assert SG13G2_EXTRACTED.is_file(), "no extracted SG13G2 netlist under build/signoff; run make signoff KIT=sg13g2"
+    kit = load_kit("sg13g2")
+    kinds, scale = sg13g2()
+    calibrated = core.gate_resistance(kit, load_design(ROOT / "designs" / "lcosc_sg13g2.toml"))
+    found = {kind: [gate.gate_resistance(SG13G2_EXTRACTED, net, model, scale) for net in NETS_BOTH]
+             for kind, model in kinds.items()}
+    for kind, values in found.items():
+        assert calibrated[kind] == pytest.approx(sum(values) / 2, rel=CALIBRATION_TOLERANCE)
+
+
+NETS_BOTH = ("tankn", "tankp")

@@ -157,14 +157,16 @@ def test_sg13g2_input_noise_at_tt(sized_sg13g2):
     assert re.search(r"^\.lib \S+/cornerMOSlv\.lib mos_tt$", deck, re.MULTILINE)
     assert re.search(r"^\.lib \S+/cornerCAP\.lib cap_typ$", deck, re.MULTILINE)
 
-    # The equations put the upper mode at 4.41 GHz with the larger sensor, and S_i
-    # at 4kT(2.03 mS + (9.49 mS + 5.47 mS)/2) = 1.58e-22 A^2/Hz. Across the port are
-    # Cfix's 0.680 pF and the devices' 0.363 pF.
+    # The smallsignal bench puts the upper mode at 3.984 GHz at tt with the larger
+    # sensor, with G_tank 2.324 mS there, and the opinfo bench gives gm 9.50 and
+    # 5.48 mS, so S_i = 4kT(2.324 mS + (9.50 mS + 5.48 mS)/2) = 1.63e-22 A^2/Hz
+    # (both schematic runs of `signoff sim` on designs/lcosc_sg13g2.toml). Across
+    # the port are Cfix's 0.924 pF (two 17.5 um cap_cmim) and the devices' 0.363 pF.
     assert noise["mode"] == "upper"
-    assert noise["f0_hz"] == pytest.approx(4.41e9, rel=0.05)
+    assert noise["f0_hz"] == pytest.approx(3.984e9, rel=0.05)
     assert noise["other_hz"] < noise["f0_hz"] / 2
-    assert noise["s_i"] == pytest.approx(1.58e-22, rel=0.25)
-    assert noise["core_f"] == pytest.approx(1.043e-12, rel=0.05)
+    assert noise["s_i"] == pytest.approx(1.63e-22, rel=0.25)
+    assert noise["core_f"] == pytest.approx(1.287e-12, rel=0.05)
 
 
 def test_check_holds_the_sg13g2_kick(sized_sg13g2):

@@ -348,3 +348,44 @@ def test_damage_draw_fails_without_its_gds(tmp_path):
     assert missing.returncode != 0
     assert "none" in missing.stdout + missing.stderr
 
+
+
+# ------------------------------------------------------------------------------
+# a kit whose taps and diffusion share a layer
+# ------------------------------------------------------------------------------
+def test_shared_activ_keeps_source_and_drain_apart(tmp_path):
+    """On SG13G2 diff and tap are both Activ: the channel under GatPoly must still part the nets."""
+    import klayout.db as db
+    kit = load_kit("sg13g2")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("shared_activ")
+
+    def box(name, x0, y0, x1, y1, table=kit["layers"]):
+        cell.shapes(layout.layer(*table[name])).insert(db.Box(x0, y0, x1, y1))
+
+    box("diff", 0, 0, 1000, 2000)
+    box("poly", 400, -300, 580, 2300)
+    for x0, net in ((70, "a"), (770, "b")):
+        box("licon", x0, 900, x0 + 160, 1060)
+        box("met1", x0 - 50, 850, x0 + 210, 1110)
+        cell.shapes(layout.layer(*kit["layers"]["label"]["met1"])).insert(db.Text(net, db.Trans(x0 + 80, 980)))
+    path = tmp_path / "shared_activ.gds"
+    layout.write(str(path))
+
+    geometry = layoutcheck.Geometry(path, kit)
+    assert geometry.net_at("sd", 150, 500) == "a"
+    assert geometry.net_at("sd", 850, 500) == "b"
+    assert geometry.net_at("tap", 150, 500) == "a"
+    assert geometry.net_id("met1", 150, 980) != geometry.net_id("met1", 850, 980)
+
+
+# ------------------------------------------------------------------------------
+# the built SG13G2 cell, which `make test` draws before its sign-off
+# ------------------------------------------------------------------------------
+def test_built_sg13g2_layout_passes():
+    gds = ROOT / "build" / "sg13g2" / "gds" / "lcosc_core.gds"
+    assert gds.is_file(), "no built SG13G2 layout; run make layout KIT=sg13g2"
+    report = layoutcheck.check(gds, layoutcheck.record_path(gds), load_kit("sg13g2"))
+    assert report.passed, "\n".join(report.lines())
+    assert {item.rule for item in report.items} == {"rows", "ring", "contacts", "centroid", "owners", "dummy"}

@@ -14,7 +14,7 @@ from howlsize.kits import KitError, load_kit
 from howlsize.netlist import check_cell, render_cell
 
 DESIGN = ROOT / "designs" / "lcosc_sky130.toml"
-SG13G2 = ROOT / "designs" / "lcosc_sg13g2.toml"
+SG13G2 = ROOT / "tests" / "cases" / "sg13g2_first_sized.toml"
 CASES = Path(__file__).parent / "cases"
 
 

@@ -157,12 +157,17 @@ class Geometry:
         layer = {name: l2n.make_layer(index, name) for name, index in self.index.items()}
         sd = layer["diff"] - layer["poly"]
         l2n.register(sd, "sd")
+        # Where taps and diffusion share a layer (SG13G2's Activ), the tap layer holds the
+        # channels too, so it is cut by the poly as the diffusion is.
+        tap = layer["tap"] - layer["poly"]
+        l2n.register(tap, "tap_conductor")
         stack, plate = self.settings["stack"], self.settings["mim"]
         conductors = {"tap", "poly", "licon", self.settings["first_metal"]} | {name for step in stack for name in step}
         l2n.connect(sd)
-        for name in sorted(conductors | {plate["plate"]}):
+        l2n.connect(tap)
+        for name in sorted((conductors - {"tap"}) | {plate["plate"]}):
             l2n.connect(layer[name])
-        for lower in (sd, layer["tap"], layer["poly"]):
+        for lower in (sd, tap, layer["poly"]):
             l2n.connect(lower, layer["licon"])
         l2n.connect(layer["licon"], layer[self.settings["first_metal"]])
         # A cut on a MIM's top plate lands on the plate, not on the metal of the bottom plate
@@ -184,24 +189,24 @@ class Geometry:
             text = l2n.make_text_layer(index, f"{name}_label")
             l2n.connect(layer[name], text)
         l2n.extract_netlist()
-        self.netlist = (l2n, layer, sd)
+        # the probes read the conductors as connected, not the drawn layers they come from
+        conducting = dict(layer, sd=sd, tap=tap)
+        self.netlist = (l2n, conducting, sd)
         return self.netlist
 
     def net_at(self, layer_name, x, y):
         """The label of the net of a conductor at a point in dbu: '' where it has none, None where
         no conductor is there."""
-        l2n, layer, sd = self.connect()
-        region = sd if layer_name == "sd" else layer[layer_name]
-        net = l2n.probe_net(region, db.Point(int(round(x)), int(round(y))))
+        l2n, layer, _ = self.connect()
+        net = l2n.probe_net(layer[layer_name], db.Point(int(round(x)), int(round(y))))
         if net is None:
             return None
         return net.name or ""
 
     def net_id(self, layer_name, x, y):
         """The net of a conductor at a point in dbu, named or not, to compare nets; None where absent."""
-        l2n, layer, sd = self.connect()
-        region = sd if layer_name == "sd" else layer[layer_name]
-        net = l2n.probe_net(region, db.Point(int(round(x)), int(round(y))))
+        l2n, layer, _ = self.connect()
+        net = l2n.probe_net(layer[layer_name], db.Point(int(round(x)), int(round(y))))
         return None if net is None else net.expanded_name()
 
 

@@ -39,7 +39,8 @@ DUMMY = "dummy"
 
 # what each drawing of a kit's [layout] drawing provides, and the modules it comes from
 PARTS = ("Island", "gate_reach", "mim", "ring", "via", "link_mims", "router_fences")
-DRAWINGS = {"own": ("howlsize.layout.primitives",)}
+DRAWINGS = {"own": ("howlsize.layout.primitives",),
+            "pcells": ("howlsize.layout.pcell_rows", "howlsize.layout.sg13g2_primitives")}
 
 
 class Parts:
@@ -320,7 +321,8 @@ def build(design, kit):
     # MIM pair between the rings
     bus = rules["mim_bus_width"]
     low_bus = (p_high + rules["mim_margin"], p_high + rules["mim_margin"] + bus)
-    plate_gap_y = max(rules["met4_space_wide"], rules["capm_via3_space"])
+    # a kit whose buses carry a strap of their own may ask for more room beside the MIMs (mim_bus_gap)
+    plate_gap_y = max(rules["met4_space_wide"], rules["capm_via3_space"], rules.get("mim_bus_gap", 0.0))
     cap_y = low_bus[1] + plate_gap_y
     left = parts.mim(sheet, left_cap, cap_y, cfix["w_um"], cfix["l_um"])
     right = parts.mim(sheet, right_cap, cap_y, cfix["w_um"], cfix["l_um"])

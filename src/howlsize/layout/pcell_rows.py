@@ -66,7 +66,7 @@ def stack_width(rules):
 # ------------------------------------------------------------------------------
 def pcell_table(kit):
     table = kit.get("pcells")
-    needed = ("library", "module", "path", "nmos", "pmos")
+    needed = ("library", "module", "path", "nmos", "pmos", "mim")
     if not isinstance(table, dict) or any(key not in table for key in needed):
         raise LayoutError(f"kit {kit.get('name')} has no [pcells] table with {', '.join(needed)}")
     return table
@@ -86,6 +86,7 @@ def pcell_library(kit):
             raise LayoutError(f"the PCell folder {path} is missing")
         if path not in sys.path:
             sys.path.append(path)
+    # The library writes <module>_pre.py into the temporary folder, so parallel runs need their own TMPDIR.
     importlib.import_module(table["module"])
     library = db.Library.library_by_name(table["library"])
     if library is None:
@@ -94,22 +95,23 @@ def pcell_library(kit):
 
 
 def micrometres(value_nm):
-    return f"{value_nm / 1000:g}u"
+    return f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".") + "u"
 
 
-def check_finger(width, length, name=""):
+def check_finger(sheet, width, length, name):
     width_nm, length_nm = nm(width), nm(length)
     if abs(width_nm - width * 1000) > 1e-6 or width_nm % FINGER_GRID_NM:
-        raise LayoutError(f"{name}: finger width {width:g} um is off the {FINGER_GRID_NM} nm grid, "
-                          f"which the kit's PCell draws without contacts under 0.3 um")
-    if abs(length_nm - length * 1000) > 1e-6:
-        raise LayoutError(f"{name}: length {length:g} um is off the 1 nm database unit")
+        raise LayoutError(f"{name}: finger width {width:g} um is off the {FINGER_GRID_NM} nm grid "
+                          f"(the kit's PCell leaves such a finger under 0.3 um without contacts)")
+    if abs(length_nm - length * 1000) > 1e-6 or length_nm % sheet.grid:
+        raise LayoutError(f"{name}: length {length:g} um is off the {sheet.grid} nm grid")
     return width_nm, length_nm
 
 
 def transistor(sheet, kind, width, length, fingers, name=""):
     """The kit's PCell variant of fingers fingers of width x length, held in the sheet's layout."""
-    width_nm, length_nm = check_finger(width, length, name)
+    name = name or kind
+    width_nm, length_nm = check_finger(sheet, width, length, name)
     rules = sheet.rules
     if width < rules["diff_width"] - 1e-9:
         raise LayoutError(f"{name}: finger width {width:g} um is under the least Activ width {rules['diff_width']:g} um")
@@ -141,22 +143,23 @@ class Island:
     """
 
     def __init__(self, kind, width, length, sds, gates, sd_dirs, gate_dir="down", name="", ends=1, owners=None):
+        label = name or f"{kind} island"
         if kind not in ("nmos", "pmos"):
-            raise LayoutError(f"{name}: kind is nmos or pmos, not {kind!r}")
+            raise LayoutError(f"{label}: kind is nmos or pmos, not {kind!r}")
         if sum(count for _, count in gates) + 1 != len(sds) or len(sd_dirs) != len(sds):
-            raise LayoutError(f"{name}: {len(sds)} diffusion columns do not fit {len(gates)} gate groups")
+            raise LayoutError(f"{label}: {len(sds)} diffusion columns do not fit {len(gates)} gate groups")
         if any(count not in (1, 2) for _, count in gates):
-            raise LayoutError(f"{name}: a gate contact joins one or two fingers")
+            raise LayoutError(f"{label}: a gate contact joins one or two fingers")
         if ends not in (1, 2):
-            raise LayoutError(f"{name}: gates are contacted at one or both ends, not {ends!r}")
+            raise LayoutError(f"{label}: gates are contacted at one or both ends, not {ends!r}")
         if gate_dir not in ("up", "down") or any(direction not in ("up", "down") for direction in sd_dirs):
-            raise LayoutError(f"{name}: terminals leave up or down")
+            raise LayoutError(f"{label}: terminals leave up or down")
         self.kind, self.width, self.length, self.name = kind, width, length, name
         self.sds, self.gates, self.sd_dirs, self.gate_dir = list(sds), list(gates), list(sd_dirs), gate_dir
-        self.ends = ends
+        self.ends, self.label = ends, label
         self.owners = list(owners) if owners is not None else [name] * len(self.fingers())
         if len(self.owners) != len(self.fingers()):
-            raise LayoutError(f"{name}: {len(self.owners)} finger owners for {len(self.fingers())} fingers")
+            raise LayoutError(f"{label}: {len(self.owners)} finger owners for {len(self.fingers())} fingers")
 
     def fingers(self):
         return [net for net, count in self.gates for _ in range(count)]
@@ -197,7 +200,7 @@ class Island:
         width, length = self.width, self.length
         flip = self.gate_dir == "up"
         if nm(x) % sheet.grid or nm(y) % sheet.grid:
-            raise LayoutError(f"{self.name}: origin ({x:g}, {y:g}) is off the {sheet.grid} nm grid")
+            raise LayoutError(f"{self.label}: origin ({x:g}, {y:g}) is off the {sheet.grid} nm grid")
 
         def put(name, x0, y0, x1, y1):
             if flip:
@@ -205,7 +208,7 @@ class Island:
             return sheet.box(name, sheet.snap(x + x0), sheet.snap(y + y0), sheet.snap(x + x1), sheet.snap(y + y1))
 
         # transistors
-        cell = transistor(sheet, self.kind, width, length, len(self.fingers()), self.name)
+        cell = transistor(sheet, self.kind, width, length, len(self.fingers()), self.label)
         sheet.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(x), nm(y))))
         pitch = finger_pitch(rules, length)
         middles = [end_column(rules) - rules["licon_gate_space"] - rules["licon_size"] / 2 + index * pitch
@@ -236,7 +239,7 @@ class Island:
             finger += count
         self.check_poly(sheet, x, bars, lefts)
 
-        terminals = self.merge(sheet, x, y, columns + gates)
+        terminals = self.merge(sheet, y, columns + gates)
         self.drawn = (x, y, x + self.span(sheet), y + width)
         return terminals
 
@@ -245,21 +248,21 @@ class Island:
         rules = sheet.rules
         length = self.length
         if count == 2 and finger + 1 not in self.boxed() and self.sd_dirs[finger + 1] == direction:
-            raise LayoutError(f"{self.name}: {self.sds[finger + 1]} between a gate pair can't leave {direction} past its strap")
+            raise LayoutError(f"{self.label}: {self.sds[finger + 1]} between a gate pair can't leave {direction} past its strap")
         centre = (lefts[finger] + lefts[finger + count - 1] + length) / 2
-        reach = strip_width(rules) / 2 + rules["met1_space"] + pad_width(rules) / 2
+        clearance = strip_width(rules) / 2 + rules["met1_space"] + pad_width(rules) / 2
         low, high = -float("inf"), float("inf")
         left, right = finger, finger + count
         if self.sd_dirs[left] == direction and self.sds[left] != net:
-            low = middles[left] + reach
+            low = middles[left] + clearance
         if self.sd_dirs[right] == direction and self.sds[right] != net:
-            high = middles[right] - reach
+            high = middles[right] - clearance
         if low > high + 1e-9:
-            raise LayoutError(f"{self.name}: no room for the {net} gate pad between {self.sds[left]} and {self.sds[right]}, "
+            raise LayoutError(f"{self.label}: no room for the {net} gate pad between {self.sds[left]} and {self.sds[right]}, "
                               f"which both leave {direction}")
         centre = min(max(centre, low), high)
         if count == 2 and (centre < lefts[finger] or centre > lefts[finger + 1] + length):
-            raise LayoutError(f"{self.name}: the {net} gate pad is pushed off its strap")
+            raise LayoutError(f"{self.label}: the {net} gate pad is pushed off its strap")
         return sheet.snap(centre)
 
     def gate_contact(self, sheet, put, net, centre, lefts, finger, count, side, direction):
@@ -272,7 +275,10 @@ class Island:
         else:
             low, high = self.width + gap, self.width + gap + height
         if gap - enclosure > rules["poly_endcap"] + 1e-9:
-            raise LayoutError(f"{self.name}: the gate strap would miss the PCell's finger ends")
+            raise LayoutError(f"{self.label}: the gate strap would miss the PCell's finger ends")
+        pad = pad_width(rules)
+        if pad * (height + 2 * rules["met1_licon_enclosure"]) < rules["met1_area"] - 1e-9:
+            raise LayoutError(f"{self.label}: a gate pad over {rules['gate_cut_rows']} Cont rows is under the least Metal1 area")
 
         first, last = lefts[finger], lefts[finger + count - 1] + self.length
         half = licon / 2 + enclosure
@@ -281,9 +287,6 @@ class Island:
         for row in range(rules["gate_cut_rows"]):
             bottom = low + row * (licon + rules["licon_space"])
             put("licon", centre - licon / 2, bottom, centre + licon / 2, bottom + licon)
-        pad = pad_width(rules)
-        if pad * (height + 2 * rules["met1_licon_enclosure"]) < rules["met1_area"] - 1e-9:
-            raise LayoutError(f"gate pad of {rules['gate_cut_rows']} Cont rows is under the least Metal1 area")
         box = put("met1", centre - pad / 2, low - rules["met1_licon_enclosure"], centre + pad / 2,
                   high + rules["met1_licon_enclosure"])
         return (net, box[0], box[2], box[3] if direction == "up" else box[1], direction, "met1"), bar
@@ -298,9 +301,9 @@ class Island:
                 others += [(other[0] - x, other[2] - x) for other, _ in found if other is not bar]
                 for low, high in others:
                     if low < x1 + space - 1e-9 and high > x0 - space + 1e-9:
-                        raise LayoutError(f"{self.name}: a {side} gate strap comes closer than {space:g} um to other GatPoly")
+                        raise LayoutError(f"{self.label}: a {side} gate strap comes closer than {space:g} um to other GatPoly")
 
-    def merge(self, sheet, x, y, terminals):
+    def merge(self, sheet, y, terminals):
         """Joins neighbours of one net that leave the same way closer than the Metal1 space; checks the rest."""
         rules = sheet.rules
         joined = []
@@ -311,7 +314,7 @@ class Island:
             for terminal in found:
                 if groups and terminal[1] - groups[-1][-1][2] < rules["met1_space"] - 1e-9:
                     if terminal[0] != groups[-1][-1][0]:
-                        raise LayoutError(f"{self.name}: {groups[-1][-1][0]} and {terminal[0]} leave {direction} "
+                        raise LayoutError(f"{self.label}: {groups[-1][-1][0]} and {terminal[0]} leave {direction} "
                                           f"closer than {rules['met1_space']:g} um")
                     groups[-1].append(terminal)
                 else:
@@ -336,7 +339,7 @@ class Island:
                 wide = any(terminal not in found for terminal in (one, other))
                 least = rules["met1_space_wide"] if wide else rules["met1_space"]
                 if other[1] - one[2] < least - 1e-9:
-                    raise LayoutError(f"{self.name}: {one[0]} and {other[0]} leave {direction} closer than {least:g} um")
+                    raise LayoutError(f"{self.label}: {one[0]} and {other[0]} leave {direction} closer than {least:g} um")
         return joined + [terminal for terminal in terminals if terminal[5] != "met1"]
 
     def lift(self, sheet, put, net, middle, low, high, direction):

@@ -2,51 +2,15 @@
 # sg13g2_primitives.py : own SG13G2 tap ring, cmim, vias and plate links
 # ------------------------------------------------------------------------------
 
-import importlib
-import os
-import sys
-
 import klayout.db as db
 
 from howlsize.layout.geometry import DBU, LayoutError, grow, nm
+from howlsize.layout.pcell_rows import pcell_library, pcell_table
 
 STACK = ("met1", "met2", "met3", "met4", "met5", "topmetal1")
 CUTS = {("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3", ("met4", "met5"): "via4",
         ("met5", "topmetal1"): "topvia1"}
 TANKS = ("tankp", "tankn")
-
-
-# ------------------------------------------------------------------------------
-# kit PCells
-# ------------------------------------------------------------------------------
-def pcell_table(kit):
-    table = kit.get("pcells")
-    needed = ("library", "module", "path", "mim")
-    if not isinstance(table, dict) or any(key not in table for key in needed):
-        raise LayoutError(f"kit {kit.get('name')} has no [pcells] table with {', '.join(needed)}")
-    return table
-
-
-def pcell_library(kit):
-    """The kit's PCell library, registered from the PDK on first use."""
-    table = pcell_table(kit)
-    library = db.Library.library_by_name(table["library"])
-    if library is not None:
-        return library
-    for entry in table["path"]:
-        path = os.path.expandvars(entry)
-        if "$" in path:
-            raise LayoutError(f"PDK_ROOT is not set, so the PCell folder {entry} can't be found")
-        if not os.path.isdir(path):
-            raise LayoutError(f"the PCell folder {path} is missing")
-        if path not in sys.path:
-            sys.path.append(path)
-    # The library writes <module>_pre.py into the temporary folder, so parallel runs need their own TMPDIR.
-    importlib.import_module(table["module"])
-    library = db.Library.library_by_name(table["library"])
-    if library is None:
-        raise LayoutError(f"{table['module']} did not register the library {table['library']}")
-    return library
 
 
 def si(value):
@@ -192,22 +156,32 @@ def link_mims(sheet, left, right, low_bus, high_bus, spine_x):
             via(sheet, below, above, pad)
 
     # bottom plates to the far bar
-    plate_link(sheet, left, "down", low_bus, spine_x["tankn"][1])
-    plate_link(sheet, right, "up", high_bus, spine_x["tankp"][0])
+    plate_link(sheet, left, "down", low_bus, spine_x["tankn"])
+    plate_link(sheet, right, "up", high_bus, spine_x["tankp"])
     for bus, net in ((low_bus, "tankn"), (high_bus, "tankp")):
         via(sheet, "met3", "met4", (spine_x[net][0], bus[0], spine_x[net][1], bus[1]))
     return bars
 
 
-def plate_link(sheet, cap, direction, bus_y, far_x):
-    """Bottom plate on met5 out to a met4 bus running to the far tank bar."""
+def plate_link(sheet, cap, direction, bus_y, far_bar):
+    """Bottom plate on met5 out to a bus running to the far tank bar: met4, strapped by topmetal1,
+    whose sheet resistance is a fifth of met4's, over its whole length."""
     plate = cap["plate"]
     if direction == "down":
         sheet.box("met5", plate[0], bus_y[0], plate[2], plate[1])
     else:
         sheet.box("met5", plate[0], plate[3], plate[2], bus_y[1])
-    sheet.box("met4", min(plate[0], far_x), bus_y[0], max(plate[2], far_x), bus_y[1])
-    via(sheet, "met4", "met5", (plate[0], bus_y[0], plate[2], bus_y[1]))
+    x0, x1 = min(plate[0], far_bar[0]), max(plate[2], far_bar[1])
+    sheet.box("met4", x0, bus_y[0], x1, bus_y[1])
+    sheet.box("topmetal1", x0, bus_y[0], x1, bus_y[1])
+    near = (plate[0], bus_y[0], plate[2], bus_y[1])
+    via(sheet, "met4", "met5", near)
+    via(sheet, "met5", "topmetal1", near)
+    # at the far bar a met5 pad joins the strap to the bus
+    far = (far_bar[0], bus_y[0], far_bar[1], bus_y[1])
+    sheet.box("met5", *far)
+    via(sheet, "met4", "met5", far)
+    via(sheet, "met5", "topmetal1", far)
 
 
 def router_fences(sheet, mims):

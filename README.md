@@ -110,15 +110,29 @@ tool's margin formula, miss the bench's margin at tt by more than 5%.
 table, the misses and their causes are set out in the note *Predictions of
 howlsize against ngspice on SKY130*.
 
-## 7. Own layout checks
+## 7. Layout and own layout checks
 
-`make check-layout KIT=sky130` (`howlsize check-layout --kit sky130 [--gds FILE]`)
-checks what sign-off does not judge, from the GDS: each guard ring is one closed
-loop of tap, li and met1 on its net round every gate of its kind, contacted along
-its length; the two devices of each matched group (MP1/MP2, MN1/MN2, MT/MD) share
-their centroid within one grid step and are wired each to one gate net; and each
-group's run of fingers ends in dummies whose gate and diffusions sit on the row's
-rail. Which finger belongs to which device is read from the record that the
+`make layout KIT=sky130` (or `KIT=sg13g2`) draws the core from its design file
+under `klayout -zz -r` into `build/KIT/gds/lcosc_core.gds`, with a record of
+which finger belongs to which device beside it. One floorplan serves both kits:
+the PMOS pair, the NMOS pair and the tail mirror in rows of common centroid with
+end dummies, the two Cfix MIMs between a p+ ring to vss round the NMOS rows and
+an n+ ring in nwell to vdd round the PMOS row, and the tool's own router on the
+two routing layers that the kit file's `[route]` names. SKY130's transistors and
+MIMs are drawn by the tool's own primitives; SG13G2's come from the kit's
+SG13_dev PCells (nmos, pmos and cmim), with every finger width on the PCells' 10
+nm grid, and the rings, vias and wiring are drawn. The metal stack, layers and
+rules come from `kits/KIT.toml`. The SG13G2 cell is set out in the note
+*lcosc_core on SG13G2: layout and sign-off*.
+
+`make check-layout KIT=sky130` (`howlsize check-layout --kit sky130 [--gds FILE]`,
+and the same for `sg13g2`) checks what sign-off does not judge, from the GDS:
+each guard ring is one closed loop of tap and of the kit's ring metals (li and
+met1 on SKY130, Metal1 on SG13G2) on its net round every gate of its kind,
+contacted along its length; the two devices of each matched group (MP1/MP2,
+MN1/MN2, MT/MD) share their centroid within one grid step and are wired each to
+one gate net; and each group's run of fingers ends in dummies whose gate and
+diffusions sit on the row's rail. Which finger belongs to which device is read from the record that the
 layout generator writes beside the GDS; every position comes from the GDS. It
 prints one line per item and exits non-zero on any failure. The rules, their
 figures and the damage draw that scores the check are set out in the note *Layout
@@ -135,8 +149,9 @@ Two commands build and test the project from a clean clone.
                    # runs the comparison's schematic benches, signs the core
                    # off with its planted faults, holds the
                    # predictions against ngspice, then prints the SG13G2
-                   # predictions, sizes and signs off the SG13G2 core on its
-                   # schematic, prints the open items and runs pytest
+                   # predictions, sizes the SG13G2 core, draws and checks its
+                   # layout and signs it off, prints the open items and runs
+                   # pytest
 
 Both make their own Python venv in `.venv` with numpy, scipy, jinja2, matplotlib,
 klayout and pytest from PyPI. Every package named in the specification is served
@@ -158,9 +173,9 @@ The flow needs the tools below on PATH, and the kits under `PDK_ROOT`.
 every row of the specification over corners and mismatch. Its last line is the
 verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is listed in `signoff/pending`, which is the one list of what
-is still unmet. `signoff run signoff/lcosc_sg13g2.toml` judges the SG13G2 core,
-which has no layout yet: each row is held on the schematic, and the run ends
-SIGNOFF OPEN with the rows themselves listed as waiting for the layout.
+is still unmet. `signoff run signoff/lcosc_sg13g2.toml` judges the SG13G2 core
+the same way, on its layout drawn from the kit's PCells; no SG13G2 fault is
+entered yet.
 
 ## 10. Layout of the repository
 
