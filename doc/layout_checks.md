@@ -44,6 +44,16 @@ extracted t90 at tt from -40.5% to -40.6%). The
 owners item was added after the damage draw's first reading of the code showed
 that a finger wired as the other device would pass the centroid item.
 
+The same check runs on the SG13G2 cell (`make check-layout KIT=sg13g2`), with
+the kit's `[layoutcheck]` table giving the conductors: Cont lands on Metal1, the
+ring is Activ under a Metal1 loop, and an n+ tap is Activ with no pSD. SG13G2
+draws taps and diffusion on one layer, Activ, so the check cuts the tap layer at
+the gates as it cuts the diffusion; without that cut every net of the cell ran
+together through the channels, and all rings, owners and dummies failed on the
+first run. Its figures are in the note *lcosc_core on SG13G2: layout and
+sign-off*, section 1. No SG13G2 layout fault is entered yet, and the damage draw
+(section 3) has been run on SKY130 only.
+
 ## 2. Faults
 
 Three planted faults patch the layout generator in a copy of the project, which

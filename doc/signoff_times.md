@@ -182,10 +182,12 @@ and without the roll-off correction 0.753, both outside the check's 20%.
 
 ## 5. SG13G2 on the schematic
 
-The sized SG13G2 core (the note *Sizing lcosc_core on SG13G2*) has no layout yet,
-so `signoff run signoff/lcosc_sg13g2.toml` holds each row on the schematic at the
-five corners and over 30 mismatch samples at tt, and ends SIGNOFF OPEN with the
-rows themselves listed as waiting for the layout. Every schematic item is met;
+Before its layout was drawn, the first sized SG13G2 core (the note *Sizing
+lcosc_core on SG13G2*) was judged on the schematic alone: `signoff run
+signoff/lcosc_sg13g2.toml` held each row on the schematic at the five corners
+and over 30 mismatch samples at tt, and ended SIGNOFF OPEN with the rows
+themselves listed as waiting for the layout (section 7 gives the run on the
+layout). Every schematic item is met;
 the worst figures are in that note, section 4. The drawn checks have nothing to
 judge and are not applicable, and no SG13G2 fault is entered yet.
 
@@ -216,3 +218,27 @@ processor-minutes, the gm/ID tables 1.14 processor-minutes on SKY130 and 1.05 on
 SG13G2, and the whole of `.ci/run`, pytest's 651 tests included, 10 min 41 s and
 18.3 processor-minutes (1,047 s user, 53 s system).
 
+## 7. SG13G2 on its layout
+
+The SG13G2 configuration now points at the layout that `make layout KIT=sg13g2`
+draws from the kit's PCells, with `parasitics = "rc"`, and `make test` draws it
+and runs `make check-layout KIT=sg13g2` before that sign-off (the note
+*lcosc_core on SG13G2: layout and sign-off*). Magic's rc extraction of the cell
+holds 729 resistors and 128 capacitors beside 89 transistors (each finger one
+device, dummies included) and the two cap_cmim, against SKY130's first layout's
+3,927 resistors beside 95 devices. Drawing the layout takes about 4 s of
+processor time and the own check about 2 s.
+
+In the clean-clone CI of commit 58c4e65 on two cores (`taskset -c 0,1`, an empty
+HOME) the SG13G2 sign-off passed in 185 s wall and 5.96 processor-minutes (346 s
+user, 11 s system; drc 11 s, lvs 1 s, pex 6 s, spec 184 s wall), against the
+plan's 32 for the spec stage and 2 for drc, lvs and pex; its sizer took 14.0 s of
+processor time. On the schematic the same stage had taken 42 s wall; the
+extracted RC network, not the PSP model, now sets its cost. In the same run the
+SKY130 sign-off passed in 360 s wall and 11.7 processor-minutes (674 s user, 29 s
+system; spec 306 s, faults 53 s), the gm/ID tables took 1.22 processor-minutes
+on SKY130 and 1.07 on SG13G2, and the whole of `.ci/run`, pytest's 699 tests
+included (696 passed, and 3 expected failures of the two listed misses
+`howlsize:tests:core/leakage_against_standby` and
+`howlsize:tests:size/band_at_the_mim_corner`), took 13 min 23 s and 23.2
+processor-minutes (1,336 s user, 57 s system).

@@ -1,5 +1,11 @@
 # Sizing lcosc_core on SG13G2
 
+This note sets out the first sizing of the SG13G2 core, made before any SG13G2
+layout existed. The calibration on the extracted layout later re-sized it (MIMs
+of 17.5 um, MT of 12 fingers at 0.35 um, I_ref 70 uA); the note *lcosc_core on
+SG13G2: layout and sign-off*, sections 3 and 4, gives the sizes and figures of
+the committed design.
+
 ## 1. The sizer on the second kit
 
 `howlsize size --kit sg13g2` sizes the core with the same search, equations and
