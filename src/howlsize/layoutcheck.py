@@ -191,13 +191,13 @@ class Geometry:
         l2n.extract_netlist()
         # the probes read the conductors as connected, not the drawn layers they come from
         conducting = dict(layer, sd=sd, tap=tap)
-        self.netlist = (l2n, conducting, sd)
+        self.netlist = (l2n, conducting)
         return self.netlist
 
     def net_at(self, layer_name, x, y):
         """The label of the net of a conductor at a point in dbu: '' where it has none, None where
         no conductor is there."""
-        l2n, layer, _ = self.connect()
+        l2n, layer = self.connect()
         net = l2n.probe_net(layer[layer_name], db.Point(int(round(x)), int(round(y))))
         if net is None:
             return None
@@ -205,7 +205,7 @@ class Geometry:
 
     def net_id(self, layer_name, x, y):
         """The net of a conductor at a point in dbu, named or not, to compare nets; None where absent."""
-        l2n, layer, _ = self.connect()
+        l2n, layer = self.connect()
         net = l2n.probe_net(layer[layer_name], db.Point(int(round(x)), int(round(y))))
         return None if net is None else net.expanded_name()
 

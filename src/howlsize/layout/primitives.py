@@ -5,6 +5,7 @@
 import math
 
 from howlsize.layout.geometry import LayoutError, grow
+from howlsize.layout.island import IslandPlan
 
 STACK = ("li", "met1", "met2", "met3", "met4")
 CUTS = {("li", "met1"): "mcon", ("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
@@ -66,44 +67,8 @@ def sd_margin(rules):
 # ------------------------------------------------------------------------------
 # MOS island
 # ------------------------------------------------------------------------------
-class Island:
-    """One run of diffusion: sds[i] and gates[k] as (net, fingers under one contact).
-
-    With ends=2 every pair of fingers is contacted at both ends, and the drain
-    between them, boxed in by the two gate bars, leaves on met3.
-    """
-
-    def __init__(self, kind, width, length, sds, gates, sd_dirs, gate_dir="down", name="", ends=1, owners=None):
-        if kind not in ("nmos", "pmos"):
-            raise LayoutError(f"{name}: kind is nmos or pmos, not {kind!r}")
-        if sum(count for _, count in gates) + 1 != len(sds) or len(sd_dirs) != len(sds):
-            raise LayoutError(f"{name}: {len(sds)} diffusion columns do not fit {len(gates)} gate groups")
-        if any(count not in (1, 2) for _, count in gates):
-            raise LayoutError(f"{name}: a gate contact joins one or two fingers")
-        if ends not in (1, 2):
-            raise LayoutError(f"{name}: gates are contacted at one or both ends, not {ends!r}")
-        self.kind, self.width, self.length, self.name = kind, width, length, name
-        self.sds, self.gates, self.sd_dirs, self.gate_dir = list(sds), list(gates), list(sd_dirs), gate_dir
-        self.ends = ends
-        # the device each finger belongs to, left to right, for the layout's record
-        self.owners = list(owners) if owners is not None else [name] * len(self.fingers())
-        if len(self.owners) != len(self.fingers()):
-            raise LayoutError(f"{name}: {len(self.owners)} finger owners for {len(self.fingers())} fingers")
-
-    def fingers(self):
-        return [net for net, count in self.gates for _ in range(count)]
-
-    def far_side(self):
-        return "up" if self.gate_dir == "down" else "down"
-
-    def boxed(self):
-        """Diffusion columns shut in by the gate bars of a pair contacted at both ends."""
-        found, index = set(), 0
-        for _, count in self.gates:
-            if count == 2 and self.ends == 2:
-                found.add(index + 1)
-            index += count
-        return found
+class Island(IslandPlan):
+    """An island drawn by the tool's own primitives (the plan in island.py)."""
 
     def columns(self, sheet):
         inner, end, wide = column_widths(sheet, self.length)
@@ -124,16 +89,6 @@ class Island:
 
     def span(self, sheet):
         return sum(self.columns(sheet)) + self.length * len(self.fingers())
-
-    def nets(self):
-        found = {"up": set(), "down": set()}
-        for net, direction in zip(self.sds, self.sd_dirs):
-            found[direction].add(net)
-        for net, count in self.gates:
-            found[self.gate_dir].add(net)
-            if count == 2 and self.ends == 2:
-                found[self.far_side()].add(net)
-        return found
 
     def draw(self, sheet, x, y):
         """Draws the island with its diffusion's lower left corner at (x, y); returns its terminals.
