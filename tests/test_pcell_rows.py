@@ -110,3 +110,29 @@ def test_a_cmim_off_the_grid_is_refused(kit):
     sheet = Sheet(kit, "mim")
     with pytest.raises(LayoutError, match="off the 5 nm grid"):
         sg13g2_primitives.mim(sheet, 0.0, 0.0, 15.002, 15.0)
+
+
+# ---------------------------------------------------------------- vias --------
+def test_the_sg13g2_via_stack_runs_from_metal1_to_topmetal1(kit):
+    from howlsize.layout.vias import via_stack
+    sheet = Sheet(kit, "stack")
+    via_stack(sheet, (0.0, 0.0, 2.0, 2.0))
+    for name in ("met1", "met2", "met3", "met4", "met5", "topmetal1", "via1", "via2", "via3", "via4", "topvia1"):
+        assert not sheet.region(name).is_empty(), name
+
+
+def test_a_stack_narrower_than_topmetal1_is_refused(kit):
+    from howlsize.layout.vias import via_stack
+    with pytest.raises(LayoutError, match="narrower than topmetal1's 1.64 um"):
+        via_stack(Sheet(kit, "stack"), (0.0, 0.0, 1.63, 2.0))
+
+
+def test_a_broken_or_missing_conductor_stack_fails(kit):
+    from howlsize.layout.vias import stack_of
+    broken = copy.deepcopy(kit)
+    broken["layoutcheck"]["stack"] = [["met1", "via1", "met2"], ["met3", "via3", "met4"]]
+    with pytest.raises(LayoutError, match="breaks between met2 and met3"):
+        stack_of(broken)
+    del broken["layoutcheck"]["stack"]
+    with pytest.raises(LayoutError, match="no \\[layoutcheck\\] stack"):
+        stack_of(broken)

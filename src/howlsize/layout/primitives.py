@@ -1,14 +1,13 @@
 # ------------------------------------------------------------------------------
-# primitives.py : own SKY130 MOS, tap ring, MIM and via stack
+# primitives.py : own SKY130 MOS, tap ring and MIM
 # ------------------------------------------------------------------------------
 
 import math
 
 from howlsize.layout.geometry import LayoutError, grow
 from howlsize.layout.island import IslandPlan
+from howlsize.layout.vias import router_fences, via, via_stack  # noqa: F401 (parts of the kit's drawing)
 
-STACK = ("li", "met1", "met2", "met3", "met4")
-CUTS = {("li", "met1"): "mcon", ("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
 
 
 # ------------------------------------------------------------------------------
@@ -247,33 +246,6 @@ def mim(sheet, x, y, width, length):
 
 
 # ------------------------------------------------------------------------------
-# vias
-# ------------------------------------------------------------------------------
-def cut_rules(rules, cut):
-    if cut == "mcon":
-        return rules["mcon_size"], rules["mcon_space"], max(rules["met1_mcon_end"], rules["li_end"])
-    return rules[f"{cut}_size"], rules[f"{cut}_space"], rules[f"{cut}_end"]
-
-
-def via(sheet, lower, upper, area, margin_x=None, margin_y=None):
-    """Cuts between two adjacent layers over area, the metal already drawn; margins default to the end enclosure."""
-    cut = CUTS[(lower, upper)]
-    size, space, end = cut_rules(sheet.rules, cut)
-    margin_x = end if margin_x is None else margin_x
-    return sheet.cuts(cut, area, size, space, margin_x, end if margin_y is None else margin_y)
-
-
-def via_stack(sheet, box, lower="li", upper="met4"):
-    """Metal on every layer from lower to upper over box, with cut arrays between them."""
-    first, last = STACK.index(lower), STACK.index(upper)
-    if last <= first:
-        raise LayoutError(f"a via stack runs upward, not from {lower} to {upper}")
-    for name in STACK[first:last + 1]:
-        sheet.box(name, *box)
-    return sum(via(sheet, below, above, box) for below, above in zip(STACK[first:last], STACK[first + 1:last + 1]))
-
-
-# ------------------------------------------------------------------------------
 # MIM plates to the tank bars
 # ------------------------------------------------------------------------------
 def link_mims(sheet, left, right, low_bus, high_bus, spine_x):
@@ -303,9 +275,3 @@ def plate_link(sheet, cap, direction, bus_y, far_x):
     via(sheet, "met3", "met4", (plate[0], bus_y[0], plate[2], bus_y[1]))
 
 
-def router_fences(sheet, mims):
-    """Boxes the router keeps clear beside the MIMs: met3 keeps the MIM's own distance from capm,
-    wider than the metal space."""
-    rules = sheet.rules
-    fence = rules["capm_met3_space"] - rules["met3_space_wide"]
-    return [("met3", grow(cap["capm"], fence)) for cap in mims]

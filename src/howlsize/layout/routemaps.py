@@ -39,6 +39,17 @@ def mirror_rows(data, nx, ny, pivot):
     return result
 
 
+def _fill(data, offset, nx, columns, rows):
+    """Sets the flags of the lattice's columns x rows block, both inclusive; an empty range sets none."""
+    (i0, i1), (j0, j1) = columns, rows
+    if i0 > i1:
+        return
+    fill = b"\x01" * (i1 - i0 + 1)
+    for j in range(j0, j1 + 1):
+        base = offset + j * nx
+        data[base + i0: base + i1 + 1] = fill
+
+
 class BlockMaps:
     """Blocked flags for one net: wire nodes, edges and via sites."""
 
@@ -55,28 +66,14 @@ class BlockMaps:
         x0, y0, x1, y1 = box[0] - grow, box[1] - grow, box[2] + grow, box[3] + grow
         i0, i1 = _inside(x0, x1, grid.ox, grid.pitch, grid.nx)
         j0, j1 = _inside(y0, y1, grid.oy, grid.pitch, grid.ny)
-        if i0 <= i1:
-            fill = b"\x01" * (i1 - i0 + 1)
-            for j in range(j0, j1 + 1):
-                base = offset + j * grid.nx
-                data[base + i0: base + i1 + 1] = fill
+        _fill(data, offset, grid.nx, (i0, i1), (j0, j1))
         if edges is None:
             return
 
         # a thin box can sit between two lattice points
         hedge, vedge = edges
-        e0, e1 = _crossing(x0, x1, grid.ox, grid.pitch, grid.nx)
-        if e0 <= e1:
-            fill = b"\x01" * (e1 - e0 + 1)
-            for j in range(j0, j1 + 1):
-                base = offset + j * grid.nx
-                hedge[base + e0: base + e1 + 1] = fill
-        e0, e1 = _crossing(y0, y1, grid.oy, grid.pitch, grid.ny)
-        if i0 <= i1:
-            fill = b"\x01" * (i1 - i0 + 1)
-            for j in range(e0, e1 + 1):
-                base = offset + j * grid.nx
-                vedge[base + i0: base + i1 + 1] = fill
+        _fill(hedge, offset, grid.nx, _crossing(x0, x1, grid.ox, grid.pitch, grid.nx), (j0, j1))
+        _fill(vedge, offset, grid.nx, (i0, i1), _crossing(y0, y1, grid.oy, grid.pitch, grid.ny))
 
     def keep_inside(self, data, offset, half):
         grid = self.router
@@ -104,10 +101,4 @@ class BlockMaps:
             first, last = 0, -((2 * grid.ox - axis2 - clearance2) // step2) - 1
         else:
             first, last = (axis2 - clearance2 - 2 * grid.ox) // step2 + 1, grid.nx - 1
-        first, last = max(first, 0), min(last, grid.nx - 1)
-        if first > last:
-            return
-        fill = b"\x01" * (last - first + 1)
-        for j in range(grid.ny):
-            base = offset + j * grid.nx
-            data[base + first: base + last + 1] = fill
+        _fill(data, offset, grid.nx, (max(first, 0), min(last, grid.nx - 1)), (0, grid.ny - 1))

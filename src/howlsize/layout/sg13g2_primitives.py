@@ -1,15 +1,13 @@
 # ------------------------------------------------------------------------------
-# sg13g2_primitives.py : own SG13G2 tap ring, cmim, vias and plate links
+# sg13g2_primitives.py : own SG13G2 tap ring, cmim and plate links
 # ------------------------------------------------------------------------------
 
 import klayout.db as db
 
 from howlsize.layout.geometry import DBU, LayoutError, grow, nm
 from howlsize.layout.pcell_rows import pcell_library, pcell_table
+from howlsize.layout.vias import router_fences, via, via_stack  # noqa: F401 (parts of the kit's drawing)
 
-STACK = ("met1", "met2", "met3", "met4", "met5", "topmetal1")
-CUTS = {("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3", ("met4", "met5"): "via4",
-        ("met5", "topmetal1"): "topvia1"}
 TANKS = ("tankp", "tankn")
 
 
@@ -91,38 +89,6 @@ def mim(sheet, x, y, width, length):
 
 
 # ------------------------------------------------------------------------------
-# vias
-# ------------------------------------------------------------------------------
-def cut_rules(rules, cut):
-    return rules[f"{cut}_size"], rules[f"{cut}_space"], rules[f"{cut}_end"]
-
-
-def via(sheet, lower, upper, area, margin_x=None, margin_y=None):
-    """Cuts between two adjacent layers over area, the metal already drawn; margins default to the end enclosure."""
-    if (lower, upper) not in CUTS:
-        raise LayoutError(f"no via joins {lower} to {upper}")
-    cut = CUTS[(lower, upper)]
-    size, space, end = cut_rules(sheet.rules, cut)
-    margin_x = end if margin_x is None else margin_x
-    return sheet.cuts(cut, area, size, space, margin_x, end if margin_y is None else margin_y)
-
-
-def via_stack(sheet, box, lower="met1", upper="topmetal1"):
-    """Metal on every layer from lower to upper over box, with cut arrays between them."""
-    if lower not in STACK or upper not in STACK:
-        raise LayoutError(f"a via stack runs on {', '.join(STACK)}, not from {lower} to {upper}")
-    first, last = STACK.index(lower), STACK.index(upper)
-    if last <= first:
-        raise LayoutError(f"a via stack runs upward, not from {lower} to {upper}")
-    least = sheet.rules["topmetal1_width"]
-    if upper == "topmetal1" and min(box[2] - box[0], box[3] - box[1]) < least - 1e-9:
-        raise LayoutError(f"via stack {box} is narrower than topmetal1's {least} um")
-    for name in STACK[first:last + 1]:
-        sheet.box(name, *box)
-    return sum(via(sheet, below, above, box) for below, above in zip(STACK[first:last], STACK[first + 1:last + 1]))
-
-
-# ------------------------------------------------------------------------------
 # plate links
 # ------------------------------------------------------------------------------
 def link_mims(sheet, left, right, low_bus, high_bus, spine_x):
@@ -184,9 +150,3 @@ def plate_link(sheet, cap, direction, bus_y, far_bar):
     via(sheet, "met5", "topmetal1", far)
 
 
-def router_fences(sheet, mims):
-    """Boxes the router keeps clear beside the MIMs: met3 stays out from under the bottom plates,
-    as far from capm as a tank bar's stack must."""
-    rules = sheet.rules
-    fence = rules["capm_met3_space"] - rules["met3_space_wide"]
-    return [("met3", grow(cap["capm"], fence)) for cap in mims]
