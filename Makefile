@@ -76,13 +76,12 @@ compare: venv $(TABLES)
 compare-corners: venv $(TABLES)
 	$(TOOL) compare --kit $(KIT) --corners-only
 
-# what each kit's sign-off judges: its layout, checked by the own layout check
-# first; on SKY130 the comparison's runs too
-SIGNOFF_NEEDS_sky130 := size netlist layout check-layout compare-sim
-SIGNOFF_NEEDS_sg13g2 := size netlist layout check-layout
+# what sign-off judges: the layout, checked by the own layout check first, and
+# the comparison's schematic runs, which its tank-loss fault reads
+SIGNOFF_NEEDS := size netlist layout check-layout compare-sim
 
 # bash's time counts every ngspice, Magic and KLayout run that sign-off waits for
-signoff: $(SIGNOFF_NEEDS_$(KIT))
+signoff: $(SIGNOFF_NEEDS)
 	@bash -c 'TIMEFORMAT="signoff time: %R s wall, %U s user, %S s system"; time signoff run $(CONFIG)'
 	@$(PY) -c 'import json, sys; checks = json.load(open(sys.argv[1]))["checks"]; \
 	  print("signoff check seconds:", ", ".join("%s %.0f" % (name, check["seconds"]) for name, check in checks.items()))' \
@@ -108,6 +107,7 @@ test: venv
 	$(MAKE) --no-print-directory compare KIT=sky130
 	$(MAKE) --no-print-directory predict KIT=sg13g2
 	$(MAKE) --no-print-directory signoff KIT=sg13g2
+	$(MAKE) --no-print-directory compare KIT=sg13g2
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	$(PY) -m pytest -q

@@ -79,9 +79,10 @@ names the open item in ``signoff/pending`` that holds it.
        halved-tail margin and amplitude and writes them into the design file;
        on the sized core they are predicted 2.02 to 2.39 and 0.44 to 0.49 V, and
        the sign-off reads 1.71 and 0.370 V at worst, so both rows still catch it.
+       On SG13G2 the design file predicts 1.76 and 0.352 V at ss_hot with the
+       tail halved, and the sign-off reads 1.55 and 0.334 V.
      - The ``tail_w_halved_margin`` and ``tail_w_halved_amplitude`` faults in
-       every SKY130 sign-off. SG13G2 is open under
-       ``howlsize:fault:tail_w_halved/sg13g2``.
+       every sign-off of both kits.
    * - 5
      - A rule that the other mode's ratio stays below 1 rejects good designs.
      - medium
@@ -100,17 +101,20 @@ names the open item in ``signoff/pending`` that holds it.
        ``tests/test_core_runs.py`` makes it on its own schematic run. The
        ``tank_loss_factor`` fault in every SKY130 sign-off fails it with a
        factor of 2.024, and ``tests/test_compare.py`` applies the patch to a copy
-       and sees the factor. SG13G2 is open under
-       ``howlsize:fault:tank_loss_factor/sg13g2``.
+       and sees the factor. On SG13G2 the exact check reads 3.029 against 3.016
+       (+0.45%), and the fault fails it with a factor of 2.009, in every SG13G2
+       sign-off and in ``tests/test_faults.py``, which judges both kits' built
+       figures with the patched tool in a copy.
    * - 7
      - A fault command that reads the current sign-off run fails on sign-off's
        clean copy.
      - medium
      - ``make compare-sim`` keeps its figures in ``build/compare/KIT`` before
        sign-off runs, and the fault runs only the judge at the corners.
-     - The ``tank_loss_factor`` fault of every SKY130 sign-off passes on the
-       clean copy and fails on the patched one. SG13G2 is open under
-       ``howlsize:compare:sg13g2``.
+     - The ``tank_loss_factor`` fault of every sign-off of both kits passes on
+       the clean copy and fails on the patched one. ``tests/test_faults.py``
+       runs each fault's command on the clean tree, after both sign-offs of
+       ``make test``.
    * - 8
      - A locked wildcard row lets a met row be listed again.
      - medium
@@ -125,8 +129,8 @@ names the open item in ``signoff/pending`` that holds it.
        source, and every dummy has gate, source, drain and body on the rail.
      - Sign-off's lvs check of the SKY130 layout in CI, and the dummy items of
        ``make check-layout KIT=sky130``, which find each group's end dummies'
-       gate and both diffusions on the rail in the GDS. On SG13G2 the check is
-       open under ``howlsize:layoutcheck:sg13g2``.
+       gate and both diffusions on the rail in the GDS, and the same items of
+       ``make check-layout KIT=sg13g2`` with the SG13G2 lvs.
    * - 10
      - The tool counted gds as tank loss while the bench subtracts it from the
        core, and t90 left out the tank's common-mode settling.
@@ -177,8 +181,10 @@ names the open item in ``signoff/pending`` that holds it.
        howlsize.gate`` from the extracted netlist (factors 3.65 and 3.60 on the
        first core, 3.665 and 3.68 on the sized one), with
        networks solved in closed form in ``tests/test_gate.py``, and the
-       extracted columns of ``make compare``. SG13G2 is open under
-       ``howlsize:equations:core``.
+       extracted columns of ``make compare``. The SG13G2 factors, 1.261 and
+       1.010, come the same way from its built cell (the note *lcosc_core on
+       SG13G2: layout and sign-off*), and ``make compare KIT=sg13g2`` holds its
+       extracted columns too.
    * - 16
      - At ss and -40 C the tail of the first core is in triode, and saturation
        would need more pair fingers than the cap allows.
@@ -265,9 +271,9 @@ names the open item in ``signoff/pending`` that holds it.
        3.961 GHz against 3.969 GHz extracted. The margin is still predicted 10%
        to 18% high (0.85 to 0.91 of the view), which the sizer's design margin of
        1.2 covers. The comparison holds it within 20% at tt, ss_hot and ff_cold
-       (+10% to +18%) and over the mismatch samples (+15% on their mean).
+       (+10% to +18%) and over the mismatch samples (+13.5% on their mean).
      - ``make compare`` in CI, and the note *Predictions of howlsize against
-       ngspice on SKY130*.
+       ngspice*.
    * - 24
      - The disabled leakage from the tables' off-currents (32.9 pA at tt) is 4.6
        times below the standby bench (149.9 pA), where the junction leakage of
@@ -301,7 +307,7 @@ names the open item in ``signoff/pending`` that holds it.
      - The sign-off and crossing figures in the note *Sizing lcosc_core on
        SKY130*, and ``make compare``, whose misses in the schematic amplitude
        are listed (section 3 of the note *Predictions of howlsize against
-       ngspice on SKY130*).
+       ngspice*).
    * - 27
      - The equations' growth time constant is 27% to 33% short of the startup
        bench's, and their amplitude 15% to 27% low on the schematic, because
@@ -316,9 +322,14 @@ names the open item in ``signoff/pending`` that holds it.
        which binds, holds within 9% on the schematic. The terms that would close
        the misses (a stack on cycle-averaged currents, G_neg at the settling
        common mode) are set out in the note *Predictions of howlsize against
-       ngspice on SKY130*, section 3.
-     - ``make compare`` in CI, with the misses listed as
-       ``howlsize:predict:sky130/...`` rows.
+       ngspice*, section 3. On SG13G2 the same causes give half the error
+       (amplitude -10%, tau -14%, t90 -26% as medians), because MT sits in
+       triode at tt and the equations take its current at its saturation
+       voltage, and because the common mode has settled further when the
+       envelope grows; tau misses only at ss_hot, where the MIM corner carries a
+       third of it (section 5 of the same note).
+     - ``make compare`` on both kits in CI, with the misses listed as
+       ``howlsize:predict:KIT/...`` rows.
    * - 28
      - The cell netlist wrote W and L as bare numbers, which SKY130's library
        reads as micrometres and SG13G2's models as metres, so the SG13G2 steady

@@ -7,8 +7,8 @@ import numpy as np
 import study
 
 BENCH = """
-.param vdd=1.8
-.param iref=258u
+.param vdd={vdd}
+.param iref={iref}
 Vsupply vdd 0 {{vdd}}
 Iref    vdd ibias {{iref}}
 Ven     en  0 {{vdd}}
@@ -25,17 +25,16 @@ wrdata driven.dat i(vp) i(vn) v(xdut.tail) i(v.xdut.vmt)
 .end
 """
 
-LOW_V     = 0.9
-HIGH_V    = 1.3
-HALVINGS  = 12
+HALVINGS = 12
 
 
 def drive(corner, vcm, half, frequency):
     case = f"{corner}_csens_5.838p"
     path = study.folder(f"driven_{corner}")
     (path / "cells.spice").write_text(study.probed_cells(study.read(study.source("steady", case) / "cells.spice")))
-    (path / "run.sp").write_text(study.header("steady", case) + ".include cells.spice\n"
-                                 + BENCH.format(vcm=vcm, half=half, f=frequency))
+    bench = BENCH.format(vdd=study.parameter("steady", case, "vdd"), iref=study.parameter("steady", case, "iref"),
+                         vcm=vcm, half=half, f=frequency)
+    (path / "run.sp").write_text(study.header("steady", case) + ".include cells.spice\n" + bench)
     study.ngspice(path, ("driven.dat",))
     wave = study.load(path / "driven.dat")
     study.covers(wave, 6e-9)
@@ -61,7 +60,7 @@ def drive(corner, vcm, half, frequency):
 
 def balance(corner, measured):
     half, frequency = measured["v1_v"] / 2, measured["f_ghz"] * 1e9
-    low, high = LOW_V, HIGH_V
+    low, high = study.setting("vcm_v")
     low_point, high_point = drive(corner, low, half, frequency), drive(corner, high, half, frequency)
     if low_point["imbalance_ma"] * high_point["imbalance_ma"] > 0:
         study.fail(f"{corner}: no balance of the mean currents between {low} and {high} V")

@@ -11,12 +11,12 @@ KEYS = ("f0_ghz", "g_tank_ms", "rp_ohm", "c_eff_pf", "c_core_pf", "gneg_ms", "ma
 
 
 def tool():
-    model = Core(load_design(study.ROOT / "designs" / "lcosc_sky130.toml"))
-    chosen = {corner.name: corner for corner in corners(model.kit, read_limits("sky130"), crossings=False)}
+    model = Core(load_design(study.ROOT / "designs" / f"lcosc_{study.KIT}.toml"))
+    chosen = {corner.name: corner for corner in corners(model.kit, read_limits(study.KIT), crossings=False)}
     missing = set(study.CORNERS) - set(chosen)
     if missing:
         study.fail(f"the tool lists no corner {', '.join(sorted(missing))}")
-    found = {}
+    found = {"cfix_pf": model.cfix_f * 1e12, "mode": model.mode}
     for name in study.CORNERS:
         point = model.dc(chosen[name])
         found[name] = {"dc": point}
@@ -29,11 +29,13 @@ def main():
     study.options("Tool figures of the study of the comparison's misses.")
     study.WORK.mkdir(parents=True, exist_ok=True)
     found = tool()
-    for name, figures in found.items():
+    for name in study.CORNERS:
+        figures = found[name]
         print(name, {key: round(value, 5) if isinstance(value, float) else value
                      for key, value in figures["dc"].items()})
         for sensor in study.SENSORS:
             print(f"  cs={sensor}", " ".join(f"{key}={figures[sensor][key]:.5g}" for key in KEYS))
+    print(f"Cfix {found['cfix_pf']:.5g} pF, {found['mode']} mode")
     study.save("predict", found)
 
 

@@ -15,7 +15,7 @@ STEPS = ("predict.py", "steady.py", "startup.py", "small_signal.py", "driven.py"
 def main():
     arguments = study.options("The study of the comparison's misses, every step in order.")
     if not study.RUNS.is_dir():
-        study.fail(f"no run folders in {study.RUNS}, so `make compare-sim KIT=sky130` must run first")
+        study.fail(f"no run folders in {study.RUNS}, so `make compare-sim KIT={study.KIT}` must run first")
     study.WORK.mkdir(parents=True, exist_ok=True)
     here = os.path.dirname(os.path.abspath(__file__))
     environment = dict(os.environ, PYTHONDONTWRITEBYTECODE="1")
@@ -30,8 +30,10 @@ def main():
         for step in STEPS:
             emit(f"# ---- {step}\n")
             started = time.monotonic()
-            process = subprocess.Popen([sys.executable, "-B", os.path.join(here, step), "--jobs", str(arguments.jobs)],
-                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
+            command = [sys.executable, "-B", os.path.join(here, step), "--kit", arguments.kit,
+                       "--jobs", str(arguments.jobs)]
+            process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                       env=environment)
             for line in process.stdout:
                 emit(line)
             if process.wait() != 0:

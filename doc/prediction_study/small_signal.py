@@ -115,6 +115,9 @@ def main():
                 study.fail(f"{path}: {error}")
             found["held"][f"{case}_{label}"] = figures
             print(f"{case:22s} {label:15s}", study.show(figures))
+        base = found["held"][f"{case}_dc"]["gneg_ms"]
+        print(f"{case:22s} G_neg against the DC common mode", " ".join(
+            f"{label}={100 * (found['held'][f'{case}_{label}']['gneg_ms'] / base - 1):+.2f}%" for label in labels))
     study.save("small_signal", found)
 
 

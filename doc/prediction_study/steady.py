@@ -11,8 +11,6 @@ START_NS = 12.0
 END_NS   = 20.0
 FINE     = ".tran 1p 20n 0 1p"
 STEPS    = {"bench": None, "fine": FINE}
-IREFS    = ("200u", "320u")
-SWEEP_AT = (0.15, 0.182, 0.213, 0.229, 0.3, 0.4, 0.47, 0.49, 0.5, 0.6)
 
 SWEEP = """
 XMT  drain gate 0 0 {model}
@@ -109,8 +107,8 @@ def terms(path, cs_f):
 def iref_run(value):
     # the reference current scales the tail, so the swing changes while the devices stay
     path = study.probed("steady", "tt_csens_5.838p", f"steady_tt_csens_5.838p_iref{value}", tran=FINE)
-    deck = study.substitute((path / "run.sp").read_text(), r"^\.param iref=258u$", f".param iref={value}",
-                            ".param iref=258u line")
+    deck = study.substitute((path / "run.sp").read_text(), r"^\.param iref=\S+$", f".param iref={value}",
+                            ".param iref line")
     (path / "run.sp").write_text(deck)
     return path
 
@@ -130,7 +128,7 @@ def main():
     # probed steady runs at both steps, and the tt runs at other reference currents
     runs = [study.probed("steady", case, f"steady_{case}_{step}", tran=tran)
             for case in study.CASES for step, tran in STEPS.items()]
-    runs += [iref_run(value) for value in IREFS]
+    runs += [iref_run(value) for value in study.setting("irefs")]
     study.ngspice_all([(path,) for path in runs], arguments.jobs)
     found = {}
     for case in study.CASES:
@@ -141,8 +139,10 @@ def main():
                                     if key not in ("vtail_dc_v", "vg_dc_v")}), flush=True)
 
     # tail lift per swing, k = (V_tail,osc - V_tail,DC) / (V1 / 2)
-    lifts = {f"{corner}_csens_5.838p iref=258u": f"steady_{corner}_csens_5.838p_fine" for corner in study.CORNERS}
-    lifts.update({f"tt_csens_5.838p iref={value}": f"steady_tt_csens_5.838p_iref{value}" for value in IREFS})
+    nominal = study.parameter("steady", "tt_csens_5.838p", "iref")
+    lifts = {f"{corner}_csens_5.838p iref={nominal}": f"steady_{corner}_csens_5.838p_fine" for corner in study.CORNERS}
+    lifts.update({f"tt_csens_5.838p iref={value}": f"steady_tt_csens_5.838p_iref{value}"
+                  for value in study.setting("irefs")})
     for label, name in lifts.items():
         if name not in found:
             found[name] = terms(study.WORK / "runs" / name, 5.838e-12)
@@ -176,7 +176,7 @@ def main():
                 }
                 sweep[f"{case}_{step}"] = values
                 print(f"mt {case}_{step}", study.show(values, 5))
-        curve = {f"i_at_{v:.3f}_ma": float(np.interp(v, vds, ids)) * 1e3 for v in SWEEP_AT}
+        curve = {f"i_at_{v:.3f}_ma": float(np.interp(v, vds, ids)) * 1e3 for v in study.setting("sweep_at")}
         sweep[f"{corner}_curve"] = dict(curve, gate_v=gates[corner])
         print(f"mt {corner} curve gate={gates[corner]:.6g}", study.show(curve, 5))
     study.save("steady", {"terms": found, "sweep": sweep})

@@ -5,6 +5,7 @@
 import argparse
 import json
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -15,8 +16,6 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-RUNS = ROOT / "build" / "compare" / "sky130" / "runs" / "spec"
-WORK = ROOT / "build" / "prediction_study"
 
 # The tool is imported without writing bytecode, so the source tree stays as checked out.
 sys.dont_write_bytecode = True
@@ -24,6 +23,7 @@ sys.path.insert(0, str(ROOT / "src"))
 
 from howlsize import measure                 # noqa: E402
 from howlsize import tank as tanks           # noqa: E402
+from howlsize.kits import load_kit           # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 SENSORS = ("5.838p", "6.206p")
@@ -45,6 +45,21 @@ SAVED = ("v(tankp) v(tankn) i(vsupply) i(vtp) i(vtn) v(xdut.tail) v(xdut.vg) "
 
 FAILED = re.compile(r"^(error|.*fatal|.*aborted|.*timestep too small)", re.I | re.M)
 
+# ------------------------------------------------------------ kits ------------
+
+# The reference currents, the ripple period, the bracket of the driven common
+# mode and the printed points of the MT sweep are the study's own choices per kit.
+KITS = {
+    "sky130": {"irefs": ("200u", "320u"), "period_ns": 0.23, "vcm_v": (0.9, 1.3),
+               "sweep_at": (0.15, 0.182, 0.213, 0.229, 0.3, 0.4, 0.47, 0.49, 0.5, 0.6)},
+    "sg13g2": {"irefs": ("54u", "87u"), "period_ns": 0.25, "vcm_v": (0.45, 0.85),
+               "sweep_at": (0.1, 0.142, 0.168, 0.182, 0.199, 0.212, 0.242, 0.3, 0.4, 0.5)},
+}
+
+KIT  = "sky130"
+RUNS = ROOT / "build" / "compare" / KIT / "runs" / "spec"
+WORK = ROOT / "build" / "prediction_study" / KIT
+
 
 def fail(message):
     raise SystemExit(f"prediction study: {message}")
@@ -52,11 +67,41 @@ def fail(message):
 
 def options(description):
     parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--kit", choices=sorted(KITS), default="sky130", help="kit of the comparison (default sky130)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (default 2)")
     arguments = parser.parse_args()
     if arguments.jobs < 1:
         fail("--jobs must be at least 1")
+    select(arguments.kit)
     return arguments
+
+
+def select(name):
+    global KIT, RUNS, WORK
+    KIT = name
+    RUNS = ROOT / "build" / "compare" / name / "runs" / "spec"
+    WORK = ROOT / "build" / "prediction_study" / name
+
+
+def setting(name):
+    return KITS[KIT][name]
+
+
+def spiceinit():
+    # the kit's own .spiceinit, if it names one, then one thread per ngspice
+    source = load_kit(KIT).get("models", {}).get("spiceinit_file")
+    lines = []
+    if source:
+        path = Path(os.path.expandvars(source))
+        if "$" in str(path) or not path.is_file():
+            fail(f"the kit's .spiceinit {source} is missing")
+        lines = path.read_text().splitlines()
+    return "\n".join(lines + ["set num_threads=1"]) + "\n"
+
+
+def environment():
+    pdk = load_kit(KIT).get("pdk")
+    return dict(os.environ, PDK=pdk) if pdk else dict(os.environ)
 
 
 def sensor_farad(case):
@@ -68,7 +113,7 @@ def sensor_farad(case):
 def source(bench, case):
     folder = RUNS / bench / case
     if not folder.is_dir():
-        fail(f"no run folder {folder}, so `make compare-sim KIT=sky130` must run first")
+        fail(f"no run folder {folder}, so `make compare-sim KIT={KIT}` must run first")
     return folder
 
 
@@ -105,6 +150,21 @@ def header(bench, case):
     if ".include cells.spice" not in text:
         fail(f"{bench}/{case}: no .include cells.spice in run.sp")
     return text.split(".include cells.spice")[0]
+
+
+def parameter(bench, case, name):
+    # the one value a deck gives a parameter
+    values = set(re.findall(rf"^\.param {name}=(\S+)$", read(source(bench, case) / "run.sp"), flags=re.M))
+    if len(values) != 1:
+        fail(f"{bench}/{case}: {len(values)} values of {name} in run.sp, 1 expected")
+    return values.pop()
+
+
+def step(bench, case):
+    match = re.search(r"^\.tran (\S+) ", read(source(bench, case) / "run.sp"), flags=re.M)
+    if not match:
+        fail(f"{bench}/{case}: no .tran line in run.sp")
+    return match.group(1)
 
 
 def device(bench, case, name):
@@ -148,7 +208,7 @@ def folder(name):
     if path.exists():
         shutil.rmtree(path)
     path.mkdir(parents=True)
-    (path / ".spiceinit").write_text("set num_threads=1\n")
+    (path / ".spiceinit").write_text(spiceinit())
     return path
 
 
@@ -164,7 +224,8 @@ def probed(bench, case, name, **edits):
 
 def ngspice(path, outputs=("probe.dat",)):
     with open(path / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, stdout=log, stderr=subprocess.STDOUT,
+                              env=environment())
     if done.returncode != 0 or FAILED.search((path / "run.log").read_text()):
         fail(f"ngspice failed in {path}, see run.log")
     for output in outputs:

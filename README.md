@@ -93,22 +93,23 @@ SG13G2: runs at the crossings*.
 
 ## 6. Comparison with ngspice
 
-`make compare-sim KIT=sky130` runs the smallsignal, steady, startup and opinfo
-benches on the schematic at tt, ss_hot and ff_cold at both sensor ends, through
-`signoff sim`, and keeps every printed figure in `build/compare/sky130/` with a
-hash of the design file, the cell netlist and the decks. `make compare KIT=sky130`
-sets the predictions of gm, G_neg, the margin, f0, the amplitude, the current,
-tau and t90 beside those figures, and the extracted view's predictions beside the
-sign-off run's extracted figures and mismatch samples. A prediction more than 20%
+`make compare-sim KIT=sky130` (or `KIT=sg13g2`) runs the smallsignal, steady,
+startup and opinfo benches on the schematic at tt, ss_hot and ff_cold at both
+sensor ends, through `signoff sim`, and keeps every printed figure in
+`build/compare/KIT/` with a hash of the design file, the cell netlist and the
+decks. It runs before each kit's sign-off. `make compare KIT=...` sets the
+predictions of gm, G_neg, the margin, f0, the amplitude, the current, tau and t90
+beside those figures, and the extracted view's predictions beside the sign-off
+run's extracted figures and mismatch samples. A prediction more than 20%
 off is a miss, and every miss must stand in `signoff/pending` as a
 `howlsize:predict:KIT/FIGURE/CORNER` row, so the command fails when the misses
 differ from the listed ones in either direction, when the figures come from
 another build, and when ngspice's own gm, gds and Re Y_tank, put through the
 tool's margin formula, miss the bench's margin at tt by more than 5%.
 `make compare-corners` judges the three corners alone from
-`build/compare/KIT/`, and is the command of the planted tank-loss fault. The
-table, the misses and their causes are set out in the note *Predictions of
-howlsize against ngspice on SKY130*.
+`build/compare/KIT/`, and is the command of the planted tank-loss fault. Both
+kits' tables, their misses and the causes are set out in the note *Predictions
+of howlsize against ngspice*.
 
 ## 7. Layout and own layout checks
 
@@ -147,11 +148,9 @@ Two commands build and test the project from a clean clone.
     make test      # builds both kits' gm/ID tables, prints the SKY130 tank and
                    # predictions, sizes the SKY130 core, checks its layout,
                    # runs the comparison's schematic benches, signs the core
-                   # off with its planted faults, holds the
-                   # predictions against ngspice, then prints the SG13G2
-                   # predictions, sizes the SG13G2 core, draws and checks its
-                   # layout and signs it off, prints the open items and runs
-                   # pytest
+                   # off with its planted faults and holds the predictions
+                   # against ngspice, then does the same for SG13G2 from its
+                   # predictions on, prints the open items and runs pytest
 
 Both make their own Python venv in `.venv` with numpy, scipy, jinja2, matplotlib,
 klayout and pytest from PyPI. Every package named in the specification is served
@@ -174,8 +173,10 @@ every row of the specification over corners and mismatch. Its last line is the
 verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is listed in `signoff/pending`, which is the one list of what
 is still unmet. `signoff run signoff/lcosc_sg13g2.toml` judges the SG13G2 core
-the same way, on its layout drawn from the kit's PCells; no SG13G2 fault is
-entered yet.
+the same way, on its layout drawn from the kit's PCells. Each configuration
+plants the same six faults in a copy of the project (the two tail faults, the
+tank-loss fault, an open gate, a spacing cut and the guard ring left out), each
+patch kept in `tests/faults/`, and the run fails unless every one is caught.
 
 ## 10. Layout of the repository
 

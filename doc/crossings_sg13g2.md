@@ -91,9 +91,9 @@ prediction over the ngspice figure, less one.
 | MT spare (mV) | ff_hot | 60 | | 60 | -0.1% |
 
 The DC point holds to the millivolt, and the margin and f0 within 1.6%. The
-amplitude and the current are predicted low, in the same direction as on SKY130,
-whose causes are measured in the note *Predictions of howlsize against ngspice on
-SKY130*, section 3. Those causes were not measured on SG13G2.
+amplitude and the current are predicted low, in the same direction as on SKY130.
+The note *Predictions of howlsize against ngspice* measures the causes on both
+kits, on SG13G2 in section 5.
 
 The t90 agreement is not a test of the equations. Their t90 is the bias delay
 (5.8 ns at ss_cold, 3.1 ns at ff_hot) plus the growth from their own start level

@@ -209,8 +209,8 @@ negative conductance 13% above the extracted 7.68 mS. The amplitude is 4% to 18%
 high, the current 8% to 12% low, because the tail carries more in oscillation
 than at its DC point, and t90 is up to 35% short where the margin is
 overestimated. Each figure of the sized core is now held to ngspice within 20% by
-the comparison, set out in the note *Predictions of howlsize against ngspice on
-SKY130*.
+the comparison, set out in the note *Predictions of howlsize against
+ngspice*.
 
 Since then the extracted view holds the 0.30 pF (section 3), and the amplitude
 and current read the tail current in oscillation. For the first core at tt, with

@@ -51,14 +51,13 @@ draws taps and diffusion on one layer, Activ, so the check cuts the tap layer at
 the gates as it cuts the diffusion; without that cut every net of the cell ran
 together through the channels, and all rings, owners and dummies failed on the
 first run. Its figures are in the note *lcosc_core on SG13G2: layout and
-sign-off*, section 1. No SG13G2 layout fault is entered yet, and the damage draw
-(section 3) has been run on SKY130 only.
+sign-off*, section 1. The damage draw (section 3) has been run on SKY130 only.
 
 ## 2. Faults
 
 Three planted faults patch the layout generator in a copy of the project, which
-sign-off rebuilds with `make layout KIT=sky130`. Each patch's first lines say it
-is a deliberate test bug.
+sign-off rebuilds with `make layout KIT=sky130` (or `KIT=sg13g2`). Each patch's
+first lines say it is a deliberate test bug. The SKY130 faults are listed below.
 
 | fault | patch | caught by |
 |---|---|---|
@@ -67,10 +66,30 @@ is a deliberate test bug.
 | guard_ring_removed | the p+ ring round the NMOS rows is left out, all but its met1 bars | `make check-layout KIT=sky130`, which prints "no closed loop of p+ tap" |
 
 A first spacing cut in the middle channel walled in the router's vg pin, so the
-build failed before any check could judge it; a crash is no catch, so the cut was
+build failed before any check could judge it. A crash is no catch, so the cut was
 moved to the two tank tracks. `make signoff KIT=sky130` on two cores caught all
 six faults of the SKY130 configuration (the two tail faults, the tank-loss fault
 and the three above) and ended SIGNOFF PASS, with the fault stage at 59 s.
+
+The SG13G2 configuration plants the same three kinds of damage in the kit's
+drawing, as listed below. The open gate is the same patch, since the floorplan is
+shared, and it opens two fingers of MN1 on SG13G2 too. The spacing cut is placed on
+the same two tank tracks at 0.2 um, below the kit's Metal2 space of 0.21 um (M2.b)
+and the 0.24 um that M2.e asks beside a line wider than 0.39 um. The clean cell's
+least Metal2 space is the track space of 0.30 um, between those 2 um tracks.
+
+| fault | patch | caught by |
+|---|---|---|
+| gate_open | `gate_open.patch`, as on SKY130 | sign-off's lvs (8 sg13_lv_nmos in the layout against 7 merged in the schematic, and an unmatched gate net) |
+| spacing_cut | `sg13g2_spacing_cut.patch`, the tank tracks of the nmos_high channel 0.2 um apart | sign-off's drc (M2.b at 27.907, 28 um) |
+| guard_ring_removed | `sg13g2_guard_ring_removed.patch`, the p+ ring round the NMOS rows left out, all but its Metal1 bars | `make check-layout KIT=sg13g2`, which prints "no closed loop of p+ tap" |
+
+The kit's deck reported M2.b alone for the 0.2 um cut, although the two tracks run
+side by side for 21.6 um. Its M2.e check separates Metal2 from its own wide part
+under KLayout's default shielding, and the shared edges hide the neighbour. The
+same separation run without shielding finds the pair at 0.2 um. The miss is listed
+as `howlsize:finds:sg13g2/M2.e`. The figures of both kits' faults come from the
+run named in the note *Predictions of howlsize against ngspice*, section 9.
 
 ## 3. Damage draw
 

@@ -184,7 +184,7 @@ binds, 10% above its limit at ss_hot. The equations' extracted view puts the
 margin 0% to 11% above the extracted cell's (the most at ss_hot), the amplitude
 -5% to +6% off, and the current -4% to +2% off. Its t90 holds the bias delay, which the runs fold into their start
 level, so its agreement is not judged (the note *Predictions of howlsize against
-ngspice on SKY130*, section 1).
+ngspice*, section 1).
 
 The extracted f0 of the smallsignal runs is 3.976 GHz at tt, 3.872 at ss_hot,
 4.085 at ff_cold, 3.977 at sf and 3.975 at fs (Cs = 5.838 pF; about 12 MHz lower at
@@ -208,7 +208,10 @@ runs at the crossings*, section 4) and meet every row they measure.
 
 ## 5. What stays open
 
-The SG13G2 faults, the own rules script of the specification and the comparison
-of predictions against ngspice on SG13G2 are not built; their rows stay on the
-pending list. So do the band at the MIM corner and the kit's missing GatPoly
-resistance (section 3). The design margins are still SKY130's.
+The own rules script of the specification is not built on SG13G2, and its row
+stays on the pending list. So do the band at the MIM corner and the kit's missing
+GatPoly resistance (section 3). The six faults of the SG13G2 sign-off are set out
+in the note *Layout checks of lcosc_core*, section 2, and the comparison of
+predictions against ngspice in the note *Predictions of howlsize against
+ngspice*, whose SG13G2 misses stand as listed rows. The design margins are still
+SKY130's.

@@ -242,3 +242,33 @@ included (696 passed, and 3 expected failures of the two listed misses
 `howlsize:tests:core/leakage_against_standby` and
 `howlsize:tests:size/band_at_the_mim_corner`), took 13 min 23 s and 23.2
 processor-minutes (1,336 s user, 57 s system).
+
+## 8. Faults and the comparison on both kits
+
+Both configurations now carry the same six faults, and `make test` runs the
+comparison on SG13G2 as well, its schematic benches before sign-off and the
+judge after it. Each kit was timed on two cores of the 8-core machine
+(`taskset -c 0,1` for SKY130 and `taskset -c 2,3` for SG13G2, the two kits side
+by side) with `make signoff KIT=... JOBS=2` and with `signoff run
+signoff/lcosc_KIT.toml --only lock,rebuilt,drc,lvs,pex,spec`, which leaves the
+faults out. The fault stage's processor time is the difference of the two runs.
+The figures are listed below.
+
+| figure | SKY130 | SG13G2 | budget |
+|---|---|---|---|
+| sign-off, whole run | 519 s wall, 1,019 s processor time | 297 s wall, 571 s processor time | |
+| sign-off without the faults | 420 s wall, 827 s processor time | 255 s wall, 499 s processor time | |
+| fault stage, wall | 78 s | 56 s | |
+| fault stage, processor time | at most 156 s (2.6 min) | 72 s (1.2 min) | 5 min |
+| compare-sim, 21 runs | 8.7 s wall, 14.7 s processor time | 14.0 s wall, 24.8 s processor time | 2 min |
+| compare | 1.1 s wall, 1.3 s processor time | 1.3 s wall, 1.5 s processor time | 1 min |
+
+On SKY130 the difference of the two runs, 192 s, is more than two cores can give
+in the stage's 78 s, so it holds the spread of the spec stage between the runs
+(440 s wall in the whole run). Its bound is therefore given as two cores times the
+stage's wall time. The SG13G2 difference lies under its bound of 112 s. Each
+fault's copy rebuilds what its patch touches, so the layout faults redraw the
+cell (about 4 s each) before their DRC or LVS run, and each tail fault runs
+only the row it names. A `signoff run --only faults` runs the clean spec stage as
+well and kept about one core busy (611 s of processor time in 594 s wall on
+SG13G2), so it is not a measure of the stage.

@@ -155,9 +155,9 @@ build/signoff/lcosc_sg13g2/spec/values.csv`.
 | fs | 6.206 | 3.48 | 3.42 | 8.1 | 6.6 | 0.742 | 0.853 | 1.41 | 1.51 |
 
 The margin is predicted within -2% to +5.3% and the current 3% to 9% low. The
-amplitude is predicted 12% to 13% low, in the same sense as on SKY130, whose
-causes the note *Predictions of howlsize against ngspice on SKY130* measures in
-section 3; they were not measured on SG13G2. The equations' own t90 holds the
+amplitude is predicted 12% to 13% low, in the same sense as on SKY130. The note
+*Predictions of howlsize against ngspice* measures the causes on both kits, on
+SG13G2 in section 5. The equations' own t90 holds the
 bias delay, which the runs fold into their start level, so its agreement is not
 judged (the same note, section 1). The schematic f0 is 4.27 to 4.48 GHz in the
 smallsignal runs against 4.39 to 4.43 GHz predicted; the extracted view, with the
@@ -191,9 +191,9 @@ within 10 mV. Its figures are listed below.
 
 ## 5. What stays open
 
-The rows are signed off only on the extracted layout, which SG13G2 does not have
-yet, so each row stands on the pending list with the drawn checks of the layout,
-the SG13G2 faults and the comparison of predictions against ngspice on this kit.
-The port capacitance and the gate resistance of the extracted view are SKY130's
-estimate and zero until an SG13G2 layout is extracted; the design margins were
-set on SKY130 as well.
+This note sized the core before SG13G2 had a layout. The layout, its sign-off and
+the re-sizing with the extracted port capacitance and gate resistance are set out
+in the note *lcosc_core on SG13G2: layout and sign-off*. The SG13G2 faults and
+the comparison of predictions against ngspice now run in every sign-off and in
+CI (the note *Predictions of howlsize against ngspice*). The design margins are
+still SKY130's.

@@ -193,5 +193,5 @@ runs at the crossings*. Every crossing meets every row: the least margin is 2.03
   supply current, which the current's design margin covers.
 - The residual in the margin, 10% to 18% after the gate resistance and the port
   capacitance, lies in the extracted G_neg, which the runs lower by about 20%
-  against the view's 10%. The note *Predictions of howlsize against ngspice on
-  SKY130* holds each figure to ngspice and gives the misses with their causes.
+  against the view's 10%. The note *Predictions of howlsize against ngspice*
+  holds each figure to ngspice and gives the misses with their causes.
