@@ -50,7 +50,7 @@ figures whose hash differs from the current build.
 
 The table below is written by `howlsize compare --kit sky130` into
 `build/compare/sky130/compare.md`. It comes from `make signoff KIT=sky130`
-followed by `make compare KIT=sky130` on the build of commit COMMIT. Against the
+followed by `make compare KIT=sky130` on the build of commit 460e820. Against the
 run of commit cddd3ae, which an earlier issue of this note showed, the schematic
 columns are the same and the extracted ones differ by 0.4% at most. Each row is
 the worse of the two sensor ends, and 'lost' is the change from the schematic figure to the
@@ -221,7 +221,7 @@ under 10 ns against the 100 ns limit.
 
 The table below is written by `howlsize compare --kit sg13g2` into
 `build/compare/sg13g2/compare.md`. It comes from `make signoff KIT=sg13g2`
-followed by `make compare KIT=sg13g2` on the build of commit COMMIT. The columns
+followed by `make compare KIT=sg13g2` on the build of commit 460e820. The columns
 are those of section 2. A second run of the same build on two cores gave the same
 table but for the last digit of three extracted figures (G_neg 8.007 mS at
 ff_cold, the predicted t90 5.763 ns at ff_cold and the tau error -25.9% at
@@ -472,10 +472,10 @@ between 1.9 and 2.1.
 
 | run | what it gives |
 |---|---|
-| `make signoff KIT=sky130` (compare-sim, then sign-off with its six faults), commit cddd3ae | the SKY130 schematic figures, extracted figures and samples |
+| `make signoff KIT=sky130` and `make compare KIT=sky130` on the build of commit cddd3ae, and `howlsize compare --kit sky130 --corners-only` on a patched copy of it | the SKY130 fault figures of section 8 |
+| `make signoff KIT=sky130` (compare-sim, then sign-off with its six faults), commit 460e820 | the SKY130 schematic figures, extracted figures and samples |
 | `make compare KIT=sky130` on that build | the SKY130 tables of sections 2, 7 and 8 |
-| `make signoff KIT=sky130` and `make compare KIT=sky130` on the build of commit COMMIT | the same SKY130 comparison, line for line |
-| `make signoff KIT=sg13g2` (compare-sim, then sign-off with its six faults), commit COMMIT | the SG13G2 schematic figures, extracted figures and samples, SIGNOFF PASS with six of six faults |
+| `make signoff KIT=sg13g2` (compare-sim, then sign-off with its six faults), commit 460e820 | the SG13G2 schematic figures, extracted figures and samples, SIGNOFF PASS with six of six faults |
 | `make compare KIT=sg13g2` on that build | the SG13G2 tables of sections 4, 7 and 8 |
 | `howlsize compare --kit sg13g2 --corners-only` on a copy of that build with `tank_loss_factor.patch` applied | the SG13G2 fault figures of section 8 |
 | `tests/test_compare_runs.py` | two SKY130 kick draws (seeds 4150 and 4151, start levels 0.035 and 0.017 mV) judged alike, t90 errors -44.2% and -43.0% |

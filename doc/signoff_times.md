@@ -247,9 +247,9 @@ processor-minutes (1,336 s user, 57 s system).
 
 Both configurations now carry the same six faults, and `make test` runs the
 comparison on SG13G2 as well, its schematic benches before sign-off and the
-judge after it. Each kit was timed on two cores of the 8-core machine
-(`taskset -c 0,1` for SKY130 and `taskset -c 2,3` for SG13G2, the two kits side
-by side) with `make signoff KIT=... JOBS=2` and with `signoff run
+judge after it. Each kit was timed on the tree of commit 460e820, on two cores of
+the 8-core machine (`taskset -c 0,1` for SKY130 and `taskset -c 2,3` for SG13G2,
+the two kits side by side) with `make signoff KIT=... JOBS=2` and with `signoff run
 signoff/lcosc_KIT.toml --only lock,rebuilt,drc,lvs,pex,spec`, which leaves the
 faults out. The fault stage's processor time is the difference of the two runs.
 The figures are listed below.
