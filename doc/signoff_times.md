@@ -272,3 +272,12 @@ cell (about 4 s each) before their DRC or LVS run, and each tail fault runs
 only the row it names. A `signoff run --only faults` runs the clean spec stage as
 well and kept about one core busy (611 s of processor time in 594 s wall on
 SG13G2), so it is not a measure of the stage.
+
+The clean-clone CI of commit aba6b95 on two cores (`taskset -c 0,1`, an empty
+HOME) took 19 min 3 s and 33.6 processor-minutes (1,937 s user, 78 s system).
+The SKY130 sign-off passed in 503 s wall and 16.5 processor-minutes (954 s user,
+34 s system; spec 430 s, faults 73 s), the SG13G2 sign-off in 295 s wall and 9.5
+processor-minutes (548 s user, 22 s system; spec 243 s, faults 51 s), both with
+six of six faults caught. compare-sim took 15.9 s of processor time on SKY130 and
+19.7 s on SG13G2, and each comparison about 1 s. pytest's 747 tests gave 744
+passed and 3 expected failures of the listed misses.
