@@ -17,7 +17,7 @@ TABLES  := build/gmid/$(KIT)/physics.json
 SIZED   := $(BUILD)/design/lcosc_$(KIT).toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: venv gmid size design predict tank netlist layout check-layout compare-sim compare compare-corners signoff demo \
+.PHONY: venv gmid size design predict tank netlist layout check-layout check-rules compare-sim compare compare-corners signoff demo \
         test pytest clean
 
 # ---------------------------------------------------------------- venv -------
@@ -63,6 +63,10 @@ layout: venv
 check-layout: venv
 	$(TOOL) check-layout --kit $(KIT)
 
+# the own LU.b and wide-metal spaces, which the kit file states for SG13G2 alone
+check-rules: venv
+	@bash -c 'TIMEFORMAT="check-rules $(KIT) time: %R s wall, %U s user, %S s system"; time $(TOOL) check-rules --kit $(KIT)'
+
 # ---------------------------------------------------------- comparison -----
 # the schematic runs are made before sign-off, so its fault copies hold them
 compare-sim: netlist
@@ -76,9 +80,10 @@ compare: venv $(TABLES)
 compare-corners: venv $(TABLES)
 	$(TOOL) compare --kit $(KIT) --corners-only
 
-# what sign-off judges: the layout, checked by the own layout check first, and
-# the comparison's schematic runs, which its tank-loss fault reads
-SIGNOFF_NEEDS := size netlist layout check-layout compare-sim
+# what sign-off judges: the layout, checked by the own layout check first (and on
+# SG13G2 by the own rules), and the comparison's schematic runs, which its
+# tank-loss fault reads
+SIGNOFF_NEEDS := size netlist layout check-layout $(if $(filter sg13g2,$(KIT)),check-rules) compare-sim
 
 # bash's time counts every ngspice, Magic and KLayout run that sign-off waits for
 signoff: $(SIGNOFF_NEEDS)

@@ -366,4 +366,28 @@ names the open item in ``signoff/pending`` that holds it.
        coincide within 0.1 nm.
      - The centroid items of ``make check-layout KIT=sky130`` in CI, before
        sign-off (the note *Layout checks of lcosc_core*).
-
+   * - 31
+     - The kit's KLayout deck passes an N+ area partly beyond 20 um from a
+       substrate tie (its LU.b drops whole shapes that touch the tie's halo,
+       and its octagon halo reaches 21.6 um at a tie's corners), and a space
+       between two wide Metal2 lines, so a cell clean in sign-off's DRC may
+       break LU.b or Mn.e.
+     - high
+     - The project's own script measures LU.b at every point of the N+ area
+       and the wide-metal spaces edge by edge without shielding, on the built
+       SG13G2 cell before sign-off. Both kit deck misses are listed finds.
+     - ``make check-rules KIT=sg13g2`` in CI and ``tests/test_check_rules.py``
+       (the note *Layout checks of lcosc_core*, section 4).
+   * - 32
+     - The own layout check passed nwell pulled back over half the n+ ring's
+       tap, nwell notched under a PMOS row, and every single ring cut removed
+       along a side, on both kits.
+     - medium
+     - An item holds nwell's enclosure of the n+ ring's tap to the kit's rule
+       (difftap.10, NW.e), every PMOS gate must lie wholly in nwell and every
+       NMOS gate wholly outside it, and a ring's cuts are judged along each
+       side against one pitch and at each corner against a bound from the
+       drawing. The damage draws of both kits now catch every such damage.
+     - ``tests/test_layoutcheck.py`` with the damaged cases and their clean
+       twins on both kits, ``make check-layout`` of both kits in CI, and the
+       damage draws in the note *Layout checks of lcosc_core*, section 3.

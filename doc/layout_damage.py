@@ -19,9 +19,11 @@ from howlsize.kits import KitError, load_kit
 
 ROOT = Path(__file__).resolve().parents[1]
 
-KINDS = ("ring piece", "finger moved", "dummy deleted", "ring contact")
+KINDS = ("ring piece", "finger moved", "dummy deleted", "ring contact", "well pulled back", "well notched")
 BASE_LAYERS = ("nwell", "diff", "tap", "poly")
 PIECE_UM = (0.2, 2.0)
+# how far beyond the n+ ring's tap a pull-back takes the NWell away
+WELL_REACH_UM = 2.0
 
 
 class DamageError(Exception):
@@ -101,7 +103,8 @@ class Scene:
         except KitError as error:
             raise DamageError(str(error)) from None
         self.ring_layers = ("tap",) + tuple(checked["ring_metals"])
-        self.ring_cuts = tuple(cut for cut, _ in checked["ring_cuts"])
+        self.ring_cuts = tuple(entry["cut"] for entry in checked["ring_cuts"])
+        self.well_rule = checked["well"]
         names = BASE_LAYERS + self.ring_layers[1:] + self.ring_cuts
         self.layers = {name: layout.layer(*kit["layers"][name]) for name in dict.fromkeys(names)}
         regions = {name: db.Region(top.begin_shapes_rec(index)).merged() for name, index in self.layers.items()}
@@ -134,7 +137,7 @@ class Scene:
         rows = layoutcheck.gate_rows(layoutcheck.gates_in(regions))
         if len(rows) != len(record["order"]):
             raise DamageError(f"the GDS holds {len(rows)} rows of gates, the record {len(record['order'])}")
-        self.fingers, self.dummies = [], []
+        self.fingers, self.dummies, self.pmos = [], [], []
         for row, name in zip(rows, record["order"]):
             listed = record["rows"][name]["fingers"]
             if len(row["gates"]) != len(listed):
@@ -145,6 +148,8 @@ class Scene:
                 self.fingers.append(finger)
                 if owner == record["dummy"]:
                     self.dummies.append(finger)
+                if record["rows"][name]["kind"] == "pmos":
+                    self.pmos.append(finger)
         if not self.dummies:
             raise DamageError(f"the record names no finger {record['dummy']!r}")
 
@@ -272,8 +277,66 @@ def ring_contact(rng, scene):
     return Damage("ring contact", where, edit)
 
 
+def well_pulled_back(rng, scene):
+    if "n" not in scene.rings:
+        raise DamageError("no n+ ring to pull the NWell back from")
+    outer, inner = scene.rings["n"]["bands"]["tap"]
+    side = ("bottom", "right", "top", "left")[rng.integers(4)]
+    grid = scene.grid
+    width = {"bottom": inner.bottom - outer.bottom, "right": outer.right - inner.right,
+             "top": outer.top - inner.top, "left": inner.left - outer.left}[side]
+    # the new well edge lies from the middle of the tap up to one grid step short of the rule
+    lowest, highest = -(width // 2) // grid, int(round(scene.well_rule / scene.dbu)) // grid - 1
+    enclosure = grid * int(rng.integers(lowest, highest + 1))
+    length = grid * int(round(rng.uniform(*PIECE_UM) / (grid * scene.dbu)))
+    reach = int(round(WELL_REACH_UM / scene.dbu))
+    if side in ("bottom", "top"):
+        low = outer.left + grid * int(rng.integers((outer.width() - length) // grid + 1))
+        high = low + length
+        box = (db.Box(low, outer.bottom - reach, high, outer.bottom - enclosure) if side == "bottom" else
+               db.Box(low, outer.top + enclosure, high, outer.top + reach))
+        axis = "x"
+    else:
+        low = outer.bottom + grid * int(rng.integers((outer.height() - length) // grid + 1))
+        high = low + length
+        box = (db.Box(outer.right + enclosure, low, outer.right + reach, high) if side == "right" else
+               db.Box(outer.left - reach, low, outer.left - enclosure, high))
+        axis = "y"
+    where = (f"ring n {side}, NWell edge {um(enclosure, scene.dbu)} um from the tap over {axis} "
+             f"{um(low, scene.dbu)}..{um(high, scene.dbu)}")
+    index = scene.layers["nwell"]
+
+    def edit(top):
+        if not cut_away(top, index, db.Region(box)):
+            raise DamageError(f"no NWell shape under the pull-back at {box}")
+
+    return Damage("well pulled back", where, edit)
+
+
+def well_notched(rng, scene):
+    if not scene.pmos:
+        raise DamageError("no PMOS finger to notch the NWell under")
+    finger = scene.pmos[rng.integers(len(scene.pmos))]
+    gate = finger["gate"].bbox()
+    grid = scene.grid
+    length = grid * int(round(rng.uniform(*PIECE_UM) / (grid * scene.dbu)))
+    # the notch reaches into the gate's span, from below the row up to the gate's middle
+    left = gate.left - length + grid + grid * int(rng.integers((gate.width() + length - 2 * grid) // grid + 1))
+    middle = gate.bottom + grid * ((gate.height() // 2) // grid)
+    box = db.Box(left, gate.bottom - int(round(0.5 / scene.dbu)), left + length, middle)
+    where = (f"row {finger['row']} finger {finger['index'] + 1} of {finger['count']} ({finger['owner']}), "
+             f"NWell off below y {um(middle, scene.dbu)} over x {um(left, scene.dbu)}..{um(left + length, scene.dbu)}")
+    index = scene.layers["nwell"]
+
+    def edit(top):
+        if not cut_away(top, index, db.Region(box)):
+            raise DamageError(f"no NWell shape under the notch at {box}")
+
+    return Damage("well notched", where, edit)
+
+
 DRAWS = {"ring piece": ring_piece, "finger moved": finger_moved, "dummy deleted": dummy_deleted,
-         "ring contact": ring_contact}
+         "ring contact": ring_contact, "well pulled back": well_pulled_back, "well notched": well_notched}
 
 
 # -------------------------------------------------------------------- check -----
@@ -333,23 +396,23 @@ def run(options):
             if not options.out:
                 copy.unlink()
             outcome.append((number, damage, verdict))
-            print(f"{number:5d}  {damage.kind:<14}{damage.where:<{width}}  {verdict:<9}{words}".rstrip())
+            print(f"{number:5d}  {damage.kind:<17}{damage.where:<{width}}  {verdict:<9}{words}".rstrip())
 
     # counts per kind
     print()
-    print(f"{'kind':<16}{'drawn':>6}{'caught':>8}{'survived':>10}{'crashed':>9}")
+    print(f"{'kind':<18}{'drawn':>6}{'caught':>8}{'survived':>10}{'crashed':>9}")
     tally = Counter((damage.kind, verdict) for _, damage, verdict in outcome)
     for kind in KINDS + ("all",):
         kinds = KINDS if kind == "all" else (kind,)
         counts = [sum(tally[(name, verdict)] for name in kinds) for verdict in ("caught", "survived", "crashed")]
-        print(f"{kind:<16}{sum(counts):>6}{counts[0]:>8}{counts[1]:>10}{counts[2]:>9}")
+        print(f"{kind:<18}{sum(counts):>6}{counts[0]:>8}{counts[1]:>10}{counts[2]:>9}")
 
     # survivors
     survivors = [(number, damage) for number, damage, verdict in outcome if verdict == "survived"]
     print()
     print(f"{len(survivors)} of {len(outcome)} damages survived" + (":" if survivors else ""))
     for number, damage in survivors:
-        print(f"{number:5d}  {damage.kind:<14}{damage.where}")
+        print(f"{number:5d}  {damage.kind:<17}{damage.where}")
     if crashes:
         raise DamageError(f"the check crashed on {crashes} of {len(outcome)} damaged copies")
     return 0

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_layoutcheck.py : own layout check on small SKY130 cells
+# test_layoutcheck.py : own layout check on small SKY130 and SG13G2 cells
 # ------------------------------------------------------------------------------
 
 import os
@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from howlsize import cli, layoutcheck
-from howlsize.kits import load_kit
+from howlsize.kits import KitError, load_kit
 from howlsize.layoutcheck import LayoutCheckError
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
@@ -24,6 +24,9 @@ ROOT = Path(__file__).resolve().parents[1]
 @pytest.fixture(scope="module")
 def kit():
     return load_kit("sky130")
+
+
+KITS = ("sky130", "sg13g2")
 
 
 def run(case, kit):
@@ -57,9 +60,9 @@ def offsets(case, kit):
 def test_regular_row_passes_every_item(tmp_path, kit):
     report = run(nmos_row(tmp_path), kit)
     assert report.passed, "\n".join(report.lines())
-    assert [item.rule for item in report.items] == ["rows", "ring", "contacts", "contacts", "centroid", "owners",
-                                                    "dummy", "dummy"]
-    assert report.lines()[-1] == "LAYOUT CHECK PASS: 8 of 8 items passed"
+    assert [item.rule for item in report.items] == ["rows", "ring", "contacts", "contacts", "contacts", "contacts",
+                                                    "centroid", "owners", "dummy", "dummy"]
+    assert report.lines()[-1] == "LAYOUT CHECK PASS: 10 of 10 items passed"
 
 
 def test_pmos_row_in_its_n_ring_passes(tmp_path, kit):
@@ -108,19 +111,256 @@ def test_ring_met1_off_its_net_fails(tmp_path, kit, label, words):
     assert not any(item.rule == "contacts" for item in report.items)
 
 
-@pytest.mark.parametrize("cut, joins", (("licon", "tap to li"), ("mcon", "li to met1")))
-@pytest.mark.parametrize("gap, passed", ((0.755, False), (0.745, True)))
-def test_uncontacted_stretch_against_the_kit_limit(tmp_path, kit, cut, joins, gap, passed):
-    assert kit["layoutcheck"]["ring_contact_gap_um"] == 0.75
-    report = run(nmos_row(tmp_path, **{f"{cut}_gap_um": gap}), kit)
-    items = {item.text.split()[4]: item for item in found(report, "contacts", "p")}
-    assert set(items) == {"licon", "mcon"}
-    item = items[cut]
+def contacts(report, ring="p"):
+    """The contact items of a ring by (cut, where), where is "side" or "corner"."""
+    items = {}
+    for item in found(report, "contacts", ring):
+        words = item.text.split()
+        items[(words[4], "side" if "along a side" in item.text else "corner")] = item
+    return items
+
+
+# kit, cut, what it joins, pitch of [rules], corner bound of [layoutcheck]
+RING_CUTS = (("sky130", "licon", "tap to li", 0.34, 0.63), ("sky130", "mcon", "li to met1", 0.36, 0.67),
+             ("sg13g2", "licon", "tap to met1", 0.34, 0.52))
+
+
+@pytest.mark.parametrize("kit_name, cut, joins, pitch, corner", RING_CUTS, ids=[f"{k}-{c}" for k, c, *_ in RING_CUTS])
+def test_ring_cut_bounds_come_from_the_kit(kit_name, cut, joins, pitch, corner):
+    kit = load_kit(kit_name)
+    rules = kit["rules"]
+    assert rules[f"{cut}_size"] + rules[f"{cut}_space"] == pytest.approx(pitch, abs=1e-9)
+    entry = next(entry for entry in layoutcheck.settings(kit)["ring_cuts"] if entry["cut"] == cut)
+    assert entry == {"cut": cut, "joins": joins, "pitch": pitch, "corner": corner}
+
+
+@pytest.mark.parametrize("kit_name, cut, joins, pitch, corner", RING_CUTS, ids=[f"{k}-{c}" for k, c, *_ in RING_CUTS])
+@pytest.mark.parametrize("step, passed", ((0.005, False), (-0.005, True)), ids=("past", "inside"))
+def test_stretch_along_a_side_against_one_pitch(tmp_path, kit_name, cut, joins, pitch, corner, step, passed):
+    gap = round(pitch + step, 3)
+    report = run(nmos_row(tmp_path, kit=kit_name, cut_gaps={cut: gap}), load_kit(kit_name))
+    items = contacts(report)
+    item = items[(cut, "side")]
     assert item.passed is passed
     assert item.figure == pytest.approx(gap, abs=1e-9)
-    assert item.text == f"longest stretch without a {cut} ({joins}) {gap:.3f} um (at most 0.75 um)"
-    other = items["mcon" if cut == "licon" else "licon"]
-    assert other.passed and other.figure < 0.6
+    assert item.text.startswith(f"longest stretch without a {cut} ({joins}) along a side {gap:.3f} um at (")
+    assert item.text.endswith(f"(at most {pitch:g} um)")
+    assert all(other.passed for key, other in items.items() if key != (cut, "side"))
+
+
+@pytest.mark.parametrize("kit_name, cut, joins, pitch, corner", RING_CUTS, ids=[f"{k}-{c}" for k, c, *_ in RING_CUTS])
+@pytest.mark.parametrize("step, passed", ((0.005, False), (-0.005, True)), ids=("past", "inside"))
+def test_stretch_round_a_corner_against_the_kit_bound(tmp_path, kit_name, cut, joins, pitch, corner, step, passed):
+    gap = round(corner + step, 3)
+    report = run(nmos_row(tmp_path, kit=kit_name, corner_gaps={cut: gap}), load_kit(kit_name))
+    items = contacts(report)
+    item = items[(cut, "corner")]
+    assert item.passed is passed
+    assert item.figure == pytest.approx(gap, abs=1e-9)
+    assert item.text.endswith(f"(at most {corner:g} um)")
+    assert all(other.passed for key, other in items.items() if key != (cut, "corner"))
+
+
+# ------------------------------------------------------------------------------
+# rings drawn by the layout generator
+# ------------------------------------------------------------------------------
+def generator_ring(kit_name, width, height):
+    """The generator's own n ring of the given outer size, as its tap loop and its cut regions."""
+    import klayout.db as db
+    from howlsize.layout import primitives, sg13g2_primitives
+    from howlsize.layout.geometry import Sheet
+    kit = load_kit(kit_name)
+    sheet = Sheet(kit, "ring")
+    (primitives if kit_name == "sky130" else sg13g2_primitives).ring(sheet, "n", (0.0, 0.0, width, height))
+    loop = layoutcheck.ring_loops(db.Region(sheet.cell.begin_shapes_rec(sheet.index("tap"))).merged())[0]
+    cuts = {entry["cut"]: db.Region(sheet.cell.begin_shapes_rec(sheet.index(entry["cut"]))).merged()
+            for entry in layoutcheck.settings(kit)["ring_cuts"]}
+    return kit, loop, cuts
+
+
+def worst(kit, cut, loop, region):
+    """The longest side and corner stretches in um of one cut layer, and their bounds."""
+    import klayout.db as db
+    entry = next(entry for entry in layoutcheck.settings(kit)["ring_cuts"] if entry["cut"] == cut)
+    stretches = layoutcheck.cut_stretches(loop, db.Polygon(list(loop.each_point_hole(0))), region)
+    side = max(stretch["length"] for stretch in stretches if stretch["side"]) / 1000
+    corners = [stretch["length"] / 1000 for stretch in stretches if not stretch["side"]]
+    return side, corners, entry["pitch"], entry["corner"]
+
+
+# the outer sizes in um whose arrays leave the most room at a corner, found by stepping the
+# ring sides through 4.0 to 4.37 um on the grid
+MOST_ROOM = (("sky130", "licon", 4.145, 4.045), ("sky130", "mcon", 4.005, 4.245), ("sg13g2", "licon", 4.035, 4.035))
+LEAST_ROOM = (("sky130", "licon", 4.15, 4.05), ("sky130", "mcon", 4.01, 4.25), ("sg13g2", "licon", 4.04, 4.04))
+
+
+@pytest.mark.parametrize("kit_name, cut, width, height", MOST_ROOM, ids=[f"{k}-{c}" for k, c, *_ in MOST_ROOM])
+def test_generator_ring_with_the_most_room_at_a_corner_passes(kit_name, cut, width, height):
+    kit, loop, cuts = generator_ring(kit_name, width, height)
+    side, corners, pitch, corner = worst(kit, cut, loop, cuts[cut])
+    assert side < pitch
+    assert max(corners) == pytest.approx(corner, abs=1e-9)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_generator_ring_misses_no_single_cut(kit_name):
+    import klayout.db as db
+    kit, loop, cuts = generator_ring(kit_name, 6.0, 5.0)
+    for cut, region in cuts.items():
+        side, corners, pitch, corner = worst(kit, cut, loop, region)
+        assert side < pitch and max(corners) <= corner
+        # every corner here leaves some room, so one cut missing beside it shows
+        assert min(corners) > corner - pitch + 1e-9
+        for box in region.each():
+            side, corners, _, _ = worst(kit, cut, loop, region - db.Region(box))
+            assert side > pitch or max(corners) > corner, f"{cut} at {box} missing passes"
+
+
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as howlsize:tests:layoutcheck/ring_corner_cut: "
+                                       "where both arrays leave no room at a corner, one cut missing beside it "
+                                       "leaves exactly the corner bound")
+@pytest.mark.parametrize("kit_name, cut, width, height", LEAST_ROOM, ids=[f"{k}-{c}" for k, c, *_ in LEAST_ROOM])
+def test_generator_ring_with_no_room_at_a_corner_misses_a_cut(kit_name, cut, width, height):
+    import klayout.db as db
+    kit, loop, cuts = generator_ring(kit_name, width, height)
+    region = cuts[cut]
+    hole = db.Polygon(list(loop.each_point_hole(0)))
+    stretches = layoutcheck.cut_stretches(loop, hole, region)
+    tightest = min((stretch for stretch in stretches if not stretch["side"]), key=lambda stretch: stretch["length"])
+    x, y = tightest["at"]
+    beside = min(region.each(), key=lambda box: (box.bbox().center().x - x) ** 2 + (box.bbox().center().y - y) ** 2)
+    side, corners, pitch, corner = worst(kit, cut, loop, region - db.Region(beside))
+    assert side > pitch or max(corners) > corner
+
+
+@pytest.mark.parametrize("spaces", ([(1 / 3, 0.30), (2 / 3, 0.25)], [(1 / 3, 0.25), (2 / 3, 0.30)]),
+                         ids=("longer_first", "longer_second"))
+def test_longest_of_two_unequal_side_stretches_in_either_order(tmp_path, kit, spaces):
+    items = contacts(run(nmos_row(tmp_path, open_spaces=spaces), kit))
+    for cut in ("licon", "mcon"):
+        assert items[(cut, "side")].figure == pytest.approx(0.30, abs=1e-9)
+        assert items[(cut, "side")].passed
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_regular_ring_stretches(tmp_path, kit_name):
+    items = contacts(run(nmos_row(tmp_path, kit=kit_name), load_kit(kit_name)))
+    cuts = ("licon", "mcon") if kit_name == "sky130" else ("licon",)
+    assert set(items) == {(cut, where) for cut in cuts for where in ("side", "corner")}
+    for cut in cuts:
+        assert items[(cut, "corner")].figure == pytest.approx(0.30, abs=1e-9)
+        assert items[(cut, "side")].figure < 0.2
+        assert all(item.passed for item in items.values())
+
+
+# ------------------------------------------------------------------------------
+# well
+# ------------------------------------------------------------------------------
+def well_item(report):
+    return one(report, "well", "n")
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_well_pulled_back_over_half_the_tap_fails(tmp_path, kit_name):
+    kit = load_kit(kit_name)
+    report = run(nmos_row(tmp_path, kit=kit_name, pullbacks=[("right", -0.205, None)]), kit)
+    item = well_item(report)
+    assert not item.passed
+    assert item.figure == pytest.approx(-0.205, abs=1e-9)
+    bound = kit["layoutcheck"]["nwell_tap_enclosure_um"]
+    assert item.text == f"least NWell enclosure of the n+ tap -0.205 um at (5.109, 7.680) (at least {bound:g} um)"
+    # the tap loop left in NWell is still closed, so only the new item sees the damage
+    assert [item.rule for item in report.items if not item.passed] == ["well"]
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_well_of_the_regular_ring_passes(tmp_path, kit_name):
+    kit = load_kit(kit_name)
+    item = well_item(run(nmos_row(tmp_path, kit=kit_name, pmos_row=True), kit))
+    assert item.passed
+    assert item.figure == pytest.approx(kit["rules"]["nwell_enclosure"], abs=1e-9)
+
+
+@pytest.mark.parametrize("kit_name, bound", (("sky130", 0.18), ("sg13g2", 0.24)))
+@pytest.mark.parametrize("step, passed", ((-0.005, False), (0.0, True)), ids=("past", "at"))
+def test_well_enclosure_against_the_kit_rule(tmp_path, kit_name, bound, step, passed):
+    kit = load_kit(kit_name)
+    assert kit["layoutcheck"]["nwell_tap_enclosure_um"] == bound
+    enclosure = round(bound + step, 3)
+    item = well_item(run(nmos_row(tmp_path, kit=kit_name, well_um=0.40, pullbacks=[("top", enclosure, 0.5)]), kit))
+    assert item.passed is passed
+    assert item.figure == pytest.approx(enclosure, abs=1e-9)
+
+
+@pytest.mark.parametrize("right, left", ((0.10, 0.15), (0.15, 0.10), (-0.10, -0.20), (-0.20, -0.10)))
+def test_least_of_two_unequal_pull_backs_in_either_order(tmp_path, kit, right, left):
+    item = well_item(run(nmos_row(tmp_path, well_um=0.40, pullbacks=[("right", right, 0.5), ("left", left, 0.5)]), kit))
+    least = min(right, left)
+    assert not item.passed
+    assert item.figure == pytest.approx(least, abs=1e-9)
+    side = "right" if right < left else "left"
+    x = {"right": 5.110, "left": -1.410}[side]
+    where = item.text.split(" at (")[1].split(")")[0]
+    assert float(where.split(",")[0]) == pytest.approx(x, abs=0.002)
+
+
+def test_a_missing_well_fails_the_n_ring(tmp_path, kit):
+    import klayout.db as db
+    gds, record = nmos_row(tmp_path, pmos_row=True)
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.top_cell().shapes(layout.layer(*kit["layers"]["nwell"])).clear()
+    layout.write(str(gds))
+    report = run((gds, record), kit)
+    assert one(report, "ring", "n").text == "no closed loop of n+ tap"
+    assert not found(report, "rows", "pmos")[0].passed
+    assert not report.passed
+
+
+@pytest.mark.parametrize("key, value", (("nwell_tap_enclosure_um", None), ("nwell_tap_enclosure_um", "0.18"),
+                                        ("nwell_tap_enclosure_um", 0.0), ("ring_cuts", [["licon", "tap to li"]]),
+                                        ("ring_cuts", [["licon", "tap to li", "wide"]])),
+                         ids=("well_missing", "well_text", "well_zero", "corner_missing", "corner_text"))
+def test_a_garbled_kit_table_is_an_error(tmp_path, kit, key, value):
+    table = {name: entry for name, entry in kit["layoutcheck"].items() if name != key}
+    if value is not None:
+        table[key] = value
+    broken = dict(kit, layoutcheck=table)
+    with pytest.raises(KitError):
+        layoutcheck.check(*nmos_row(tmp_path), broken)
+
+
+def test_a_ring_cut_without_its_drawing_rule_is_an_error(tmp_path, kit):
+    broken = dict(kit, rules={name: value for name, value in kit["rules"].items() if name != "mcon_space"})
+    with pytest.raises(KitError, match="mcon_space"):
+        layoutcheck.check(*nmos_row(tmp_path), broken)
+
+
+# ------------------------------------------------------------------------------
+# gates in and out of nwell
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("kit_name", KITS)
+def test_pmos_row_notched_under_its_lower_half_fails(tmp_path, kit_name):
+    report = run(nmos_row(tmp_path, kit=kit_name, notch_pmos=True), load_kit(kit_name))
+    row = one(report, "rows", "pmos")
+    assert not row.passed
+    assert row.text == "6 of 6 gates not wholly in nwell (6 partly, 0 outside), the first at (0.475, 7.510)"
+    assert [item.rule for item in report.items if not item.passed] == ["rows"]
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_pmos_row_wholly_in_its_well_passes(tmp_path, kit_name):
+    report = run(nmos_row(tmp_path, kit=kit_name, pmos_row=True), load_kit(kit_name))
+    assert one(report, "rows", "pmos").text == "6 gates, as the record lists"
+    assert report.passed, "\n".join(report.lines())
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_nmos_row_half_under_nwell_fails(tmp_path, kit_name):
+    report = run(nmos_row(tmp_path, kit=kit_name, well_over_nmos=True), load_kit(kit_name))
+    row = one(report, "rows", "nmos")
+    assert not row.passed
+    assert row.text == "6 of 6 gates in nwell (6 partly, 0 wholly), the first at (0.475, 0.500)"
 
 
 # ------------------------------------------------------------------------------
@@ -286,7 +526,7 @@ def test_command_exits_on_unreadable_input(tmp_path, capsys, damage, message):
 def test_command_passes_and_fails_by_the_report(tmp_path, capsys):
     gds, _ = nmos_row(tmp_path / "closed")
     assert cli.main(["check-layout", "--kit", "sky130", "--gds", str(gds)]) == 0
-    assert capsys.readouterr().out.splitlines()[-1] == "LAYOUT CHECK PASS: 8 of 8 items passed"
+    assert capsys.readouterr().out.splitlines()[-1] == "LAYOUT CHECK PASS: 10 of 10 items passed"
 
     gds, _ = nmos_row(tmp_path / "open", ring_gap_steps=1)
     assert cli.main(["check-layout", "--kit", "sky130", "--gds", str(gds)]) == 2
@@ -314,8 +554,8 @@ def test_built_sky130_layout_passes(built, kit):
     out = built
     report = layoutcheck.check(out, layoutcheck.record_path(out), kit)
     assert report.passed, "\n".join(report.lines())
-    assert len(report.items) == 21
-    assert report.lines()[-1] == "LAYOUT CHECK PASS: 21 of 21 items passed"
+    assert len(report.items) == 26
+    assert report.lines()[-1] == "LAYOUT CHECK PASS: 26 of 26 items passed"
 
 
 def test_a_record_of_another_cell_is_refused(tmp_path, kit):
@@ -341,6 +581,16 @@ def test_damage_draw_scores_a_fixed_draw(built, tmp_path):
     total = next(line for line in first.stdout.splitlines() if line.startswith("all "))
     drawn, caught, survived, crashed = map(int, total.split()[1:5])
     assert (drawn, crashed) == (8, 0) and caught + survived == 8
+
+
+def test_damage_draw_runs_on_the_built_sg13g2_cell(tmp_path):
+    gds = ROOT / "build" / "sg13g2" / "gds" / "lcosc_core.gds"
+    assert gds.is_file(), "no built SG13G2 layout; run make layout KIT=sg13g2"
+    draw = damage("--kit", "sg13g2", "--seed", "7", "--count", "12", "--gds", str(gds), "--out", str(tmp_path))
+    assert draw.returncode == 0, draw.stdout + draw.stderr
+    total = next(line for line in draw.stdout.splitlines() if line.startswith("all "))
+    drawn, caught, survived, crashed = map(int, total.split()[1:5])
+    assert (drawn, crashed) == (12, 0) and caught + survived == 12
 
 
 def test_damage_draw_fails_without_its_gds(tmp_path):
@@ -388,4 +638,4 @@ def test_built_sg13g2_layout_passes():
     assert gds.is_file(), "no built SG13G2 layout; run make layout KIT=sg13g2"
     report = layoutcheck.check(gds, layoutcheck.record_path(gds), load_kit("sg13g2"))
     assert report.passed, "\n".join(report.lines())
-    assert {item.rule for item in report.items} == {"rows", "ring", "contacts", "centroid", "owners", "dummy"}
+    assert {item.rule for item in report.items} == {"rows", "ring", "contacts", "well", "centroid", "owners", "dummy"}

@@ -20,6 +20,7 @@ from .core import CoreError
 from .size import SizeError
 from .compare import CompareError
 from .layoutcheck import LayoutCheckError
+from .rules import RulesError
 
 
 def design_path(kit):
@@ -237,6 +238,21 @@ def command_check_layout(options):
         raise layoutcheck.LayoutCheckError("the layout check failed")
 
 
+def command_check_rules(options):
+    from . import rules
+
+    if options.design:
+        raise rules.RulesError("check-rules reads a GDS, not a design file; give --gds")
+    kit = load_kit(options.kit)
+    gds = Path(options.gds) if options.gds else build_folder(options.kit) / "gds" / "lcosc_core.gds"
+    report = rules.check(gds, kit)
+    print(f"own rules of {shown(gds)}")
+    for line in report.lines():
+        print(line)
+    if not report.passed:
+        raise rules.RulesError("a rule failed")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="howlsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -248,7 +264,8 @@ def main(argv=None):
                                  ("size", command_size, "size the core and write its design file"),
                                  ("compare-sim", command_compare_sim, "simulate the schematic for the comparison"),
                                  ("compare", command_compare, "hold the predictions against ngspice"),
-                                 ("check-layout", command_check_layout, "check the guard rings, centroids and dummies")):
+                                 ("check-layout", command_check_layout, "check the guard rings, wells, centroids and dummies"),
+                                 ("check-rules", command_check_rules, "check LU.b and the wide-metal spaces")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--kit", default="sky130")
         sub.add_argument("--design", help="design file (default designs/lcosc_KIT.toml)")
@@ -274,6 +291,8 @@ def main(argv=None):
         if name == "check-layout":
             sub.add_argument("--gds", help="GDS to check (default build/KIT/gds/lcosc_core.gds)")
             sub.add_argument("--record", help="the layout's record (default beside the GDS, .fingers.json)")
+        if name == "check-rules":
+            sub.add_argument("--gds", help="GDS to check (default build/KIT/gds/lcosc_core.gds)")
         if name == "tank":
             sub.add_argument("--gate-us", type=float, default=500.0,
                              help="counter gate time in us (default half the 1 ms sample period)")
@@ -282,7 +301,7 @@ def main(argv=None):
     try:
         options.function(options)
     except (KitError, DesignError, BenchError, KickError, SpiceError, TankError, GmidError, CoreError, SizeError,
-            CompareError, LayoutCheckError) as error:
+            CompareError, LayoutCheckError, RulesError) as error:
         print(f"howlsize: {error}", file=sys.stderr)
         return 2
     return 0

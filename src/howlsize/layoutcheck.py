@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# layoutcheck.py : guard rings, centroids and dummies of a built cell
+# layoutcheck.py : guard rings, wells, centroids and dummies of a built cell
 # ------------------------------------------------------------------------------
 
 import json
@@ -59,16 +59,20 @@ class Report:
 
 # ------------------------------------------------------------------- inputs -----
 
+def positive(kit, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise KitError(f"kit {kit['name']}: {key} must be a number above 0, not {value!r}")
+    return float(value)
+
+
 def settings(kit):
-    """The kit's [layoutcheck] table: the contact bound, the metal that licon lands on and the
-    conductor stack above it as (lower, cut, upper) steps, the MIM's plate and cut layers, the ring's layers and cuts, and
-    how an n+ tap is told apart (by nsdm, or by the lack of psdm)."""
+    """The kit's [layoutcheck] table: the metal that licon lands on and the conductor stack above
+    it as (lower, cut, upper) steps, the MIM's plate and cut layers, the ring's layers, its cuts with
+    their pitch and corner bound, the NWell enclosure of the n+ ring's tap, and how an n+ tap is
+    told apart (by nsdm, or by the lack of psdm)."""
     table = kit.get("layoutcheck")
     if not isinstance(table, dict):
         raise KitError(f"kit {kit['name']} has no [layoutcheck] section")
-    value = table.get("ring_contact_gap_um")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-        raise KitError(f"kit {kit['name']}: [layoutcheck] ring_contact_gap_um must be a number above 0, not {value!r}")
     try:
         first = table["first_metal"]
         stack = [tuple(step) for step in table["stack"]]
@@ -76,21 +80,34 @@ def settings(kit):
         ring_metals = list(table["ring_metals"])
         ring_cuts = [tuple(entry) for entry in table["ring_cuts"]]
         n_tap = table["n_tap"]
+        well = table["nwell_tap_enclosure_um"]
         if any(len(step) != 3 for step in stack) or set(plate) != {"plate", "cut", "lower", "upper"} \
-                or any(len(entry) != 2 for entry in ring_cuts) or n_tap not in ("nsdm", "no psdm"):
+                or not ring_cuts or any(len(entry) != 3 for entry in ring_cuts) or n_tap not in ("nsdm", "no psdm"):
             raise ValueError("a garbled entry")
     except (KeyError, TypeError, ValueError) as error:
-        raise KitError(f"kit {kit['name']}: [layoutcheck] needs first_metal, stack, mim, ring_metals, ring_cuts and n_tap "
-                       f"({type(error).__name__}: {error})") from None
+        raise KitError(f"kit {kit['name']}: [layoutcheck] needs first_metal, stack, mim, ring_metals, ring_cuts, n_tap "
+                       f"and nwell_tap_enclosure_um ({type(error).__name__}: {error})") from None
+    well = positive(kit, "[layoutcheck] nwell_tap_enclosure_um", well)
+
+    # A side of the ring carries its cuts at the least space of the kit's drawing rules, so a
+    # stretch along a side is judged against one pitch of that array.
+    rules = kit.get("rules", {})
+    cuts = []
+    for cut, joins, corner in ring_cuts:
+        size = positive(kit, f"[rules] {cut}_size", rules.get(f"{cut}_size"))
+        space = positive(kit, f"[rules] {cut}_space", rules.get(f"{cut}_space"))
+        corner = positive(kit, f"[layoutcheck] ring_cuts corner bound of {cut}", corner)
+        cuts.append({"cut": cut, "joins": joins, "pitch": round(size + space, 6), "corner": corner})
+
     names = set(BASE_LAYERS) | {first} | {name for step in stack for name in step} | set(plate.values()) | set(ring_metals)
-    names |= {cut for cut, _ in ring_cuts} | ({"nsdm"} if n_tap == "nsdm" else set())
+    names |= {entry["cut"] for entry in cuts} | ({"nsdm"} if n_tap == "nsdm" else set())
     missing = sorted(name for name in names if name not in kit.get("layers", {}))
     labels = sorted({first} | {step[0] for step in stack} | {step[2] for step in stack})
     missing += [f"label {name}" for name in labels if name not in kit.get("layers", {}).get("label", {})]
     if missing:
         raise KitError(f"kit {kit['name']}: [layers] has no {', '.join(missing)}")
-    return {"gap": value, "first_metal": first, "stack": stack, "mim": plate, "ring_metals": ring_metals, "ring_cuts": ring_cuts,
-            "n_tap": n_tap, "layers": sorted(names), "labels": labels}
+    return {"first_metal": first, "stack": stack, "mim": plate, "ring_metals": ring_metals, "ring_cuts": cuts,
+            "n_tap": n_tap, "well": well, "layers": sorted(names), "labels": labels}
 
 
 def read_record(path):
@@ -148,6 +165,9 @@ class Geometry:
 
     def um(self, value):
         return value * self.dbu
+
+    def place(self, x, y):
+        return f"({x * self.dbu:.3f}, {y * self.dbu:.3f})"
 
     def connect(self):
         """Extracts the nets of the conductors, named by the labels on them."""
@@ -213,18 +233,23 @@ class Geometry:
 # -------------------------------------------------------------------- gates -----
 
 def gate_boxes(geometry):
-    """Every gate (poly over diffusion) as its box in dbu, with whether it sits in nwell."""
+    """Every gate (poly over diffusion) as its box in dbu, with how it sits in nwell."""
     return gates_in(geometry.regions)
 
 
 def gates_in(regions):
-    """The gates of merged poly, diff and nwell regions, each with its polygon and box."""
+    """The gates of merged poly, diff and nwell regions, each with its polygon and box; well is
+    "in" for a gate wholly inside nwell, "out" for one clear of it and "partly" otherwise."""
     gates = (regions["poly"] & regions["diff"]).merged()
     found = []
     for polygon in gates.each():
         box = polygon.bbox()
-        inside = not (db.Region(polygon) & regions["nwell"]).is_empty()
-        found.append({"polygon": polygon, "box": box, "area": polygon.area(), "pmos": inside,
+        gate = db.Region(polygon)
+        if (gate & regions["nwell"]).is_empty():
+            well = "out"
+        else:
+            well = "in" if (gate - regions["nwell"]).is_empty() else "partly"
+        found.append({"polygon": polygon, "box": box, "area": polygon.area(), "pmos": well != "out", "well": well,
                       "x": (box.left + box.right) / 2, "y": (box.bottom + box.top) / 2})
     return found
 
@@ -258,14 +283,23 @@ def match_rows(geometry, record, report):
     for name, row in zip(names, rows):
         expected = record["rows"][name]
         count = len(row["gates"])
-        kinds = {gate["pmos"] for gate in row["gates"]}
+        pmos = expected["kind"] == "pmos"
+        # a PMOS gate lies wholly in nwell and an NMOS gate wholly outside it
+        wrong = [gate for gate in row["gates"] if gate["well"] != ("in" if pmos else "out")]
         problem = ""
         if count != len(expected["fingers"]):
             problem = f"{count} gates in the GDS, {len(expected['fingers'])} fingers in the record"
-        elif kinds != {expected["kind"] == "pmos"}:
-            problem = f"gates {'in and out of' if len(kinds) > 1 else 'not in'} nwell for a {expected['kind']} row"
+        elif wrong:
+            partly = sum(gate["well"] == "partly" for gate in wrong)
+            rest = len(wrong) - partly
+            where = geometry.place(wrong[0]["x"], wrong[0]["y"])
+            if pmos:
+                problem = f"{len(wrong)} of {count} gates not wholly in nwell ({partly} partly, {rest} outside)"
+            else:
+                problem = f"{len(wrong)} of {count} gates in nwell ({partly} partly, {rest} wholly)"
+            problem += f", the first at {where}"
         report.add("rows", name, not problem, problem or f"{count} gates, as the record lists")
-        if not problem:
+        if count == len(expected["fingers"]):
             matched[name] = [dict(gate, owner=owner) for gate, owner in zip(row["gates"], expected["fingers"])]
     return matched
 
@@ -371,63 +405,72 @@ def ring_loops(region):
     return [polygon for polygon in region.each() if polygon.holes() == 1]
 
 
-def check_rings(geometry, record, gates, report):
-    """Each ring a closed loop of tap, li and met1 on its net, round every gate of its rows, and contacted."""
-    checked = geometry.settings
-    limit = checked["gap"]
+def drawn_taps(geometry, tap):
+    """The tap of a ring's kind as drawn, before nwell is applied: p+ tap, or n+ tap as the kit marks it."""
     regions = geometry.regions
-    nwell = regions["nwell"]
+    if tap == "p":
+        return regions["tap"] & regions["psdm"]
+    if geometry.settings["n_tap"] == "nsdm":
+        return regions["tap"] & regions["nsdm"]
+    return regions["tap"] - regions["psdm"]
+
+
+def check_rings(geometry, record, gates, report):
+    """Each ring a closed loop of tap under closed metal loops on its net, round every gate of its rows and
+    contacted; the n+ ring's tap enclosed by NWell. Returns each ring's longest stretches without a cut."""
+    nwell = geometry.regions["nwell"]
     gaps = {}
     for name, tap, net, members in record["rings"]:
-        if tap == "p":
-            taps = (regions["tap"] & regions["psdm"]) - nwell
-        elif checked["n_tap"] == "nsdm":
-            taps = regions["tap"] & regions["nsdm"] & nwell
-        else:
-            taps = (regions["tap"] & nwell) - regions["psdm"]
-        loops = ring_loops(taps.merged())
+        drawn = drawn_taps(geometry, tap)
+        loops = ring_loops((drawn - nwell if tap == "p" else drawn & nwell).merged())
         if len(loops) != 1:
             report.add("ring", name, False, f"no closed loop of {tap}+ tap" if not loops else
                        f"{len(loops)} closed loops of {tap}+ tap, not one")
             continue
         loop = loops[0]
-        hole = db.Polygon(list(loop.each_point_hole(0)))
-        metals = {}
-        for layer in checked["ring_metals"]:
-            over = [polygon for polygon in ring_loops(regions[layer].merged())
-                    if not (db.Region(polygon) & db.Region(loop)).is_empty()
-                    and polygon.bbox().contains(loop.bbox().center())]
-            metals[layer] = over
-        missing = [layer for layer, found in metals.items() if not found]
-        if missing:
-            report.add("ring", name, False, f"the {tap}+ tap loop has no closed loop of {' or '.join(missing)} over it")
-            continue
-        label = geometry.net_at("met1", *edge_point(loop))
-        if label != net:
-            report.add("ring", name, False, f"the ring's met1 is on {label or 'no named net'}, not {net}")
-            continue
-        # every gate of the ring's kind: NMOS in the p+ ring, PMOS in the n+ ring
-        member_gates = [gate for gate in gates if gate["pmos"] == (tap == "n")]
-        kind = "PMOS" if tap == "n" else "NMOS"
-        outside = [gate for gate in member_gates if not inside_hole(gate["box"], hole)]
-        if not member_gates:
-            report.add("ring", name, False, f"no {kind} gate found for the ring round rows {', '.join(members)}")
-            continue
-        report.add("ring", name, not outside,
-                   f"closed {tap}+ tap, {' and '.join(checked['ring_metals'])} loop on {net}, round "
-                   + (f"all {len(member_gates)} {kind} gates" if not outside else
-                      f"{len(member_gates) - len(outside)} of {len(member_gates)} {kind} gates; "
-                      f"{len(outside)} outside"))
-        for cut, joins in checked["ring_cuts"]:
-            try:
-                gap = contact_gap(geometry, loop, hole, regions[cut])
-            except LayoutCheckError as error:
-                report.add("contacts", name, False, str(error))
-                continue
-            gaps[(name, cut)] = gap
-            report.add("contacts", name, gap <= limit + 1e-9,
-                       f"longest stretch without a {cut} ({joins}) {gap:.3f} um (at most {limit:g} um)", gap)
+        # the cuts are placed on the tap as drawn, which a well edge across it does not change
+        whole = drawn.merged().interacting(db.Region(loop))
+        outlines = ring_loops(whole)
+        if check_ring(geometry, name, tap, net, members, loop, gates, report):
+            gaps.update(check_contacts(geometry, name, outlines[0] if len(outlines) == 1 else loop, report))
+        if tap == "n":
+            check_well(geometry, name, whole, report)
     return gaps
+
+
+def check_ring(geometry, name, tap, net, members, loop, gates, report):
+    """The metal loops over a tap loop, their net and the gates inside; False where its contacts are not judged."""
+    checked = geometry.settings
+    regions = geometry.regions
+    hole = db.Polygon(list(loop.each_point_hole(0)))
+    metals = {}
+    for layer in checked["ring_metals"]:
+        over = [polygon for polygon in ring_loops(regions[layer].merged())
+                if not (db.Region(polygon) & db.Region(loop)).is_empty()
+                and polygon.bbox().contains(loop.bbox().center())]
+        metals[layer] = over
+    missing = [layer for layer, found in metals.items() if not found]
+    if missing:
+        report.add("ring", name, False, f"the {tap}+ tap loop has no closed loop of {' or '.join(missing)} over it")
+        return False
+    label = geometry.net_at("met1", *edge_point(loop))
+    if label != net:
+        report.add("ring", name, False, f"the ring's met1 is on {label or 'no named net'}, not {net}")
+        return False
+
+    # every gate of the ring's kind: NMOS in the p+ ring, PMOS in the n+ ring
+    member_gates = [gate for gate in gates if gate["pmos"] == (tap == "n")]
+    kind = "PMOS" if tap == "n" else "NMOS"
+    outside = [gate for gate in member_gates if not inside_hole(gate["box"], hole)]
+    if not member_gates:
+        report.add("ring", name, False, f"no {kind} gate found for the ring round rows {', '.join(members)}")
+        return False
+    report.add("ring", name, not outside,
+               f"closed {tap}+ tap, {' and '.join(checked['ring_metals'])} loop on {net}, round "
+               + (f"all {len(member_gates)} {kind} gates" if not outside else
+                  f"{len(member_gates) - len(outside)} of {len(member_gates)} {kind} gates; "
+                  f"{len(outside)} outside"))
+    return True
 
 
 def edge_point(loop):
@@ -441,11 +484,41 @@ def inside_hole(box, hole):
     return (db.Region(box) - db.Region(hole)).is_empty()
 
 
-def contact_gap(geometry, loop, hole, licons):
-    """The longest stretch along the ring's centre line between the cuts that sit on it, in um.
+# ----------------------------------------------------------------- contacts -----
 
-    The ring is a rectangle round a rectangular hole; each cut on it is projected onto the
-    centre line, and the gaps between neighbouring cuts are measured round the loop.
+def check_contacts(geometry, name, loop, report):
+    """The longest stretch of each ring cut along a side against one pitch, and round a corner against the
+    kit's corner bound; returns the figures by (ring, cut, where)."""
+    hole = db.Polygon(list(loop.each_point_hole(0)))
+    gaps = {}
+    for entry in geometry.settings["ring_cuts"]:
+        cut = entry["cut"]
+        try:
+            stretches = cut_stretches(loop, hole, geometry.regions[cut])
+        except LayoutCheckError as error:
+            report.add("contacts", name, False, str(error))
+            continue
+        for side, bound, words in ((True, entry["pitch"], "along a side"), (False, entry["corner"], "round a corner")):
+            found = [stretch for stretch in stretches if stretch["side"] is side]
+            if not found:
+                report.add("contacts", name, not side,
+                           f"no two {cut} in line on a side" if side else f"a {cut} in line at every corner")
+                continue
+            longest = max(found, key=lambda stretch: stretch["length"])
+            gap = geometry.um(longest["length"])
+            gaps[(name, cut, words)] = gap
+            report.add("contacts", name, gap <= bound + 1e-9,
+                       f"longest stretch without a {cut} ({entry['joins']}) {words} {gap:.3f} um at "
+                       f"{geometry.place(*longest['at'])} (at most {bound:g} um)", gap)
+    return gaps
+
+
+def cut_stretches(loop, hole, cuts):
+    """The stretches of the ring's centre line between neighbouring cuts, in dbu, in order round the ring.
+
+    The ring is a rectangle round a rectangular hole; each cut on it is projected onto the centre
+    line of its bar. A stretch between two cuts of one bar is a side stretch; one between the cuts
+    of two bars is a corner stretch, as is the loop round a single cut.
     """
     outer, inner = loop.bbox(), hole.bbox()
     if loop.num_points_hull() != 4 or hole.num_points() != 4:
@@ -454,28 +527,84 @@ def contact_gap(geometry, loop, hole, licons):
     x1, y1 = (outer.right + inner.right) / 2, (outer.top + inner.top) / 2
     width, height = x1 - x0, y1 - y0
     perimeter = 2 * (width + height)
+
+    def point(position):
+        position %= perimeter
+        for start, end, size in (((x0, y0), (x1, y0), width), ((x1, y0), (x1, y1), height),
+                                 ((x1, y1), (x0, y1), width), ((x0, y1), (x0, y0), height)):
+            if position <= size:
+                share = position / size
+                return start[0] + share * (end[0] - start[0]), start[1] + share * (end[1] - start[1])
+            position -= size
+        return x0, y0
+
     spans = []
-    for cut in (licons & db.Region(loop)).each():
+    for cut in (cuts & db.Region(loop)).each():
         box = cut.bbox()
         cx, cy = (box.left + box.right) / 2, (box.bottom + box.top) / 2
-        if cy < inner.bottom:
-            start, size = cx - x0, box.width()
-        elif cx > inner.right:
-            start, size = width + cy - y0, box.height()
-        elif cy > inner.top:
-            start, size = width + height + x1 - cx, box.width()
-        else:
-            start, size = 2 * width + height + y1 - cy, box.height()
-        spans.append(((start - size / 2) % perimeter, size))
+        # A cut in a corner square belongs to the bar whose centre line it sits on, and one on
+        # both lines to the bottom or top bar, which run the ring's full width.
+        bars = [(abs(cy - y0), 0, cx - x0, box.width()) if cy < inner.bottom else None,
+                (abs(cx - x1), 1, width + cy - y0, box.height()) if cx > inner.right else None,
+                (abs(cy - y1), 0, width + height + x1 - cx, box.width()) if cy > inner.top else None,
+                (abs(cx - x0), 1, 2 * width + height + y1 - cy, box.height()) if cx < inner.left else None]
+        bar = min((index for index, entry in enumerate(bars) if entry), key=lambda index: bars[index][:2])
+        _, _, start, size = bars[bar]
+        spans.append(((start - size / 2) % perimeter, size, bar))
     if not spans:
-        return geometry.um(perimeter)
+        return [{"length": perimeter, "side": False, "at": point(0)}]
     spans.sort()
-    longest = 0.0
-    for index, (start, size) in enumerate(spans):
-        following = spans[(index + 1) % len(spans)][0]
-        gap = (following - (start + size)) % perimeter if len(spans) > 1 else perimeter - size
-        longest = max(longest, gap)
-    return geometry.um(longest)
+    found = []
+    for index, (start, size, bar) in enumerate(spans):
+        following = spans[(index + 1) % len(spans)]
+        gap = (following[0] - (start + size)) % perimeter if len(spans) > 1 else perimeter - size
+        found.append({"length": gap, "side": len(spans) > 1 and bar == following[2], "at": point(start + size + gap / 2)})
+    return found
+
+
+# --------------------------------------------------------------------- well -----
+
+# how far out the NWell edge is looked for round the n+ tap
+WELL_REACH_UM = 2.0
+
+
+def check_well(geometry, name, taps, report):
+    """The least NWell enclosure of the n+ ring's drawn tap against the kit's rule."""
+    bound = geometry.settings["well"]
+    least, at = well_enclosure(geometry, taps, geometry.regions["nwell"])
+    if least is None:
+        report.add("well", name, True, f"NWell encloses the n+ tap by more than {WELL_REACH_UM:g} um", WELL_REACH_UM)
+        return
+    report.add("well", name, least >= bound - 1e-9,
+               f"least NWell enclosure of the n+ tap {least:.3f} um at {at} (at least {bound:g} um)", least)
+
+
+def well_enclosure(geometry, taps, nwell):
+    """The least enclosure in um and its place; negative where the tap leaves NWell, None beyond the reach."""
+    outside = taps - nwell
+    if outside.is_empty():
+        reach = int(round(WELL_REACH_UM / geometry.dbu))
+        pairs = list(nwell.enclosing_check(taps, reach).each())
+        if not pairs:
+            return None, None
+        least = min(pairs, key=lambda pair: (pair.distance(), pair.second.bbox().center().x,
+                                             pair.second.bbox().center().y))
+        centre = least.second.bbox().center()
+        return geometry.um(least.distance()), geometry.place(centre.x, centre.y)
+
+    # The depth of the tap outside NWell is how far NWell must grow to cover it, found by halving
+    # in dbu; KLayout's sizing is exact for the straight edges a pull-back leaves.
+    def covered(grow):
+        return (outside - nwell.sized(grow)).is_empty()
+
+    low, high = 0, 1
+    while not covered(high):
+        low, high = high, 2 * high
+    while high - low > 1:
+        middle = (low + high) // 2
+        low, high = (low, middle) if covered(middle) else (middle, high)
+    centre = (outside - nwell.sized(low)).bbox().center()
+    return -geometry.um(high), geometry.place(centre.x, centre.y)
 
 
 # -------------------------------------------------------------------- check -----

@@ -129,8 +129,10 @@ rules come from `kits/KIT.toml`. The SG13G2 cell is set out in the note
 `make check-layout KIT=sky130` (`howlsize check-layout --kit sky130 [--gds FILE]`,
 and the same for `sg13g2`) checks what sign-off does not judge, from the GDS:
 each guard ring is one closed loop of tap and of the kit's ring metals (li and
-met1 on SKY130, Metal1 on SG13G2) on its net round every gate of its kind,
-contacted along its length; the two devices of each matched group (MP1/MP2,
+met1 on SKY130, Metal1 on SG13G2) on its net round every gate of its kind, with
+no cut missing along a side or at a corner, and the n+ ring's tap enclosed by
+nwell as the kit's rule asks; every PMOS gate lies wholly in nwell and every NMOS
+gate wholly outside it; the two devices of each matched group (MP1/MP2,
 MN1/MN2, MT/MD) share their centroid within one grid step and are wired each to
 one gate net; and each group's run of fingers ends in dummies whose gate and
 diffusions sit on the row's rail. Which finger belongs to which device is read from the record that the
@@ -138,6 +140,14 @@ layout generator writes beside the GDS; every position comes from the GDS. It
 prints one line per item and exits non-zero on any failure. The rules, their
 figures and the damage draw that scores the check are set out in the note *Layout
 checks of lcosc_core*.
+
+`make check-rules KIT=sg13g2` (`howlsize check-rules --kit sg13g2 [--gds FILE]`)
+measures two of the kit's rules on the GDS in the project's own script, apart
+from the kit's deck: LU.b at every point of the N+ area in PWell, and the spaces
+beside wide lines (M1.e to M5.f and TM2.bR) edge by edge with no shielding. It
+prints each rule's worst figure and place, exits non-zero on a failure, and runs
+in CI before the SG13G2 sign-off. The note *Layout checks of lcosc_core*,
+section 4, sets out the rules, their figures and the planted cases.
 
 ## 8. Set-up
 

@@ -208,9 +208,10 @@ runs at the crossings*, section 4) and meet every row they measure.
 
 ## 5. What stays open
 
-The own rules script of the specification is not built on SG13G2, and its row
-stays on the pending list. So do the band at the MIM corner and the kit's missing
-GatPoly resistance (section 3). The six faults of the SG13G2 sign-off are set out
+The own rules of the specification, LU.b and the wide-metal spaces, pass on the
+built cell (the note *Layout checks of lcosc_core*, section 4), and the kit
+deck's LU.b miss stands as a listed find. The band at the MIM corner and the
+kit's missing GatPoly resistance (section 3) stay on the pending list. The six faults of the SG13G2 sign-off are set out
 in the note *Layout checks of lcosc_core*, section 2, and the comparison of
 predictions against ngspice in the note *Predictions of howlsize against
 ngspice*, whose SG13G2 misses stand as listed rows. The design margins are still
