@@ -281,3 +281,11 @@ processor-minutes (548 s user, 22 s system; spec 243 s, faults 51 s), both with
 six of six faults caught. compare-sim took 15.9 s of processor time on SKY130 and
 19.7 s on SG13G2, and each comparison about 1 s. pytest's 747 tests gave 744
 passed and 3 expected failures of the listed misses.
+
+`make test` now runs `make check-rules KIT=sg13g2` before the SG13G2 sign-off,
+which took 1.4 s wall and 1.6 s of processor time in the clean-clone CI of commit
+6009f0d on two cores. That CI took 17 min 22 s and 30.5 processor-minutes
+(1,757 s user, 71 s system): the SKY130 sign-off 432 s wall and 14.2
+processor-minutes, the SG13G2 sign-off 279 s wall and 9.0 processor-minutes, both
+SIGNOFF PASS with six of six faults, and pytest's 838 tests 832 passed and 6
+expected failures of the listed misses.
