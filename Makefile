@@ -2,20 +2,31 @@
 # Makefile : howlsize flow targets
 # ------------------------------------------------------------------------------
 
-KIT     ?= sky130
-PYTHON  ?= python3.11
-VENV    := .venv
-PY      := $(VENV)/bin/python
+KIT       ?= sky130
+PYTHON    ?= python3.11
+VENV      := .venv
+PY        := $(VENV)/bin/python
 # the tree's own sources come first, so a copy of the project runs its own code
-TOOL    := PYTHONPATH=$(CURDIR)/src $(PY) -m howlsize.cli
-DESIGN  := designs/lcosc_$(KIT).toml
-BUILD   := build/$(KIT)
-GDS     := $(BUILD)/gds/lcosc_core.gds
-CONFIG  := signoff/lcosc_$(KIT).toml
-TABLES  := build/gmid/$(KIT)/physics.json
+TOOL      := PYTHONPATH=$(CURDIR)/src $(PY) -m howlsize.cli
+COMMITTED := designs/lcosc_$(KIT).toml
+# DESIGN=FILE on the line renders, draws and predicts another design of the same kit
+DESIGN    := $(COMMITTED)
+BUILD     := build/$(KIT)
+GDS       := $(BUILD)/gds/lcosc_core.gds
+CONFIG    := signoff/lcosc_$(KIT).toml
+TABLES    := build/gmid/$(KIT)/physics.json
 # the design file the sizer makes in CI, held to the committed one by sign-off's rebuilt check
-SIZED   := $(BUILD)/design/lcosc_$(KIT).toml
-JOBS    ?= $(shell nproc)
+SIZED     := $(BUILD)/design/lcosc_$(KIT).toml
+JOBS      ?= $(shell nproc)
+
+# these read the committed design alone: its sign-off configuration, the comparison's
+# hash and the sized copy all name designs/lcosc_KIT.toml
+COMMITTED_ONLY := design compare-sim compare compare-corners signoff test
+ifneq ($(abspath $(DESIGN)),$(abspath $(COMMITTED)))
+ifneq ($(filter $(COMMITTED_ONLY),$(MAKECMDGOALS)),)
+$(error make $(filter $(COMMITTED_ONLY),$(MAKECMDGOALS)) reads $(COMMITTED) alone, not DESIGN=$(DESIGN))
+endif
+endif
 
 .PHONY: venv gmid size design predict tank netlist layout check-layout check-rules compare-sim compare compare-corners signoff demo \
         test pytest clean
@@ -43,21 +54,19 @@ size: venv $(TABLES)
 	$(TOOL) size --kit $(KIT) --out $(SIZED)
 
 design: size
-	cp $(SIZED) $(DESIGN)
+	cp $(SIZED) $(COMMITTED)
 
 predict: venv $(TABLES)
-	$(TOOL) predict --kit $(KIT)
+	$(TOOL) predict --kit $(KIT) --design $(DESIGN)
 
 tank: venv $(TABLES)
-	$(TOOL) tank --kit $(KIT)
+	$(TOOL) tank --kit $(KIT) --design $(DESIGN)
 
 netlist: venv
-	$(TOOL) netlist --kit $(KIT)
+	$(TOOL) netlist --kit $(KIT) --design $(DESIGN)
 
-# the SG13G2 PCell library writes a module into the temporary folder, so each run has its own
 layout: venv
-	mkdir -p $(BUILD)/gds $(BUILD)/tmp
-	TMPDIR=$(CURDIR)/$(BUILD)/tmp klayout -zz -r src/howlsize/layout/build.py -rd design=$(DESIGN) -rd out=$(GDS)
+	$(TOOL) layout --kit $(KIT) --design $(DESIGN) --out $(GDS)
 
 # the own check of guard rings, centroids and dummies, on the GDS and its record
 check-layout: venv
@@ -93,9 +102,9 @@ signoff: $(SIGNOFF_NEEDS)
 	  build/signoff/$(basename $(notdir $(CONFIG)))/report.json
 
 demo: netlist layout $(TABLES)
-	$(TOOL) report --kit $(KIT)
+	$(TOOL) report --kit $(KIT) --design $(DESIGN)
 	@echo
-	$(TOOL) predict --kit $(KIT)
+	$(TOOL) predict --kit $(KIT) --design $(DESIGN)
 
 # ---------------------------------------------------------------- tests ------
 pytest: venv

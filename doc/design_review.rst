@@ -391,3 +391,22 @@ names the open item in ``signoff/pending`` that holds it.
      - ``tests/test_layoutcheck.py`` with the damaged cases and their clean
        twins on both kits, ``make check-layout`` of both kits in CI, and the
        damage draws in the note *Layout checks of lcosc_core*, section 3.
+   * - 33
+     - A design sized off the nominal supply was simulated at nominal.
+       ``howlsize size --kit sg13g2 --vdd 1.1`` would record 1.1 V while the
+       locked corners carry 1.2 V and the benches take {vdd} from the corner,
+       so compare-sim would run at 1.2 V against predictions at 1.1 V. The
+       committed SG13G2 sizes predict a start margin of 2.135 at ss_hot at
+       1.1 V against 2.536 at 1.2 V, 16% from the supply alone (the
+       *Design review of the howlsize architecture*, section 21).
+     - medium
+     - The design file records its supply, tank, corners and rows, and every
+       command reads them from it. compare-sim passes the supply to signoff
+       sim with ``--at vdd=`` and refuses runs printed at another. compare,
+       which reads the sign-off run at the configuration's corners, refuses a
+       design whose supply differs from theirs and names both. Under the
+       locked rows neither kit sizes off its nominal supply (SG13G2 at 1.1 V
+       misses start_margin at tt, SKY130 at 1.62 V at ss_cold).
+     - ``tests/test_inputs.py`` (compare-sim's command and figures at 1.1 V,
+       the refusal of compare, the sizer at 1.1 V) and the README's worked
+       example.

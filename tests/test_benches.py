@@ -15,7 +15,6 @@ import pytest
 
 from howlsize import benches, measure, netlist
 from howlsize.benches import BenchError
-from howlsize.tank import TankError
 from howlsize.design import load_design
 from howlsize.kits import load_kit
 
@@ -218,9 +217,15 @@ def test_benches_refuse_a_garbled_solver(tmp_path, monkeypatch):
     assert not any(tmp_path.iterdir())
 
 
-def test_missing_tank_file(tmp_path):
-    with pytest.raises(TankError, match="no tank file"):
-        benches.render_benches(load_design(DESIGN), DESIGN, tmp_path, NOISE, tank_path=tmp_path / "none.toml")
+def test_the_benches_take_the_designs_own_tank_and_supply(tmp_path):
+    design = copy.deepcopy(load_design(DESIGN))
+    design["supply"]["vdd_v"] = 1.62
+    design["tank"]["sensor"]["cs_max_pf"] = 6.1
+    netlist.write_cell(DESIGN, tmp_path / "netlist" / "lcosc_core.spice")
+    benches.render_benches(design, DESIGN, tmp_path / "benches", NOISE)
+    for bench in benches.BENCHES:
+        text = (tmp_path / "benches" / f"{bench}.sp").read_text()
+        assert ".param vdd=1.62\n" in text and ".param csens=6.1p\n" in text
 
 
 # --------------------------------------------------- tank against ngspice -----
@@ -256,7 +261,7 @@ def test_tank_alone_against_hand_calculation(rendered):
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     assert "error" not in (result.stdout + result.stderr).lower()
 
-    tank = tomllib.loads(benches.TANK_FILE.read_text())
+    tank = load_design(DESIGN)["tank"]
     frequency, _, _, g_tank, b_tank = measure.read_table(rendered / "smallsignal.dat", measure.SMALLSIGNAL_COLUMNS)
 
     # At 3.5 GHz the inductor gives 0.401 mS, the substrate shunts 0.967 mS and

@@ -147,6 +147,7 @@ def case(tmp_path, monkeypatch, built):
         predicted = typed_predictions(errors)
         monkeypatch.setattr(compare, "model_for", lambda kit_name, design=None: None)
         monkeypatch.setattr(compare, "kit_corners", lambda kit_name: {})
+        monkeypatch.setattr(compare, "held_supply", lambda kit_name: None)
         monkeypatch.setattr(compare, "predictions", lambda model, corners, sensors: predicted)
         pending = write_pending(tmp_path / "pending", listed)
         with pending.open("a") as handle:

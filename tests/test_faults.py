@@ -129,12 +129,9 @@ def test_a_patch_that_does_not_match_fails(tmp_path):
 def test_guard_ring_patch_fails_the_layout_check_in_a_copy(kit, tmp_path):
     copy = copy_tree(tmp_path, "src", "designs", "kits")
     apply(patch_of(kit, "guard_ring_removed"), copy)
-    gds = copy / "build" / kit / "gds" / "lcosc_core.gds"
-    scratch = gds.parent.parent / "tmp"
-    scratch.mkdir(parents=True)
-    drawn = in_copy(copy, "klayout", "-zz", "-r", "src/howlsize/layout/build.py", "-rd",
-                    f"design=designs/lcosc_{kit}.toml", "-rd", f"out={gds}", TMPDIR=str(scratch))
+    drawn = in_copy(copy, sys.executable, "-m", "howlsize.cli", "layout", "--kit", kit)
     assert drawn.returncode == 0, drawn.stdout + drawn.stderr
+    assert (copy / "build" / kit / "gds" / "lcosc_core.gds").is_file()
     checked = in_copy(copy, sys.executable, "-m", "howlsize.cli", "check-layout", "--kit", kit)
     assert checked.returncode != 0
     assert str(copy / "src") in in_copy(copy, sys.executable, "-c", "import howlsize; print(howlsize.__file__)").stdout

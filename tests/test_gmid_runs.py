@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import copy
+import json
 
 import pytest
 
@@ -126,3 +127,36 @@ def test_failed_rebuild_keeps_the_last_complete_tables(monkeypatch, small, tmp_p
 def test_a_corner_without_a_model_section_fails():
     with pytest.raises(gmid.GmidError, match="no model section for corner xx"):
         gmid.plan(load_kit("sky130"), corners=["tt", "xx"])
+
+
+# ------------------------------------------------------- command, staged ------
+
+def snapshot(folder):
+    return {path.relative_to(folder): path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+def test_the_command_finishes_the_tables_before_they_move_in(monkeypatch, small, tmp_path, capsys):
+    kit = small[0]
+    build = gmid.build
+    monkeypatch.setattr(gmid, "build", lambda name, out=None, jobs=None, finish=None:
+                        build(name, out=out, jobs=jobs, finish=finish, **SMALL[kit]))
+    folder = tmp_path / "tables"
+    monkeypatch.setattr(gmid, "pending_keys", lambda name: gmid.physics_keys(
+        name, json.loads((folder / "physics.json").read_text())))
+    assert cli.main(["gmid", "--kit", kit, "--folder", str(folder)]) == 0
+    assert (folder / "physics.json").is_file() and (folder / "check" / "points.sp").is_file()
+    assert len(list(folder.glob("*.png"))) == 2
+    assert [path.name for path in tmp_path.iterdir()] == ["tables"]
+    capsys.readouterr()
+
+    # a check run that fails leaves the tables and record of the earlier build
+    before = snapshot(folder)
+
+    def failing(*arguments, **keywords):
+        raise SpiceError("planted failure of the check run")
+
+    monkeypatch.setattr(gmid, "check_points", failing)
+    assert cli.main(["gmid", "--kit", kit, "--folder", str(folder)]) == 2
+    assert "planted failure of the check run" in capsys.readouterr().err
+    assert snapshot(folder) == before
+    assert [path.name for path in tmp_path.iterdir()] == ["tables"]

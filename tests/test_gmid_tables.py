@@ -2,6 +2,7 @@
 # test_gmid_tables.py : gm/ID table reading, look-ups and physics rules
 # ------------------------------------------------------------------------------
 
+import re
 import struct
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from howlsize import gmid
+from howlsize import cli, gmid
 from howlsize.gmid import GmidError
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
@@ -259,6 +260,8 @@ def test_broken_raw_file_fails(tmp_path, change, message):
 def test_point_text_parses():
     assert gmid.parse_point("device=nmos L=0.15 vgs=0.8 vds=0.9 vsb=0") == {
         "device": "nmos", "L": 0.15, "vgs": 0.8, "vds": 0.9, "vsb": 0.0}
+    assert gmid.parse_point("device=nmos L=0.15 gm_id=12 vds=0.9") == {
+        "device": "nmos", "L": 0.15, "gm_id": 12.0, "vds": 0.9}
     point = gmid.parse_point("device=pmos L=0.5 vgs=1 vds=0.9 temp=-40 fingers=4 corner=ss")
     assert point["temp"] == -40 and point["fingers"] == 4 and point["corner"] == "ss"
 
@@ -268,6 +271,9 @@ def test_point_text_parses():
     ("device=nmos L=0.15 vgs=high vds=0.9",          "not a number"),
     ("device=nmos L=0.15 vgs=0.8 vds=0.9 vbs=0",     "unknown key vbs"),
     ("device=nmos L=0.15 vgs=0.8 vds=0.9 vgs=0.7",   "vgs is given twice"),
+    ("device=nmos L=0.15 vgs=0.8 gm_id=12 vds=0.9",  "exactly one of vgs and gm_id"),
+    ("device=nmos L=0.15 vds=0.9",                   "exactly one of vgs and gm_id"),
+    ("device=nmos L=0.15 gm_id=twelve vds=0.9",      "not a number"),
 ])
 def test_bad_point_text_fails(text, message):
     with pytest.raises(GmidError, match=message):
@@ -323,3 +329,119 @@ def test_two_files_of_one_table_fail(tmp_path):
     (tmp_path / name.replace("_w1_", "_w1.0_")).write_bytes((tmp_path / name).read_bytes())
     with pytest.raises(GmidError, match="are the same table"):
         gmid.Tables(KIT, tmp_path).lookup("nmos", "id", w=1.0, **POINT)
+
+
+# ------------------------------------------------------- gm/ID look-ups -----
+
+BIAS = {"L": 0.5, "vds": 0.9, "vsb": 0.0, "w": 1.0}
+
+
+def printed_values(text):
+    return {found[1]: float(found[2]) for found in re.finditer(r"^  (\w+)\s+(\S+)", text, re.M)}
+
+
+def test_vgs_at_gives_back_the_forward_look_up(tables):
+    target = tables.lookup("nmos", "gm_id", vgs=POINT["vgs"], **BIAS)
+    vgs = tables.vgs_at("nmos", target, **BIAS)
+    assert vgs == pytest.approx(POINT["vgs"], abs=1e-6)
+    assert tables.lookup("nmos", "gm_id", vgs=vgs, **BIAS) == pytest.approx(target, rel=1e-9)
+
+
+def test_vgs_at_a_grid_node(tables):
+    grid, values = tables.falling_span("nmos", **BIAS)
+    assert tables.vgs_at("nmos", values[3], **BIAS) == pytest.approx(grid[3], abs=1e-9)
+
+
+def test_gm_id_just_past_each_end_is_refused_with_the_range(tables):
+    _, values = tables.falling_span("nmos", **BIAS)
+    high, low = values[0], values[-1]
+    span = re.escape(f"outside the {low:.4g} to {high:.4g} 1/V")
+    for target in (high * (1 + 1e-6), low * (1 - 1e-6)):
+        with pytest.raises(GmidError, match=span):
+            tables.vgs_at("nmos", target, **BIAS)
+    for target in (high * (1 - 1e-6), low * (1 + 1e-6)):
+        vgs = tables.vgs_at("nmos", target, **BIAS)
+        assert tables.lookup("nmos", "gm_id", vgs=vgs, **BIAS) == pytest.approx(target, rel=1e-9)
+
+
+def test_the_falling_span_starts_at_the_peak(tmp_path):
+    # a leakage floor makes gm/ID rise to a peak, and a larger floor puts the peak at a higher VGS
+    starts = []
+    for floor_a in (1e-9, 1e-7):
+        def floored(**point):
+            return synthetic.ekv_current(**point) + floor_a
+
+        folder = tmp_path / f"floor_{floor_a:g}"
+        folder.mkdir()
+        synthetic.write(folder, current=floored)
+        tables = gmid.Tables(KIT, folder)
+        grid, values = tables.falling_span("nmos", **BIAS)
+        nodes = np.array([tables.lookup("nmos", "gm_id", vgs=vgs, **BIAS) for vgs in GRID["vgs"]])
+        assert grid[0] == GRID["vgs"][np.argmax(nodes)] > 0
+        assert values[0] == pytest.approx(nodes.max(), rel=1e-12)
+        assert np.all(np.diff(values) < 0)
+        with pytest.raises(GmidError, match="outside"):
+            tables.vgs_at("nmos", values[0] * 1.001, **BIAS)
+        starts.append(grid[0])
+    assert starts[0] < starts[1]
+
+
+def test_cli_gm_id_point_matches_the_vgs_point(folder, capsys):
+    common = ["gmid", "--kit", KIT, "--folder", str(folder), "--at"]
+    assert cli.main(common + ["device=nmos L=0.5 gm_id=12 vds=0.9 vsb=0 w=1"]) == 0
+    inverse = printed_values(capsys.readouterr().out)
+    assert inverse["gm_id"] == pytest.approx(12, rel=1e-4)
+
+    assert cli.main(common + [f"device=nmos L=0.5 vgs={inverse['vgs']!r} vds=0.9 vsb=0 w=1"]) == 0
+    forward = printed_values(capsys.readouterr().out)
+    for name in ("id_w", "gm_gds", "ft", "gm_id"):
+        assert forward[name] == pytest.approx(inverse[name], rel=1e-4), name
+
+
+def test_cli_refuses_a_gm_id_off_the_table(folder, capsys):
+    assert cli.main(["gmid", "--kit", KIT, "--folder", str(folder), "--at",
+                     "device=nmos L=0.5 gm_id=60 vds=0.9 vsb=0 w=1"]) == 2
+    error = capsys.readouterr().err
+    assert re.fullmatch(r"howlsize: gm/ID = 60 1/V is outside the \S+ to \S+ 1/V that nmos .*\n", error)
+
+
+def test_an_unknown_device_ends_in_one_line(folder, capsys):
+    assert cli.main(["gmid", "--kit", KIT, "--folder", str(folder), "--at",
+                     "device=xmos L=0.5 gm_id=12 vds=0.9 vsb=0 w=1"]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "'xmos'" in error
+    assert "nmos (sky130_fd_pr__nfet_01v8) and pmos (sky130_fd_pr__pfet_01v8)" in error
+
+
+def test_a_removed_table_is_named_with_its_corner(tmp_path, capsys):
+    for device in gmid.DEVICES:
+        for corner, temp in (("tt", 27), ("tt", -40), ("ff", 27)):
+            synthetic.write(tmp_path, device, corner=corner, temp_c=temp)
+    removed = tmp_path / gmid.table_name("nmos", 1.0, "tt", 27)
+    removed.unlink()
+    assert cli.main(["gmid", "--kit", KIT, "--folder", str(tmp_path), "--at",
+                     "device=nmos L=0.5 vgs=0.9 vds=0.9 vsb=0 w=1"]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert "corner tt, 27 C" in error and f"{removed} is missing" in error
+
+
+def test_help_lists_every_key(capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["gmid", "--help"])
+    assert stop.value.code == 0
+    text = capsys.readouterr().out
+    for key in gmid.POINT_KEYS:
+        assert re.search(rf"^  {key} +\S", text, re.M), key
+
+
+@pytest.mark.parametrize("kit, bias", [
+    ("sky130", {"L": 0.15, "vds": 0.9, "vsb": 0.0, "w": 4.0}),
+    ("sg13g2", {"L": 0.13, "vds": 0.6, "vsb": 0.0, "w": 2.0}),
+])
+def test_the_built_tables_give_back_their_gm_id(kit, bias):
+    folder = gmid.TABLE_FOLDER / kit
+    assert (folder / "physics.json").is_file(), f"no gm/ID tables of {kit}; run make gmid KIT={kit}"
+    tables = gmid.Tables(kit, folder)
+    vgs = tables.vgs_at("nmos", 12.0, **bias)
+    assert tables.lookup("nmos", "gm_id", vgs=vgs, **bias) == pytest.approx(12.0, rel=1e-9)

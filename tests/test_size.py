@@ -189,7 +189,7 @@ def test_a_limit_out_of_reach_names_the_row_and_writes_no_file(tmp_path, limits,
         real("sky130", limits=tight, passes=1).run()
 
     out = tmp_path / "lcosc_sky130.toml"
-    monkeypatch.setattr(size, "Sizer", lambda kit_name: real(kit_name, limits=tight, passes=1))
+    monkeypatch.setattr(size, "Sizer", lambda kit_name, **given: real(kit_name, limits=tight, passes=1))
     assert cli.main(["size", "--kit", "sky130", "--out", str(out)]) == 2
     assert not out.exists()
 

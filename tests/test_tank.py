@@ -47,6 +47,20 @@ def test_a_missing_file_fails(tmp_path):
         tank.load_tank(tmp_path / "absent.toml")
 
 
+def test_a_misspelt_element_is_named(tmp_path):
+    path = tmp_path / "misspelt.toml"
+    path.write_text(tank.TANK_FILE.read_text().replace("ls_nh   = 3.8", "ls_nh   = 3.8\nls_uh   = 3.8"))
+    with pytest.raises(TankError, match=r"misspelt.toml: \[inductor\] ls_uh is no element"):
+        tank.load_tank(path)
+
+
+def test_a_tank_file_needs_no_paper_figures_but_the_paper_tank_does(tmp_path):
+    smaller = tank.load_tank(CASES / "tank_2n5_2ohm.toml")
+    assert smaller["inductor"]["ls_nh"] == 2.5 and "reference" not in smaller
+    with pytest.raises(TankError, match=r"tank_2n5_2ohm.toml: \[reference\] f_ghz is None"):
+        tank.paper_tank(CASES / "tank_2n5_2ohm.toml")
+
+
 # ------------------------------------------------------------ admittance -----
 
 def test_admittance_against_a_series_to_parallel_hand_calculation(reference):
@@ -176,8 +190,8 @@ def test_counter_against_a_hand_calculation(reference):
     assert figures["pa_per_count_prescaled"] == pytest.approx(2e5 / 15 / 368, rel=1e-12)
 
 
-def test_the_paper_figure(reference):
-    figures = tank.paper_counter(reference)
+def test_the_paper_figure():
+    figures = tank.paper_counter()
     assert figures["pa_per_count"] == pytest.approx(33.7, abs=0.05)
     assert figures["fits"]
 
@@ -217,7 +231,7 @@ def test_inductor_q(reference):
 
 
 def test_reference_tank_and_report(reference, tmp_path):
-    figures = tank.reference_tank(reference)
+    figures = tank.reference_tank()
     for name in ("lower", "upper"):
         low, high = figures[name]["ends"]
         assert figures[name]["span_hz"] == pytest.approx(low.f0_hz - high.f0_hz) and figures[name]["span_hz"] > 0
@@ -227,3 +241,12 @@ def test_reference_tank_and_report(reference, tmp_path):
     assert sum("comparison only" in line for line in lines) >= 2
     paths = tank.plot(reference, PARALLEL_F, tmp_path, points=5)
     assert all(path.stat().st_size > 1000 for path in paths)
+
+
+def test_the_paper_figures_stay_the_papers_with_another_tank(reference):
+    # the mode table and counter rows follow the tank; from the paper row on, every line is the paper's
+    smaller = tank.load_tank(CASES / "tank_2n5_2ohm.toml")
+    own, other = tank.report_lines(reference, PARALLEL_F), tank.report_lines(smaller, PARALLEL_F)
+    start = next(index for index, line in enumerate(own) if line.startswith("paper "))
+    assert other[start:] == own[start:]
+    assert other[:start] != own[:start]

@@ -8,7 +8,6 @@ from pathlib import Path
 from . import kick as kicks
 from .kits import load_kit, model_lines
 from .netlist import environment, number
-from .tank import TANK_FILE, load_tank
 from .spice import engineering as spice
 
 BENCHES = ("smallsignal", "startup", "steady", "standby", "opinfo")
@@ -95,13 +94,13 @@ def startup_kick(noise, end_s):
     return dict(drawn, f0_hz=noise["f0_hz"], end_s=end_s, pwl=kicks.pwl(drawn["times"], drawn["values"]))
 
 
-def render_benches(design, design_path, out_folder, noise, cell_path=None, tank_path=TANK_FILE,
-                   solver=None, steps_per_cycle=STEPS_PER_CYCLE):
+def render_benches(design, design_path, out_folder, noise, cell_path=None, solver=None,
+                   steps_per_cycle=STEPS_PER_CYCLE):
     kit = load_kit(design["design"]["kit"])
     if solver is None:
         solver = transient_solver(kit)
     f0_ghz = design["design"]["f0_ghz"]
-    tank = load_tank(tank_path)
+    tank = design["tank"]
     out = Path(out_folder)
     cell = Path(cell_path) if cell_path else out.parent / "netlist" / f"{design['design']['cell']}.spice"
     f0_hz = f0_ghz * 1e9
@@ -113,7 +112,7 @@ def render_benches(design, design_path, out_folder, noise, cell_path=None, tank_
         "mode": design["design"]["mode"],
         "models": "\n".join(model_lines(kit, "tt", expand=False)),
         "include": os.path.relpath(cell.resolve(), out.resolve()),
-        "vdd": number(kit["vdd"]),
+        "vdd": number(design["supply"]["vdd_v"]),
         "csens": f"{number(tank['sensor']['cs_max_pf'])}p",
         "iref": f"{number(design['bias']['iref_ua'])}u",
         "tank": tank,

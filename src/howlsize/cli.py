@@ -4,7 +4,6 @@
 
 import argparse
 import json
-import shutil
 import sys
 from pathlib import Path
 
@@ -15,12 +14,14 @@ from .kick import KickError
 from .spice import SpiceError
 from .tank import TankError
 from .kits import KitError, load_kit
-from .gmid import GmidError
+from .gmid import POINT_KEYS, GmidError
 from .core import CoreError
 from .size import SizeError
 from .compare import CompareError
 from .layoutcheck import LayoutCheckError
 from .rules import RulesError
+from .drawing import DrawError
+from .staging import place_file, place_folder, staging, write_text
 
 
 def design_path(kit):
@@ -32,44 +33,66 @@ def build_folder(kit):
 
 
 def command_netlist(options):
+    from contextlib import ExitStack
+
     from . import benches, kick, netlist
 
-    load_kit(options.kit)
-    path = Path(options.design) if options.design else design_path(options.kit)
+    # a design of another kit, or off its kit's tables, is refused before anything is written
+    _, design, path = load_inputs(options)
     out = build_folder(options.kit)
-    cell = netlist.write_cell(path, out / "netlist" / "lcosc_core.spice")
-    print(f"wrote {shown(cell)}")
-
-    # the kick is sized on this cell's schematic before the startup bench is written
-    noise_folder = out / "kick"
-    shutil.rmtree(noise_folder, ignore_errors=True)
-    noise = kick.input_noise(path, noise_folder, cell)
-    print(f"kick: f0 {noise['f0_hz'] / 1e9:.4f} GHz, S_i {noise['s_i']:.4g} A^2/Hz at tt")
-
-    design = load_design(path)
+    cell = out / "netlist" / "lcosc_core.spice"
     bench_folder = Path(options.out) if options.out else out / "benches"
     steps = benches.STEPS_PER_CYCLE * (2 if options.half_step else 1)
     solver = {"kit": None, "default": ""}.get(options.solver, options.solver)
-    for bench in benches.render_benches(design, path, bench_folder, noise, cell_path=cell, solver=solver,
-                                        steps_per_cycle=steps):
+
+    # the cell, the kick and the benches are built aside and moved in only once all are whole
+    with ExitStack() as stack:
+        staged = stack.enter_context(staging(out))
+        staged_benches = stack.enter_context(staging(bench_folder))
+        staged_cell = netlist.write_cell(path, staged / "netlist" / cell.name)
+
+        # the kick is sized on this cell's schematic before the startup bench is written
+        noise = kick.input_noise(path, staged / "kick", staged_cell)
+        written = benches.render_benches(design, path, staged_benches, noise, cell_path=cell, solver=solver,
+                                         steps_per_cycle=steps)
+
+        place_file(staged_cell, cell)
+        place_folder(staged / "kick", out / "kick")
+        written = [place_file(bench, bench_folder / bench.name) for bench in written]
+
+    print(f"wrote {shown(cell)}")
+    print(f"kick: sized at {noise['f0_hz'] / 1e9:.4f} GHz, the f0 of the schematic's .noise run at tt, "
+          f"S_i {noise['s_i']:.4g} A^2/Hz")
+    for bench in written:
         print(f"wrote {shown(bench)}")
+
+
+def load_inputs(options):
+    """The kit named on the line and its design file, refused when the design is of another kit or when
+    --tank names a tank other than the design's own."""
+    from . import tank
+
+    kit = load_kit(options.kit)
+    path = Path(options.design) if options.design else design_path(options.kit)
+    design = load_design(path, kit["name"])
+    if getattr(options, "tank", None):
+        tank.same_tank(tank.load_tank(options.tank), design["tank"], Path(options.tank).name, path.name)
+    return kit, design, path
 
 
 def command_report(options):
     from .report import design_report
 
-    path = Path(options.design) if options.design else design_path(options.kit)
-    print(design_report(load_kit(options.kit), load_design(path), path))
+    kit, design, path = load_inputs(options)
+    print(design_report(kit, design, path))
 
 
 def prediction_model(options):
     from . import core
+    from .design import judged
 
-    kit = load_kit(options.kit)
-    path = Path(options.design) if options.design else design_path(options.kit)
-    design = load_design(path)
-    if design["design"]["kit"] != kit["name"]:
-        raise DesignError(f"{path.name} is a design on {design['design']['kit']}, not on {kit['name']}")
+    _, design, path = load_inputs(options)
+    judged(design, path.name)
     return core.Core(design), path
 
 
@@ -77,13 +100,24 @@ def command_predict(options):
     from . import core, report
 
     model, path = prediction_model(options)
-    limits = core.read_limits(model.kit["name"])
-    corner_list = core.corners(model.kit, limits)
+    limits = core.design_limits(model.design)
+    corner_list = core.design_corners(model.design)
+    tt = next((corner for corner in corner_list if corner.name == "tt"), None)
+    if tt is None:
+        raise CoreError(f"{path.name} records no tt corner, where the leakage and the sampled rows are read")
     points, rows = core.predictions(model, corner_list, tank_sensor_ends(model.tank))
-    tt = next(corner for corner in corner_list if corner.name == "tt")
     bound = core.binding(limits, rows, model.leakage(tt))
     print(f"design {shown(path)}")
     print(report.prediction_report(model, limits, points, rows, bound, corner_list))
+
+    # the misses and the verdict close the output, and the command fails on any miss
+    missed = [entry for entry in bound if entry["missed"]]
+    if missed:
+        print("\n" + "\n".join(report.miss_lines(missed)))
+    print("\n" + report.verdict(bound))
+    if missed:
+        raise CoreError(f"{path.name}: {len(missed)} of the design's rows miss: "
+                        f"{', '.join(entry['spec']['name'] for entry in missed)}")
 
 
 def tank_sensor_ends(tank):
@@ -94,7 +128,7 @@ def command_tank(options):
     from . import core, tank
 
     model, path = prediction_model(options)
-    tt = core.corners(model.kit, core.read_limits(model.kit["name"]), crossings=False)[0]
+    tt = core.design_corners(model.design, crossings=False)[0]
     core_f = model.small_signal(tt, model.dc(tt))["c_core_f"]
     parallel = model.cfix_f + core_f
     print(f"design {shown(path)}: Cfix {model.cfix_f * 1e12:.3f} pF and the core's {core_f * 1e12:.3f} pF at "
@@ -104,21 +138,38 @@ def command_tank(options):
         print(f"wrote {shown(Path(written))}")
 
 
+def sized_path(kit):
+    return build_folder(kit) / "design" / f"lcosc_{kit}.toml"
+
+
 def command_size(options):
     import time
 
-    from . import size
+    from . import core, size, tank
 
     if options.design:
         raise size.SizeError("size writes a design file and reads none; give the file to write with --out")
     started = time.process_time()
-    sizer = size.Sizer(options.kit)
+    kit = load_kit(options.kit)
+    limits = None
+    if options.limits:
+        limits = core.read_limits(kit["name"], options.limits)
+        if limits.get("kit", kit["name"]) not in (kit["name"], kit.get("signoff_kit"), kit.get("pdk")):
+            raise size.SizeError(f"{Path(options.limits).name} is a specification on {limits['kit']}, "
+                                 f"not on {kit['name']}")
+    elements = tank.load_tank(options.tank) if options.tank else None
+    sizer = size.Sizer(kit["name"], limits=limits, tank=elements, vdd=options.vdd)
     result = sizer.run()
-    out = Path(options.out) if options.out else design_path(sizer.kit["name"])
-    text = size.design_text(sizer, result, f"howlsize size --kit {sizer.kit['name']}")
+    out = Path(options.out) if options.out else sized_path(kit["name"])
+
+    # the header names the options given, so the default run writes the committed file exactly
+    command = f"howlsize size --kit {kit['name']}"
+    command += "".join(f" --{name} {value}" for name, value in (("tank", options.tank), ("limits", options.limits))
+                       if value)
+    command += f" --vdd {options.vdd:g}" if options.vdd is not None else ""
+    text = size.design_text(sizer, result, command)
     print(size.size_report(sizer, result))
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    write_text(out, text)
     print(f"\nwrote {shown(out)} ({time.process_time() - started:.1f} s of processor time)")
 
 
@@ -137,8 +188,8 @@ def command_compare_sim(options):
     load_kit(options.kit)
     started = time.time()
     path, runs = compare.simulate(options.kit, jobs=options.jobs)
-    print(f"compare-sim {options.kit}: {len(runs)} runs at {', '.join(compare.CORNERS)} on the schematic in "
-          f"{time.time() - started:.1f} s; figures in {shown(path)}")
+    print(f"compare-sim {options.kit}: {len(runs)} runs at {', '.join(compare.CORNERS)} and "
+          f"{runs[0]['vdd']} V on the schematic in {time.time() - started:.1f} s; figures in {shown(path)}")
 
 
 def command_compare(options):
@@ -172,18 +223,38 @@ def command_gmid(options):
     if options.at:
         point = gmid.parse_point(options.at)
         tables = gmid.Tables(options.kit, options.folder)
-        width = point.get("w", kit["gmid"]["finger_widths_um"][0])
-        where = dict(L=point["L"], vgs=point["vgs"], vds=point["vds"], vsb=point.get("vsb", 0.0), w=width,
-                     fingers=point.get("fingers", 1), corner=point.get("corner", "tt"), temp=point.get("temp", 27))
-        print(f"{kit['devices'][point['device']]} on {options.kit}: " +
+        device = point["device"]
+        bias = dict(L=point["L"], vds=point["vds"], vsb=point.get("vsb", 0.0),
+                    w=point.get("w", kit["gmid"]["finger_widths_um"][0]), corner=point.get("corner", "tt"),
+                    temp=point.get("temp", 27))
+        tables.table(device, bias["w"], bias["corner"], bias["temp"])
+        given = {"gm_id": point["gm_id"]} if "gm_id" in point else {"vgs": point["vgs"]}
+        vgs = tables.vgs_at(device, point["gm_id"], **bias) if "gm_id" in point else point["vgs"]
+        where = dict(bias, vgs=vgs, fingers=point.get("fingers", 1))
+
+        heading = dict(L=bias["L"], **given, **{key: where[key] for key in ("vds", "vsb", "w", "fingers",
+                                                                                "corner", "temp")})
+        print(f"{kit['devices'][device]} on {options.kit}: " +
               ", ".join(f"{key} {value:g}" if not isinstance(value, str) else f"{key} {value}"
-                        for key, value in where.items()))
+                        for key, value in heading.items()))
+        if "gm_id" in point:
+            print(f"  {'vgs':<7} {vgs:12.5g}  V, found from gm/ID along VGS")
         for name in gmid.QUANTITIES + gmid.RATIOS:
-            print(f"  {name:<7} {tables.lookup(point['device'], name, **where):12.5g}  {gmid.UNITS[name]}")
+            print(f"  {name:<7} {tables.lookup(device, name, **where):12.5g}  {gmid.UNITS[name]}")
         return
 
-    result = gmid.build(options.kit, out=options.folder, jobs=options.jobs)
+    # the check runs, plots and physics record are made on the new tables before they replace the old
+    def finish(folder):
+        tables = gmid.Tables(options.kit, folder)
+        rows = gmid.check_points(options.kit, gmid.check_specs(kit), folder / "check", tables)
+        plots = [path.name for path in gmid.plot(options.kit, folder)]
+        report = gmid.physics_report(options.kit, folder)
+        (folder / "physics.json").write_text(json.dumps(report, indent=1) + "\n")
+        return rows, plots, report, len(tables.listing())
+
+    result = gmid.build(options.kit, out=options.folder, jobs=options.jobs, finish=finish)
     folder = result["folder"]
+    rows, plots, report, count = result["finished"]
     print(f"gm/ID tables of {options.kit} in {shown(folder)}")
     print(f"  {'corner':<8}{'wall s':>8}{'processor s':>13}{'tables':>8}")
     for corner in result["corners"]:
@@ -192,8 +263,6 @@ def command_gmid(options):
     print(f"  all {len(result['corners'])} corners: {result['wall_s']:.1f} s wall, {processor:.1f} s processor in "
           f"ngspice, {result['bytes'] / 1e6:.1f} MB")
 
-    tables = gmid.Tables(options.kit, folder)
-    rows = gmid.check_points(options.kit, gmid.check_specs(kit), folder / "check", tables)
     print("off-grid points against a direct .op (tt, 27 C)")
     failed = []
     for spec, name, looked, direct, error, tolerance in rows:
@@ -204,15 +273,13 @@ def command_gmid(options):
         if mark:
             failed.append(f"{where} {name}")
 
-    for path in gmid.plot(options.kit, folder):
-        print(f"wrote {shown(path)}")
+    for name in plots:
+        print(f"wrote {shown(folder / name)}")
 
-    report = gmid.physics_report(options.kit, folder)
-    print(f"physics check of {len(tables.listing())} tables: {len(report)} findings")
+    print(f"physics check of {count} tables: {len(report)} findings")
     for entry in report:
         print(f"  {entry['device']} w={entry['width_um']:g} {entry['corner']} {entry['temp_c']:+d} C: "
               f"{entry['rule']} at {entry['count']} points, {entry['region']}")
-    (folder / "physics.json").write_text(json.dumps(report, indent=1) + "\n")
     found, listed = gmid.physics_keys(options.kit, report), gmid.pending_keys(options.kit)
     for key in sorted(set(found) - set(listed)):
         failed.append(f"{key} breaks a rule but is not in signoff/pending")
@@ -220,6 +287,16 @@ def command_gmid(options):
         failed.append(f"{key} is in signoff/pending but breaks no rule")
     if failed:
         raise gmid.GmidError("gm/ID tables: " + "; ".join(failed))
+
+
+def command_layout(options):
+    from . import drawing
+
+    _, _, path = load_inputs(options)
+    out = Path(options.out) if options.out else build_folder(options.kit) / "gds" / "lcosc_core.gds"
+    gds, record, size = drawing.draw(path, out)
+    print(f"wrote {shown(gds)}" + (f": {size}" if size else ""))
+    print(f"wrote {shown(record)}")
 
 
 def command_check_layout(options):
@@ -264,6 +341,7 @@ def main(argv=None):
                                  ("size", command_size, "size the core and write its design file"),
                                  ("compare-sim", command_compare_sim, "simulate the schematic for the comparison"),
                                  ("compare", command_compare, "hold the predictions against ngspice"),
+                                 ("layout", command_layout, "draw the layout under KLayout"),
                                  ("check-layout", command_check_layout, "check the guard rings, wells, centroids and dummies"),
                                  ("check-rules", command_check_rules, "check LU.b and the wide-metal spaces")):
         sub = commands.add_parser(name, help=text)
@@ -276,11 +354,21 @@ def main(argv=None):
                              help="solver of the transient benches (default: the kit's transient_solver)")
             sub.add_argument("--half-step", action="store_true", help="halve the transient step bound")
         if name == "gmid":
-            sub.add_argument("--at", help="look up one point, as 'device=nmos L=0.15 vgs=0.8 vds=0.9 vsb=0'")
+            sub.add_argument("--at", metavar="'KEY=VALUE ...'",
+                             help="look up one point, as 'device=nmos L=0.15 vgs=0.8 vds=0.9 vsb=0', or with "
+                                  "gm_id=12 in place of vgs for the VGS of that gm/ID")
+            sub.formatter_class = argparse.RawDescriptionHelpFormatter
+            sub.epilog = "keys of --at:\n" + "\n".join(f"  {key:<9}{text}" for key, text in POINT_KEYS.items())
             sub.add_argument("--jobs", type=int, help="ngspice runs side by side (default: the processors)")
             sub.add_argument("--folder", help="table folder (default build/gmid/KIT)")
         if name == "size":
-            sub.add_argument("--out", help="design file to write (default designs/lcosc_KIT.toml)")
+            sub.add_argument("--tank", help="tank file (default tank/reference_tank.toml)")
+            sub.add_argument("--limits", help="specification file (default the kit's locked limits, "
+                                              "signoff/lcosc_KIT.limits.toml)")
+            sub.add_argument("--vdd", type=float, help="supply in V (default the kit's nominal supply)")
+            sub.add_argument("--out", help="design file to write (default build/KIT/design/lcosc_KIT.toml)")
+        if name in ("predict", "report", "tank"):
+            sub.add_argument("--tank", help="tank file held to the one the design records, which is always used")
         if name == "compare-sim":
             sub.add_argument("--jobs", type=int, help="runs side by side (default: the processors)")
         if name == "compare":
@@ -288,6 +376,9 @@ def main(argv=None):
                              help="judge the three corners alone, from build/compare/KIT")
             sub.add_argument("--signoff", help="the sign-off run's folder (default build/signoff/lcosc_KIT)")
             sub.add_argument("--figures", help="compare-sim's figures file (default build/compare/KIT/figures.json)")
+        if name == "layout":
+            sub.add_argument("--out", metavar="GDS",
+                             help="GDS to write, its record beside it (default build/KIT/gds/lcosc_core.gds)")
         if name == "check-layout":
             sub.add_argument("--gds", help="GDS to check (default build/KIT/gds/lcosc_core.gds)")
             sub.add_argument("--record", help="the layout's record (default beside the GDS, .fingers.json)")
@@ -301,7 +392,7 @@ def main(argv=None):
     try:
         options.function(options)
     except (KitError, DesignError, BenchError, KickError, SpiceError, TankError, GmidError, CoreError, SizeError,
-            CompareError, LayoutCheckError, RulesError) as error:
+            CompareError, LayoutCheckError, RulesError, DrawError) as error:
         print(f"howlsize: {error}", file=sys.stderr)
         return 2
     return 0

@@ -15,7 +15,7 @@ from pathlib import Path
 
 from . import PENDING_FILE, ROOT, pending_keys, shown
 from . import core
-from .design import load_design
+from .design import judged, load_design
 from .kits import load_kit
 
 CORNERS      = ("tt", "ss_hot", "ff_cold")
@@ -55,8 +55,9 @@ FIGURES = (
 )
 BY_NAME = {figure.name: figure for figure in FIGURES}
 
-# one line of signoff sim per run, as "bench corner [csens=...]: name=value, ..."
-RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?: csens=(?P<csens>\S+))?: (?P<figures>.+)$")
+# one line of signoff sim per run, as "bench corner [csens=...] [vdd=...]: name=value, ..."
+RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?: csens=(?P<csens>\S+))?(?: vdd=(?P<vdd>\S+))?: "
+                      r"(?P<figures>.+)$")
 TRAILER  = ("row ", "Not a sign-off")
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -119,7 +120,7 @@ def parse_runs(text):
                 raise CompareError(f"line {number}: {item!r} is not a finite figure")
             figures[name.strip()] = number_value
         runs.append({"bench": found.group("bench"), "corner": found.group("corner"),
-                     "csens": found.group("csens"), "figures": figures})
+                     "csens": found.group("csens"), "vdd": found.group("vdd"), "figures": figures})
     return runs
 
 
@@ -160,16 +161,24 @@ def check_runs(runs):
 
 # ------------------------------------------------------------------ compare-sim
 
+def sim_command(config, folder, vdd, jobs=None):
+    """signoff sim of the comparison's benches on the schematic, at the design's own supply."""
+    return ["signoff", "sim", str(shown(config)), *BENCHES, "--corner", ",".join(CORNERS), "--schematic",
+            "--samples", "0", "--at", f"vdd={vdd:g}", "--out", str(shown(Path(folder) / "runs")),
+            "-j", str(jobs or os.cpu_count() or 1)]
+
+
 def simulate(kit_name, jobs=None, out=None):
-    """signoff sim on the schematic at the three corners; keeps every printed figure and the build's hash."""
+    """signoff sim on the schematic at the three corners and the design's supply; keeps every printed
+    figure and the build's hash."""
     folder = Path(out) if out else compare_folder(kit_name)
-    folder.mkdir(parents=True, exist_ok=True)
     config = ROOT / "signoff" / f"lcosc_{kit_name}.toml"
     if not config.is_file():
         raise CompareError(f"no sign-off configuration {shown(config)}")
+    vdd = load_design(built_files(kit_name)["design"], kit_name)["supply"]["vdd_v"]
     total, hashes = digest(built_files(kit_name))
-    command = ["signoff", "sim", str(shown(config)), *BENCHES, "--corner", ",".join(CORNERS), "--schematic",
-               "--samples", "0", "--out", str(shown(folder / "runs")), "-j", str(jobs or os.cpu_count() or 1)]
+    folder.mkdir(parents=True, exist_ok=True)
+    command = sim_command(config, folder, vdd, jobs)
     try:
         process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except FileNotFoundError:
@@ -179,7 +188,8 @@ def simulate(kit_name, jobs=None, out=None):
         raise CompareError(f"{' '.join(command)} exited with {process.returncode}; see {shown(folder / 'sim.txt')}")
     runs = parse_runs(process.stdout)
     check_runs(runs)
-    record = {"format": FORMAT, "kit": kit_name, "command": " ".join(command), "netlist_sha256": total,
+    held_runs(runs, vdd)
+    record = {"format": FORMAT, "kit": kit_name, "command": " ".join(command), "vdd_v": vdd, "netlist_sha256": total,
               "files": {name: str(shown(path)) for name, path in built_files(kit_name).items()},
               "file_sha256": hashes, "runs": runs}
     path = folder / "figures.json"
@@ -281,21 +291,47 @@ def started_t90(prediction, run, extracted=False):
     return prediction[tau] * math.log(core.T90_LEVEL * prediction[amplitude] / v0)
 
 
+def held_runs(runs, vdd):
+    """Every run at the design's supply, so signoff sim took --at vdd."""
+    for run in runs:
+        try:
+            supply = float(run["vdd"])
+        except (TypeError, ValueError):
+            supply = math.nan
+        if not math.isclose(supply, vdd, rel_tol=1e-9):
+            raise CompareError(f"{run['bench']} at {run['corner']} ran at vdd={run['vdd']}, not at the design's "
+                               f"{vdd:g} V")
+
+
 def model_for(kit_name):
     path = built_files(kit_name)["design"]
-    design = load_design(path)
-    if design["design"]["kit"] != kit_name:
-        raise CompareError(f"{shown(path)} is a design on {design['design']['kit']}, not on {kit_name}")
+    design = load_design(path, kit_name)
+    judged(design, path.name)
     return core.Core(design)
 
 
 def kit_corners(kit_name):
-    kit = load_kit(kit_name)
-    found = {corner.name: corner for corner in core.corners(kit, core.read_limits(kit_name), crossings=False)}
+    """The comparison's corners as the design records them, at its own supply."""
+    path = built_files(kit_name)["design"]
+    design = load_design(path, kit_name)
+    found = {corner.name: corner for corner in core.design_corners(design, crossings=False)}
     missing = [name for name in CORNERS if name not in found]
     if missing:
-        raise CompareError(f"the {kit_name} specification has no corner {', '.join(missing)}")
+        raise CompareError(f"{shown(path)} records no corner {', '.join(missing)}")
     return found
+
+
+def held_supply(kit_name):
+    """Refuses a design sized at another supply than the sign-off run, whose corners take theirs from the
+    configuration and which compare reads as it stands."""
+    path = built_files(kit_name)["design"]
+    vdd = load_design(path, kit_name)["supply"]["vdd_v"]
+    config = ROOT / "signoff" / f"lcosc_{kit_name}.toml"
+    for corner in core.corners(load_kit(kit_name), core.read_limits(kit_name), crossings=False):
+        if corner.name in CORNERS and not math.isclose(corner.vdd, vdd, rel_tol=1e-9):
+            raise CompareError(f"{shown(path)} is sized at {vdd:g} V, but the sign-off run of {shown(config)} is "
+                               f"at {corner.vdd:g} V ({corner.name}); compare can't give that run the design's "
+                               f"supply, while compare --corners-only judges compare-sim's runs alone")
 
 
 def predictions(model, corners, sensors):
@@ -471,6 +507,8 @@ def medians(entries):
 def run(kit_name, corners_only=False, signoff=None, figures=None, pending=None):
     load_kit(kit_name)
     runs, sensors = read_figures(kit_name, figures)
+    if not corners_only:
+        held_supply(kit_name)
     model = model_for(kit_name)
     corners = kit_corners(kit_name)
     predicted = predictions(model, corners, sensors)

@@ -72,18 +72,18 @@ def read_limits(kit_name, path=None):
     return limits
 
 
-def corners(kit, limits, crossings=True):
+def corners(kit, limits, crossings=True, vdd=None):
     found = []
     for entry in limits["corner"]:
         try:
-            found.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"])))
+            found.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(vdd or entry["vdd"])))
         except (KeyError, TypeError, ValueError):
             raise CoreError(f"corner {entry.get('name', '?')}: needs name, process, temp and vdd") from None
     if crossings:
         # the slow process at the coldest corner's temperature, the fast one at the hottest
         coldest, hottest = min(corner.temp for corner in found), max(corner.temp for corner in found)
-        found += [Corner("ss_cold", "ss", coldest, float(kit["vdd"]), True),
-                  Corner("ff_hot", "ff", hottest, float(kit["vdd"]), True)]
+        found += [Corner("ss_cold", "ss", coldest, float(vdd or kit["vdd"]), True),
+                  Corner("ff_hot", "ff", hottest, float(vdd or kit["vdd"]), True)]
     return found
 
 
@@ -128,7 +128,7 @@ class Core:
         self.design = design
         self.kit = load_kit(design["design"]["kit"])
         self.tables = tables or Tables(self.kit["name"])
-        self.tank = tank or tanks.load_tank()
+        self.tank = tank or design["tank"]
         self.mode = design["design"]["mode"]
         self.iref = design["bias"]["iref_ua"] * 1e-6
         self.cfix_f = cfix_pf(design, self.kit) * 1e-12
@@ -459,7 +459,29 @@ def binding(limits, rows, leakage_a):
             # the equations hold no mismatch, so a sampled row is read at tt alone
             row = worst([row for row in rows if row["corner"] == "tt"], name, sense)
         else:
-            row = worst([row for row in rows if not row["crossing"]], name, sense)
+            allowed = spec.get("corners")
+            row = worst([row for row in rows if not row["crossing"] and (not allowed or row["corner"] in allowed)],
+                        name, sense)
         found.append({"spec": spec, "row": row, "value": row[name], "missed": misses(row[name], spec),
                       "samples": spec.get("samples", 0)})
     return found
+
+
+# ----------------------------------------------------------- design inputs ----
+
+def design_corners(design, crossings=True):
+    """The corners a design was sized at, each at the design's own supply."""
+    vdd = float(design["supply"]["vdd_v"])
+    found = [Corner(name, entry["process"], float(entry["temp_c"]), vdd, entry["crossing"])
+             for name, entry in design["corners"].items()]
+    return found if crossings else [corner for corner in found if not corner.crossing]
+
+
+def design_limits(design):
+    """The rows a design was sized to, in the form of the specification's entries."""
+    specs = []
+    for name, row in design["rows"].items():
+        spec = {"name": name, "figure": row["figure"], "corners": list(row["corners"])}
+        spec.update({key: row[key] for key in ("min", "max", "unit", "samples") if key in row})
+        specs.append(spec)
+    return {"spec": specs}

@@ -18,6 +18,7 @@ from . import PENDING_FILE, ROOT
 from . import pending_keys as listed_keys
 from .kits import load_kit, model_library
 from .spice import SpiceError, run, run_timed, spiceinit_lines
+from .staging import place_folder
 
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat")
 EXTENSIVE  = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd")
@@ -329,8 +330,9 @@ def worker_count():
         return os.cpu_count() or 1
 
 
-def build(kit_name, out=None, jobs=None, **changes):
-    """Build every table of a kit; on any failure nothing of this build is left."""
+def build(kit_name, out=None, jobs=None, finish=None, **changes):
+    """Build every table of a kit; on any failure nothing of this build is left and the earlier
+    tables stay. finish, if given, runs on the new folder before it replaces the old one."""
     kit = load_kit(kit_name)
     grid = plan(kit, **changes)
     model_file(kit)
@@ -348,14 +350,14 @@ def build(kit_name, out=None, jobs=None, **changes):
         with ThreadPoolExecutor(max_workers=jobs or worker_count()) as pool:
             results = list(pool.map(lambda corner: build_corner(kit, grid, corner, partial / f"run_{corner}"),
                                     grid["corners"]))
+        finished = finish(partial) if finish else None
     except BaseException:
         shutil.rmtree(partial, ignore_errors=True)
         raise
-    shutil.rmtree(out, ignore_errors=True)
-    partial.rename(out)
+    place_folder(partial, out)
     size = sum(path.stat().st_size for path in out.glob("*.npz"))
     return {"kit": kit_name, "folder": out, "corners": results, "wall_s": time.monotonic() - started,
-            "bytes": size, "grid": grid}
+            "bytes": size, "grid": grid, "finished": finished}
 
 
 # ----------------------------------------------------------------- reading ----
@@ -503,7 +505,8 @@ class Tables:
 
     def table(self, device, w_um, corner, temp):
         if device not in DEVICES:
-            raise GmidError(f"unknown device {device!r}; the tables hold {', '.join(DEVICES)}")
+            held = " and ".join(f"{name} ({self.kit['devices'][name]})" for name in DEVICES)
+            raise GmidError(f"unknown device {device!r}; the tables of {self.kit['name']} hold {held}")
         key = (device, float(w_um), corner, int(temp))
         if key not in self._tables:
             listing = self.listing()
@@ -511,8 +514,10 @@ class Tables:
                 widths = sorted({entry[1] for entry in listing if entry[0] == device})
                 corners = sorted({entry[2] for entry in listing})
                 temps = sorted({entry[3] for entry in listing})
-                raise GmidError(f"no {device} table at w = {w_um:g} um, corner {corner}, {temp} C; the tables hold "
-                                f"widths {widths}, corners {corners} and temperatures {temps}")
+                missing = self.folder / table_name(device, float(w_um), corner, int(temp))
+                raise GmidError(f"no {device} table at w = {w_um:g} um, corner {corner}, {temp} C, as {missing} "
+                                f"is missing; the other tables hold widths {widths}, corners {corners} and "
+                                f"temperatures {temps}")
             table = Table(listing[key])
             recorded = (table.device, table.meta.get("width_um"), table.meta.get("corner"), table.meta.get("temp_c"))
             if recorded != key:
@@ -567,6 +572,42 @@ class Tables:
                 return brentq(error, grid[index], grid[index + 1], xtol=1e-6)
         raise GmidError(f"{device} at L = {L:g} um never reaches {name} = {target:g} between VGS "
                         f"{grid[0]:g} and {grid[-1]:g} V")
+
+    def falling_span(self, device, *, L, vds, vsb=0.0, w, corner="tt", temp=27):
+        """The VGS nodes from the top of the table down to where gm/ID stops rising, and gm/ID at
+        each; gm/ID falls with VGS all along them, so each value in their range is met once."""
+        table = self.table(device, w, corner, temp)
+        bias = {"L": L, "vds": vds, "vsb": vsb, "w": w, "corner": corner, "temp": temp}
+        grid = table.axes["vgs"]
+        values = []
+        for vgs in grid:
+            current = self.lookup(device, "id", vgs=vgs, **bias)
+            gm = self.lookup(device, "gm", vgs=vgs, **bias)
+            values.append(gm / current if current > 0 and gm > 0 else math.nan)
+        top = len(grid) - 1
+        if math.isnan(values[top]):
+            raise GmidError(f"{device} at L = {L:g} um carries no current at VGS = {grid[top]:g} V")
+        low = top
+        while low > 0 and values[low - 1] > values[low]:
+            low -= 1
+        return grid[low:], np.array(values[low:])
+
+    def vgs_at(self, device, gm_id, *, L, vds, vsb=0.0, w, corner="tt", temp=27):
+        """The VGS at which gm/ID takes a value, found on the side where gm/ID falls with VGS."""
+        bias = {"L": L, "vds": vds, "vsb": vsb, "w": w, "corner": corner, "temp": temp}
+        grid, values = self.falling_span(device, **bias)
+        if not values[-1] <= gm_id <= values[0]:
+            raise GmidError(f"gm/ID = {gm_id:g} 1/V is outside the {values[-1]:.4g} to {values[0]:.4g} 1/V that "
+                            f"{device} at L = {L:g} um, VDS = {vds:g} V, VSB = {vsb:g} V ({corner}, {temp} C) "
+                            f"reaches where gm/ID falls with VGS, from {grid[0]:g} to {grid[-1]:g} V")
+        index = min(int(np.searchsorted(-values, -gm_id)), len(grid) - 1)
+        if values[index] == gm_id:
+            return float(grid[index])
+
+        def error(vgs):
+            return self.lookup(device, "gm_id", vgs=vgs, **bias) - gm_id
+
+        return brentq(error, grid[index - 1], grid[index], xtol=1e-10)
 
 
 _opened = {}
@@ -795,8 +836,22 @@ def plot(kit_name, folder=None, width=None, corner="tt", temp=27):
     return written
 
 
+POINT_KEYS = {
+    "device":  "nmos or pmos",
+    "L":       "length, um",
+    "vgs":     "gate-source voltage, V",
+    "gm_id":   "gm/ID in place of vgs, 1/V",
+    "vds":     "drain-source voltage, V",
+    "vsb":     "source-body voltage, V, default 0",
+    "w":       "finger width, um, default the kit's first",
+    "fingers": "finger count, default 1",
+    "corner":  "process corner, default tt",
+    "temp":    "temperature, C, default 27",
+}
+
+
 def parse_point(text):
-    """'device=nmos L=0.15 vgs=0.8 vds=0.9 vsb=0' as a dict."""
+    """'device=nmos L=0.15 vgs=0.8 vds=0.9 vsb=0', or with gm_id=12 in place of vgs, as a dict."""
     point = {}
     for item in text.split():
         key, separator, value = item.partition("=")
@@ -811,11 +866,13 @@ def parse_point(text):
                 point[key] = int(value) if key in ("temp", "fingers") else float(value)
             except ValueError:
                 raise GmidError(f"--at: {key} = {value!r} is not a number") from None
-    unknown = set(point) - {"device", "corner", "temp", "fingers", "L", "vgs", "vds", "vsb", "w"}
+    unknown = set(point) - set(POINT_KEYS)
     if unknown:
-        raise GmidError(f"--at: unknown key {', '.join(sorted(unknown))}")
-    for key in ("device", "L", "vgs", "vds"):
+        raise GmidError(f"--at: unknown key {', '.join(sorted(unknown))}; the keys are {', '.join(POINT_KEYS)}")
+    for key in ("device", "L", "vds"):
         if key not in point:
             raise GmidError(f"--at needs {key}")
+    if ("vgs" in point) == ("gm_id" in point):
+        raise GmidError("--at needs exactly one of vgs and gm_id")
     return point
 

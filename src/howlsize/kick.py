@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -56,7 +57,7 @@ def positive(name, value):
 
 # ------------------------------------------------------------ input noise -----
 
-def input_noise(design_path, folder, cell_path=None, tank_path=TANK_FILE):
+def input_noise(design_path, folder, cell_path=None):
     design = load_design(design_path)
     kit = load_kit(design["design"]["kit"])
     cell = design["design"]["cell"]
@@ -64,13 +65,14 @@ def input_noise(design_path, folder, cell_path=None, tank_path=TANK_FILE):
     cell_path = Path(cell_path) if cell_path else ROOT / "build" / kit["name"] / "netlist" / f"{cell}.spice"
     if not cell_path.is_file():
         raise KickError(f"no cell netlist {cell_path}")
-    tank = load_tank(tank_path)
+    tank = design["tank"]
 
+    # the cell is included from the run folder, so a build moved in as a whole still finds it
     deck = environment().get_template("kick_noise.sp.j2").render(
         cell=cell, source=Path(design_path).name, tank=tank, number=number,
-        vdd=number(kit["vdd"]), csens=f"{number(tank['sensor']['cs_max_pf'])}p",
+        vdd=number(design["supply"]["vdd_v"]), csens=f"{number(tank['sensor']['cs_max_pf'])}p",
         iref=f"{number(design['bias']['iref_ua'])}u", models="\n".join(model_lines(kit, "tt")),
-        include=cell_path.resolve(),
+        include=os.path.relpath(cell_path.resolve(), Path(folder).resolve()),
         sweep={"start": engineering(NOISE_START_HZ), "stop": engineering(NOISE_STOP_HZ),
                "points": NOISE_POINTS_PER_DEC})
     folder = Path(folder)

@@ -9,7 +9,8 @@ from .design import ROLES, cfix_pf, device_width, drawn_fingers, mirror_ratio
 
 
 def design_report(kit, design, path):
-    lines = [f"lcosc_core on {kit['name']} at {kit['vdd']:g} V, from {path.name} ({design['design'].get('origin', 'sized')})", ""]
+    lines = [f"lcosc_core on {kit['name']} at {design['supply']['vdd_v']:g} V, from {path.name} "
+             f"({design['design'].get('origin', 'sized')})", ""]
     lines.append(f"{'device':<16}{'kind':<6}{'W/finger um':>12}{'fingers':>9}{'W um':>9}{'L um':>8}")
     for role in ROLES:
         device = design["devices"][role]
@@ -25,14 +26,33 @@ def design_report(kit, design, path):
               f"Cfix, two MIMs      {cfix_pf(design, kit):8.3f} pF",
               f"drawn fingers       {drawn_fingers(design, kit):8d}   (cap {kit['layout']['max_fingers']}, "
               f"{kit['layout']['dummy_fingers']} dummies included)"]
-    return "\n".join(lines)
+    return "\n".join(lines + [""] + input_lines(design))
+
+
+def input_lines(design):
+    """The supply, tank and rows the design records, which every later command reads."""
+    inductor, wire, sensor = (design["tank"][section] for section in ("inductor", "bondwire", "sensor"))
+    lines = ["Sized for",
+             f"supply              {design['supply']['vdd_v']:8g} V",
+             f"inductor            Ls {inductor['ls_nh']:g} nH, Rs {inductor['rs_ohm']:g} ohm, "
+             f"Cox {inductor['cox_pf']:g} pF, Rsub {inductor['rsub_ohm']:g} ohm, Csub {inductor['csub_ff']:g} fF",
+             f"bond wires          Lw {wire['lw_nh']:g} nH and Rw {wire['rw_ohm']:g} ohm on each side of the sensor",
+             f"sensor              Cs {sensor['cs_min_pf']:g} to {sensor['cs_max_pf']:g} pF for "
+             f"{sensor['p_min_bar']:g} to {sensor['p_max_bar']:g} bar"]
+    if "rows" not in design:
+        return lines + ["rows                none recorded"]
+    lines += ["", f"{'row':<20}{'figure':<30}{'limit':>9}  corners"]
+    for name, row in design["rows"].items():
+        where = ", ".join(row["corners"]) + (f", {row['samples']} samples" if row.get("samples") else "")
+        lines.append(f"{name:<20}{row['figure']:<30}{limit_text(row):>9}  {where}")
+    return lines
 
 
 # ------------------------------------------------------------ predictions -----
 
 PREDICTED = (
     # heading, key, format, width
-    ("f0 GHz",    "f0_ghz",                 ".3f", 8),
+    ("f0 sch",    "f0_ghz",                 ".3f", 8),
     ("Rp ohm",    "rp_ohm",                 ".0f", 7),
     ("C_eff pF",  "c_eff_pf",               ".3f", 9),
     ("Gneg mS",   "gneg_ms",                ".2f", 8),
@@ -60,6 +80,7 @@ def prediction_report(model, limits, points, rows, bound, corner_list):
     lines = [f"Predictions of lcosc_core on {kit['name']}, {design['design']['mode']} mode, from the gm/ID tables "
              f"and the tank equations", ""]
     gate = ", ".join(f"{kind} {value:.1f} ohm" for kind, value in model.gate_r.items())
+    lines.append("f0 sch (GHz), Rp, C_eff, Gneg and margin are the equations' schematic view")
     lines.append(f"the 'ext' columns are the extracted view: gate resistance of each pair device {gate}, and "
                  f"{model.port_cap_f * 1e12:.3f} pF of layout capacitance across the port"
                  + ("" if any(model.gate_r.values()) or model.port_cap_f else
@@ -113,3 +134,19 @@ def prediction_report(model, limits, points, rows, bound, corner_list):
                      + ("  MISS" if entry["missed"] else ""))
     return "\n".join(lines)
 
+
+def verdict(bound):
+    """One line on the binding rows: all met by the prediction, or the ones it misses."""
+    missed = [entry["spec"]["name"] for entry in bound if entry["missed"]]
+    if not missed:
+        return f"verdict: the prediction meets every binding row ({len(bound)} rows)"
+    return f"verdict: the prediction misses {len(missed)} of {len(bound)} binding rows: {', '.join(missed)}"
+
+
+def miss_lines(missed):
+    lines = ["Misses of the design's rows"]
+    for entry in missed:
+        spec, row = entry["spec"], entry["row"]
+        where = row["corner"] + ("" if math.isnan(row["cs_pf"]) else f", Cs {row['cs_pf']:.3f} pF")
+        lines.append(f"  MISS {spec['name']:<20}{entry['value']:>10.4g} against {limit_text(spec):<9} at {where}")
+    return lines

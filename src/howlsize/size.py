@@ -25,7 +25,7 @@ from dataclasses import dataclass, field, replace
 
 from . import tank as tanks
 from .core import FIGURES, Core, CoreError, corners as spec_corners, read_limits, worst
-from .design import ROLES, check as check_design, drawn_fingers
+from .design import ROLES, TANK, check as check_design, check_supply, drawn_fingers
 from .gmid import Tables
 from .kits import load_kit
 
@@ -117,6 +117,14 @@ def rows_of(limits, margins):
     return rows
 
 
+def one_supply(limits):
+    """Refuses corners of more than one supply, as the design's own supply replaces theirs."""
+    supplies = sorted({str(entry.get("vdd")) for entry in limits["corner"]})
+    if len(supplies) > 1:
+        raise SizeError(f"the specification's corners carry the supplies {', '.join(supplies)} V; a design "
+                        f"is sized at one supply, so give corners of one vdd and the supply with --vdd")
+
+
 # --------------------------------------------------------------- designs -----
 
 @dataclass(frozen=True)
@@ -166,11 +174,12 @@ class Result:
 
 
 class Sizer:
-    def __init__(self, kit_name, limits=None, tables=None, tank=None, passes=None):
+    def __init__(self, kit_name, limits=None, tables=None, tank=None, passes=None, vdd=None):
         self.kit = load_kit(kit_name)
         settings = self.kit.get("size")
         if not isinstance(settings, dict):
             raise SizeError(f"the kit {kit_name} has no [size] section")
+        self.vdd = check_supply(self.kit, self.kit["vdd"] if vdd is None else vdd, "the supply")
         try:
             self.read_settings(settings, limits, tables, tank, passes)
         except (KeyError, TypeError, ValueError) as error:
@@ -181,10 +190,12 @@ class Sizer:
         self.settings = settings
         self.limits = limits or read_limits(self.kit["name"])
         self.rows = rows_of(self.limits, settings.get("margins", {}))
-        self.corners = spec_corners(self.kit, self.limits)
+        one_supply(self.limits)
+        self.corners = spec_corners(self.kit, self.limits, vdd=self.vdd)
         self.tables = tables or Tables(self.kit["name"])
         self.tank = tank or tanks.load_tank()
         self.cs_values = tuple(self.tank["sensor"][key] * 1e-12 for key in ("cs_min_pf", "cs_max_pf"))
+        self.inputs = self.recorded()
         self.curves = {}
         self.mode = settings["mode"]
         self.grid = self.kit["layout"]["grid_um"]
@@ -204,7 +215,7 @@ class Sizer:
         self.band = tuple(settings["f0_band_ghz"])
         self.min_gate_v = settings["min_gate_v"]
         if isinstance(self.min_gate_v, bool) or not isinstance(self.min_gate_v, (int, float)) \
-                or not 0 <= self.min_gate_v < self.kit["vdd"]:
+                or not 0 <= self.min_gate_v < self.vdd:
             raise SizeError(f"the kit's [size] min_gate_v must be a number from 0 up to the supply, "
                             f"not {self.min_gate_v!r}")
         for name, pair in (("cfix_side_um", self.cfix_range), ("iref_ua", self.iref_range), ("f0_band_ghz", self.band)):
@@ -252,7 +263,33 @@ class Sizer:
         return {"design": {"cell": "lcosc_core", "kit": self.kit["name"], "mode": self.mode, "origin": "sized",
                            "f0_ghz": 1.0, "band_ghz": [0.5, 2.0]},
                 "bias": {"iref_ua": iref_ua}, "cfix": {"w_um": sizes.cfix_um, "l_um": sizes.cfix_um},
-                "devices": devices}
+                "devices": devices, **self.inputs}
+
+    def recorded(self):
+        """What the design is sized for: the supply, the tank's elements, the corners and the judged rows."""
+        corners = {corner.name: {"process": corner.process, "temp_c": corner.temp, "crossing": corner.crossing}
+                   for corner in self.corners}
+        rows = {}
+        for spec in self.limits["spec"]:
+            if spec.get("stretch") or spec.get("figure") not in FIGURES:
+                continue
+            sense = "min" if "min" in spec else "max"
+            row = {"figure": spec["figure"], sense: float(spec[sense])}
+            if "unit" in spec:
+                row["unit"] = spec["unit"]
+            if spec.get("samples"):
+                # a sampled row holds at the typical corner, where sign-off draws its samples
+                row["corners"] = list(spec.get("corners", ["tt"]))
+            else:
+                row["corners"] = [corner.name for corner in self.corners
+                                  if not spec.get("corners") or corner.name in spec["corners"]]
+            if FIGURES[spec["figure"]][0] != "ileak_ua":
+                row["csens_pf"] = [self.tank["sensor"]["cs_min_pf"], self.tank["sensor"]["cs_max_pf"]]
+            if spec.get("samples"):
+                row["samples"] = spec["samples"]
+            rows[spec["name"]] = row
+        return {"supply": {"vdd_v": self.vdd}, "tank": {section: dict(self.tank[section]) for section in TANK},
+                "corners": corners, "rows": rows}
 
     def invalid(self, sizes):
         """Why a set of sizes is not allowed, or an empty string."""
@@ -686,6 +723,16 @@ def design_text(sizer, result, command):
     for role in ROLES:
         lines += table(f"devices.{role}", design["devices"][role]) + [""]
 
+    lines += ["# what the design is sized for: the supply, the tank, the corners and the rows"]
+    lines += table("supply", design["supply"], 6) + [""]
+    for section in TANK:
+        lines += table(f"tank.{section}", design["tank"][section], 10) + [""]
+    lines += ["# a crossing is the slow process at the coldest corner or the fast one at the hottest"]
+    for name, entry in design["corners"].items():
+        lines += table(f"corners.{name}", entry, 9) + [""]
+    for name, entry in design["rows"].items():
+        lines += table(f"rows.{name}", entry, 9) + [""]
+
     lines += ["# design margins: each row's limit times (min) or over (max) the factor"]
     lines += table("margins", {row.name: row.factor for row in sizer.rows}, 17)
     lines += table("margins.rules", {"mode": sizer.mode, "f0_band_ghz": list(sizer.band)}, 12) + [""]
@@ -745,8 +792,12 @@ def step_text(entry):
 def size_report(sizer, result):
     kit, design = sizer.kit, result.design
     sizes = result.sizes
-    lines = [f"lcosc_core on {kit['name']}, sized by the equations' extracted view ({result.evaluations} judged "
-             f"designs, {result.passes} passes)", ""]
+    inductor, wire = sizer.tank["inductor"], sizer.tank["bondwire"]
+    lines = [f"lcosc_core on {kit['name']} at {sizer.vdd:g} V, sized by the equations' extracted view "
+             f"({result.evaluations} judged designs, {result.passes} passes)",
+             f"tank: Ls {inductor['ls_nh']:g} nH and Rs {inductor['rs_ohm']:g} ohm, bond wires {2 * wire['lw_nh']:g} nH "
+             f"and {2 * wire['rw_ohm']:g} ohm, Cs {sizer.tank['sensor']['cs_min_pf']:g} to "
+             f"{sizer.tank['sensor']['cs_max_pf']:g} pF", ""]
     lines.append(f"{'size':<16}{'value':>10}   {'one step down':<40}{'one step up'}")
     for variable in VARIABLES:
         steps = {entry["step"]: entry for entry in result.bound if entry["size"] == variable}

@@ -11,15 +11,13 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import ROOT
+from .design import TANK, check_tank
 
 TANK_FILE = ROOT / "tank" / "reference_tank.toml"
 
-ELEMENTS = {
-    "inductor":  ("ls_nh", "rs_ohm", "cox_pf", "rsub_ohm", "csub_ff"),
-    "bondwire":  ("lw_nh", "rw_ohm"),
-    "sensor":    ("cs_min_pf", "cs_max_pf", "p_min_bar", "p_max_bar"),
-    "reference": ("f_ghz", "q_inductor", "df_dc_khz_ff", "span_mhz", "cfix_pf"),
-}
+# The paper's own figures are read from the reference tank file alone, so they stay
+# the paper's whatever tank a design is sized on; another tank file needs no [reference].
+PAPER = ("f_ghz", "q_inductor", "df_dc_khz_ff", "span_mhz", "cfix_pf")
 
 # ----------------------------------------------------------- mode search -----
 LOW_HZ     = 50e6
@@ -57,28 +55,44 @@ class SensorPoint:
 
 # ---------------------------------------------------------------- loading -----
 
-def load_tank(path=TANK_FILE):
+def read_tank_file(path):
     path = Path(path)
     if not path.is_file():
         raise TankError(f"no tank file {path}")
     try:
-        tank = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise TankError(f"{path.name}: not valid TOML: {error}") from None
 
-    for section, names in ELEMENTS.items():
-        table = tank.get(section)
-        for name in names:
-            if not isinstance(table, dict) or name not in table:
-                raise TankError(f"{path.name}: [{section}] {name} is missing")
-            value = table[name]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                    or value <= 0:
-                raise TankError(f"{path.name}: [{section}] {name} is {value!r}, not a finite number above 0")
-    for low, high in (("cs_min_pf", "cs_max_pf"), ("p_min_bar", "p_max_bar")):
-        if tank["sensor"][low] >= tank["sensor"][high]:
-            raise TankError(f"{path.name}: [sensor] {low} must lie below {high}")
+
+def load_tank(path=TANK_FILE):
+    """The tank's elements from a tank file."""
+    path = Path(path)
+    return check_tank(read_tank_file(path), path.name, error=TankError)
+
+
+def paper_tank(path=TANK_FILE):
+    """The reference paper's tank, with the paper's own figures in [reference]."""
+    path = Path(path)
+    text = read_tank_file(path)
+    tank = check_tank(text, path.name, error=TankError)
+    reference = text.get("reference")
+    for name in PAPER:
+        value = reference.get(name) if isinstance(reference, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value <= 0:
+            raise TankError(f"{path.name}: [reference] {name} is {value!r}, not a finite number above 0")
+    tank["reference"] = {name: float(reference[name]) for name in PAPER}
     return tank
+
+
+def same_tank(tank, recorded, tank_name, design_name):
+    """Refuses a tank whose elements differ from those a design records, naming the first that differs."""
+    for section, names in TANK.items():
+        for name in names:
+            if tank[section][name] != recorded[section][name]:
+                raise TankError(f"{tank_name}: [{section}] {name} is {tank[section][name]:g}, but {design_name} "
+                                f"was sized on {recorded[section][name]:g}; size it again for this tank")
 
 
 def finite(name, value):
@@ -227,9 +241,10 @@ def counter(f_max_hz, df_dc_hz_per_f, gate_s, tank, bits=COUNTER_BITS):
             "pa_per_count_prescaled": prescaler * step_f * pa_per_f}
 
 
-def paper_counter(tank):
-    reference = tank["reference"]
-    return counter(reference["f_ghz"] * 1e9, reference["df_dc_khz_ff"] * 1e18, PAPER_GATE_S, tank)
+def paper_counter(paper=None):
+    paper = paper or paper_tank()
+    reference = paper["reference"]
+    return counter(reference["f_ghz"] * 1e9, reference["df_dc_khz_ff"] * 1e18, PAPER_GATE_S, paper)
 
 
 # ------------------------------------------------------------- comparison -----
@@ -242,13 +257,14 @@ def inductor_q(tank, f_hz):
     return -single.imag / single.real, -differential.imag / differential.real
 
 
-def reference_tank(tank):
+def reference_tank(paper=None):
     """The paper's own tank, Cfix alone across the port."""
-    cfix, (low, high) = tank["reference"]["cfix_pf"] * 1e-12, sensor_range(tank)
+    paper = paper or paper_tank()
+    cfix, (low, high) = paper["reference"]["cfix_pf"] * 1e-12, sensor_range(paper)
     result = {}
     for name in ("lower", "upper"):
-        ends = (mode(tank, low, cfix, name), mode(tank, high, cfix, name))
-        result[name] = {"ends": ends, "df_dc": (df_dc(tank, low, cfix, name), df_dc(tank, high, cfix, name)),
+        ends = (mode(paper, low, cfix, name), mode(paper, high, cfix, name))
+        result[name] = {"ends": ends, "df_dc": (df_dc(paper, low, cfix, name), df_dc(paper, high, cfix, name)),
                         "span_hz": ends[0].f0_hz - ends[1].f0_hz}
     return result
 
@@ -267,8 +283,9 @@ def mode_table(tank, parallel_f):
     return rows
 
 
-def report_lines(tank, parallel_f, gate_s=GATE_S):
-    reference = tank["reference"]
+def report_lines(tank, parallel_f, gate_s=GATE_S, paper=None):
+    paper = paper or paper_tank()
+    reference = paper["reference"]
     lines = [f"Tank modes with {parallel_f * 1e12:.3f} pF across the port", ""] + mode_table(tank, parallel_f)
 
     lines += ["", f"Span and counter, gate {gate_s * 1e3:g} ms, {COUNTER_BITS} bits",
@@ -277,7 +294,7 @@ def report_lines(tank, parallel_f, gate_s=GATE_S):
     rows = [(name, span_hz(tank, parallel_f, name) / 1e6,
              counter(*counter_inputs(sensor_sweep(tank, parallel_f, name)), gate_s, tank))
             for name in ("lower", "upper")]
-    rows.append(("paper", reference["span_mhz"], paper_counter(tank)))
+    rows.append(("paper", reference["span_mhz"], paper_counter(paper)))
     for name, span, figures in rows:
         lines.append(f"{name:<7}{span:>10.3f}{figures['count']:>11.0f}{'yes' if figures['fits'] else 'no':>6}"
                      f"{figures['prescaler']:>11d}{figures['ff_per_count']:>10.4f}{figures['pa_per_count']:>10.2f}"
@@ -286,14 +303,14 @@ def report_lines(tank, parallel_f, gate_s=GATE_S):
                  f"and a {PAPER_GATE_S * 1e3:g} ms gate (its own claim is 33.7 Pa at 1 kS/s).")
 
     lines += ["", f"Paper's tank, Cfix {reference['cfix_pf']:g} pF and no core, comparison only"]
-    lines += mode_table(tank, reference["cfix_pf"] * 1e-12)
-    for name, figures in reference_tank(tank).items():
+    lines += mode_table(paper, reference["cfix_pf"] * 1e-12)
+    for name, figures in reference_tank(paper).items():
         lines.append(f"{name:<7}span {figures['span_hz'] / 1e6:.3f} MHz against the paper's "
                      f"{reference['span_mhz']:g} MHz at {reference['f_ghz']:g} GHz and "
                      f"{reference['df_dc_khz_ff']:g} kHz/fF")
 
-    single, differential = inductor_q(tank, reference["f_ghz"] * 1e9)
-    lines += ["", f"Inductor Q at {reference['f_ghz']:g} GHz: {single:.2f} with one port grounded, "
+    single, differential = inductor_q(paper, reference["f_ghz"] * 1e9)
+    lines += ["", f"Inductor Q of the paper's tank at {reference['f_ghz']:g} GHz: {single:.2f} with one port grounded, "
                   f"{differential:.2f} differential, {reference['q_inductor']:g} in the paper"]
     return lines
 

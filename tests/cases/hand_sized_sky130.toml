@@ -5,6 +5,8 @@
 # of the first pass*, on the reference tank in its upper mode. The committed
 # design is now sized by `howlsize size`; the bench tests keep this file, whose
 # time step and kick they check against figures worked out in the tests.
+# Its supply and tank are the nominal 1.8 V and the reference tank it was
+# sized on.
 
 [design]
 cell   = "lcosc_core"
@@ -94,3 +96,24 @@ names       = ["MINVP"]
 l_um        = 0.15
 finger_w_um = 2.0
 fingers     = 1
+
+# ------------------------------------------------------------------ inputs -----
+[supply]
+vdd_v = 1.8
+
+[tank.inductor]
+ls_nh     = 3.8
+rs_ohm    = 2.8
+cox_pf    = 3.0
+rsub_ohm  = 500.0
+csub_ff   = 50.0
+
+[tank.bondwire]
+lw_nh     = 1.0
+rw_ohm    = 1.0
+
+[tank.sensor]
+cs_min_pf = 5.838
+cs_max_pf = 6.206
+p_min_bar = 0.3
+p_max_bar = 1.3

@@ -5,7 +5,9 @@
 # and as it stood at commit 861db15, before the calibration on the extracted
 # layout re-sized the core. The netlist tests edit its MT line (L 0.18 um, 8
 # fingers) and hold its Cfix (two 15 um MIMs) to a hand calculation, so they
-# stay apart from later sizing runs.
+# stay apart from later sizing runs. Its [supply] and [tank] tables, which
+# that sizer did not yet write, hold the 1.2 V and the reference tank it was
+# sized at.
 
 [design]
 cell     = "lcosc_core"
@@ -213,3 +215,24 @@ amplitude_v = 0.3513
 [halved.ff_hot]
 margin      = 1.924
 amplitude_v = 0.3991
+
+# ------------------------------------------------------------------ inputs -----
+[supply]
+vdd_v = 1.2
+
+[tank.inductor]
+ls_nh     = 3.8
+rs_ohm    = 2.8
+cox_pf    = 3.0
+rsub_ohm  = 500.0
+csub_ff   = 50.0
+
+[tank.bondwire]
+lw_nh     = 1.0
+rw_ohm    = 1.0
+
+[tank.sensor]
+cs_min_pf = 5.838
+cs_max_pf = 6.206
+p_min_bar = 0.3
+p_max_bar = 1.3

@@ -5,7 +5,7 @@
 # 1.2 V. The DC solver was first held against an .op on the second kit with it,
 # before the sizer wrote designs/lcosc_sg13g2.toml, and still is, on a deck of
 # one finger an instance; the kit's starting point in [size.start] is drawn
-# from it.
+# from it. Its supply and tank are the nominal 1.2 V and the reference tank.
 
 [design]
 cell    = "lcosc_core"
@@ -84,3 +84,24 @@ names       = ["MINVP"]
 l_um        = 0.13
 finger_w_um = 2.0
 fingers     = 1
+
+# ------------------------------------------------------------------ inputs -----
+[supply]
+vdd_v = 1.2
+
+[tank.inductor]
+ls_nh     = 3.8
+rs_ohm    = 2.8
+cox_pf    = 3.0
+rsub_ohm  = 500.0
+csub_ff   = 50.0
+
+[tank.bondwire]
+lw_nh     = 1.0
+rw_ohm    = 1.0
+
+[tank.sensor]
+cs_min_pf = 5.838
+cs_max_pf = 6.206
+p_min_bar = 0.3
+p_max_bar = 1.3

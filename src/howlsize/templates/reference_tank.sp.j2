@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------- tank -----
-* Lumped tank from reference_tank.toml, a bench element and never in the cell
+* Lumped tank of the design file's [tank], a bench element and never in the cell
 .subckt reference_tank tankp tankn vss
 Ls    tankp  ind    {{ number(tank.inductor.ls_nh) }}n
 Rs    ind    tankn  {{ number(tank.inductor.rs_ohm) }}

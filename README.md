@@ -60,8 +60,12 @@ plots gm/ID, gm/gds and fT. One point is printed by
 
     howlsize gmid --kit sky130 --at 'device=nmos L=0.15 vgs=0.8 vds=0.9 vsb=0'
 
-The grid, the look-up and the checks are set out in the note *gm/ID tables of
-SKY130 and SG13G2*.
+With `gm_id=12` in place of `vgs=`, the tool finds the VGS at which the device
+reaches that gm/ID and prints the same figures there, ID/W, gm/gds and fT among
+them. The VGS is searched on the side of the curve where gm/ID falls with VGS, and
+a gm/ID outside that side's range is refused with the range named. `howlsize gmid
+--help` lists every key of `--at`. The grid, the look-up and the checks are set
+out in the note *gm/ID tables of SKY130 and SG13G2*.
 
 ## 4. Design equations
 
@@ -77,7 +81,7 @@ the note *Design equations of lcosc_core*.
 ## 5. Sizing
 
 `howlsize size --kit sky130` sizes the core from the tables and the equations'
-extracted view and writes `designs/lcosc_sky130.toml`, headed as generated, with
+extracted view and writes `build/sky130/design/lcosc_sky130.toml`, headed as generated, with
 the design margins it used, the predicted figures per corner and crossing, and
 the margin and amplitude with MT's width halved. It prints what bound each size,
 the supply current and the predicted figures against the limits. The search, its
@@ -90,6 +94,32 @@ of the DC stack at 0.1 V or more. The searches and the sized cores are set out i
 the notes *Sizing lcosc_core on SKY130* and *Sizing lcosc_core on SG13G2*, and the
 crossings in *lcosc_core on SKY130: runs at the crossings* and *lcosc_core on
 SG13G2: runs at the crossings*.
+
+The sizer takes the reference tank, the kit's locked limits and its nominal
+supply. `--tank FILE`, `--limits FILE` and `--vdd VOLTS` replace each of them,
+and `--out FILE` names another design file. The design file records what it was
+sized for in its `[supply]`, `[tank.*]`, `[corners.*]` and `[rows.*]` tables.
+`predict`, `report`, `tank`, `netlist`, `layout`, `compare-sim` and `compare`
+read the supply, tank and rows from there alone, and refuse a design of another
+kit, a device size off the tables (naming the device and the file) and a negative
+or garbled tank value. A supply beyond the gm/ID tables' sweep is refused, with
+the sweep and the nominal supply named. `predict`, `report` and `tank` take
+`--tank FILE` only as a check and refuse a tank that differs from the recorded
+one. `predict` exits non-zero when a binding row misses, and ends with the misses
+and one verdict line. compare-sim passes the design's supply to its runs (`signoff
+sim --at vdd=`), and compare refuses a design whose supply differs from the
+sign-off configuration's corners. The reference paper's figures that `tank`
+prints are read from the reference tank alone, whatever tank the design holds.
+
+Every target that reads a design takes `DESIGN=FILE`, so `make netlist layout
+demo KIT=sky130 DESIGN=my_core.toml` renders, draws and reports that design into
+`build/sky130/`. The targets that judge the committed design (`design`,
+`compare-sim`, `compare`, `compare-corners`, `signoff` and `test`) stop with a
+message when DESIGN names another file, since the sign-off configuration and the
+comparison's hash name `designs/lcosc_KIT.toml`. The netlist, the layout, the
+gm/ID tables and the sizer's output are built in a temporary folder beside their
+targets and moved into place when complete, so a failed run leaves the earlier
+build as it was. Section 9 walks one core for another tank through the flow.
 
 ## 6. Comparison with ngspice
 
@@ -113,9 +143,11 @@ of howlsize against ngspice*.
 
 ## 7. Layout and own layout checks
 
-`make layout KIT=sky130` (or `KIT=sg13g2`) draws the core from its design file
-under `klayout -zz -r` into `build/KIT/gds/lcosc_core.gds`, with a record of
-which finger belongs to which device beside it. One floorplan serves both kits:
+`make layout KIT=sky130` (or `KIT=sg13g2`) runs `howlsize layout --kit KIT
+[--design FILE] [--out GDS]`, which draws the core from its design file under
+`klayout -zz -r` into `build/KIT/gds/lcosc_core.gds`, with a record of which
+finger belongs to which device beside it. Each run gives KLayout its own
+temporary folder, since the SG13G2 PCell library writes a module there. One floorplan serves both kits:
 the PMOS pair, the NMOS pair and the tail mirror in rows of common centroid with
 end dummies, the two Cfix MIMs between a p+ ring to vss round the NMOS rows and
 an n+ ring in nwell to vdd round the PMOS row, and the tool's own router on the
@@ -153,8 +185,9 @@ section 4, sets out the rules, their figures and the planted cases.
 
 Two commands build and test the project from a clean clone.
 
-    make demo      # builds the default SKY130 core and prints its design report
-                   # and the tool's predictions
+    make demo      # builds the default SKY130 core, prints its design report
+                   # and the tool's predictions, and ends with a verdict on the
+                   # binding rows
     make test      # builds both kits' gm/ID tables, prints the SKY130 tank and
                    # predictions, sizes the SKY130 core, checks its layout,
                    # runs the comparison's schematic benches, signs the core
@@ -164,7 +197,9 @@ Two commands build and test the project from a clean clone.
 
 Both make their own Python venv in `.venv` with numpy, scipy, jinja2, matplotlib,
 klayout and pytest from PyPI. Every package named in the specification is served
-there, so none is replaced.
+there, so none is replaced. The demo prints three frequencies: the kick's, which is
+the f0 of the schematic's `.noise` run at tt, and the equations' f0 of the
+schematic view (`f0 sch`) and of the extracted view (`f0 ext`).
 
 ## 9. Tools
 
