@@ -66,7 +66,7 @@ netlist: venv
 	$(TOOL) netlist --kit $(KIT) --design $(DESIGN)
 
 layout: venv
-	$(TOOL) layout --kit $(KIT) --design $(DESIGN) --out $(GDS)
+	$(TOOL) layout --kit $(KIT) --design $(DESIGN) --out $(GDS) --lef $(BUILD)/lef/lcosc_core.lef
 
 # the own check of guard rings, centroids and dummies, on the GDS and its record
 check-layout: venv
@@ -75,6 +75,11 @@ check-layout: venv
 # the own LU.b and wide-metal spaces, which the kit file states for SG13G2 alone
 check-rules: venv
 	@bash -c 'TIMEFORMAT="check-rules $(KIT) time: %R s wall, %U s user, %S s system"; time $(TOOL) check-rules --kit $(KIT)'
+
+# the symbol's testbench, netlisted by xschem and run at tt beside the steady bench
+.PHONY: check-symbol
+check-symbol: venv
+	@bash -c 'TIMEFORMAT="check-symbol time: %R s wall, %U s user, %S s system"; time $(TOOL) check-symbol --kit sky130'
 
 # ---------------------------------------------------------- comparison -----
 # the schematic runs are made before sign-off, so its fault copies hold them
@@ -118,6 +123,7 @@ test: venv
 	$(MAKE) --no-print-directory tank KIT=sky130
 	$(MAKE) --no-print-directory predict KIT=sky130
 	$(MAKE) --no-print-directory signoff KIT=sky130
+	$(MAKE) --no-print-directory check-symbol
 	$(MAKE) --no-print-directory compare KIT=sky130
 	$(MAKE) --no-print-directory predict KIT=sg13g2
 	$(MAKE) --no-print-directory signoff KIT=sg13g2

@@ -210,7 +210,7 @@ def test_ring_with_a_gap_is_not_closed(kit):
 
 def test_via_stack_joins_li_to_met4(kit):
     sheet = Sheet(kit, "stack")
-    via_stack(sheet, (0.0, 0.0, 1.0, 1.0))
+    via_stack(sheet, (0.0, 0.0, 1.0, 1.0), upper="met4")
     for name in ("li", "met1", "met2", "met3", "met4", "mcon", "via1", "via2", "via3"):
         assert not sheet.region(name).is_empty(), name
     with pytest.raises(LayoutError):
@@ -226,7 +226,7 @@ def test_every_port_is_labelled_on_its_metal(cell):
             point = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
             assert not (point & cell.region(metal)).is_empty(), text.string
             found[text.string] = metal
-    assert set(found) == {"tankp", "tankn", "en", "ibias", "vdd", "vss"}
+    assert found == {"tankp": "met3", "tankn": "met3", "en": "met3", "ibias": "met3", "vdd": "met1", "vss": "met1"}
 
 
 # ------------------------------------------------------------------------------

@@ -62,7 +62,8 @@ def test_the_layout_target_runs_the_layout_command():
     assert not any("klayout" in line for line in lines)
     assert tool_lines("\n".join(lines), "layout") == [
         f"PYTHONPATH={ROOT}/src .venv/bin/python -m howlsize.cli layout --kit sg13g2 "
-        f"--design designs/lcosc_sg13g2.toml --out build/sg13g2/gds/lcosc_core.gds"]
+        f"--design designs/lcosc_sg13g2.toml --out build/sg13g2/gds/lcosc_core.gds "
+        f"--lef build/sg13g2/lef/lcosc_core.lef"]
 
 
 # ------------------------------------------------------------------- demo -----

@@ -151,8 +151,9 @@ def earlier(drawn, tmp_path):
     return out, snapshot(out.parent)
 
 
-def test_layout_writes_the_gds_and_its_record(drawn):
-    assert names(drawn.parent) == [record_path(drawn).name, drawn.name]
+def test_layout_writes_the_gds_its_record_and_its_lef(drawn):
+    assert names(drawn.parent) == [record_path(drawn).name, drawn.name, drawn.with_suffix(".lef").name]
+    assert "MACRO lcosc_core" in drawn.with_suffix(".lef").read_text()
     layout = db.Layout()
     layout.read(str(drawn))
     assert [cell.name for cell in layout.top_cells()] == ["lcosc_core"]
@@ -166,7 +167,7 @@ def test_a_design_outside_the_tree_is_drawn(drawn, tmp_path, capsys):
     assert cli.main(["layout", "--kit", KIT, "--design", str(design), "--out", str(out)]) == 0
     assert re.search(rf"^wrote {re.escape(str(out))}: lcosc_core [\d.]+ x [\d.]+ um$", capsys.readouterr().out, re.M)
     assert record_path(out).read_bytes() == record_path(drawn).read_bytes()
-    assert names(tmp_path) == ["mine.fingers.json", "mine.gds", "mine.toml"]
+    assert names(tmp_path) == ["mine.fingers.json", "mine.gds", "mine.lef", "mine.toml"]
 
 
 @pytest.mark.parametrize("script, message", [
@@ -181,6 +182,22 @@ def test_a_failed_generator_leaves_the_earlier_layout(earlier, tmp_path, monkeyp
     monkeypatch.setattr(drawing, "GENERATOR", generator)
     assert cli.main(["layout", "--kit", KIT, "--out", str(out)]) == 2
     assert capsys.readouterr().err == f"howlsize: {message}\n"
+    assert snapshot(out.parent) == before
+
+
+def test_a_layout_whose_lef_fails_leaves_the_earlier_layout(earlier, tmp_path, monkeypatch, capsys):
+    out, before = earlier
+    generator = tmp_path / "generator.py"
+    generator.write_text("import klayout.db as db\n"
+                         "layout = db.Layout()\n"
+                         "cell = layout.create_cell('lcosc_core')\n"
+                         "cell.shapes(layout.layer(189, 4)).insert(db.Box(0, 0, 1000, 1000))\n"
+                         "layout.write(out)\n"
+                         "open(out[:-4] + '.fingers.json', 'w').write('{}')\n")
+    monkeypatch.setattr(drawing, "GENERATOR", generator)
+    assert cli.main(["layout", "--kit", KIT, "--out", str(out)]) == 2
+    assert capsys.readouterr().err == ("howlsize: LEF: lcosc_core.gds: the port tankp has no label on any metal "
+                                       "of lcosc_core\n")
     assert snapshot(out.parent) == before
 
 
@@ -207,4 +224,11 @@ def test_layout_refuses_before_drawing(tmp_path, capsys, arguments, message):
 def test_layout_is_written_as_gds(tmp_path, capsys):
     assert cli.main(["layout", "--kit", KIT, "--out", str(tmp_path / "lcosc_core.oas")]) == 2
     assert "written as a .gds file" in capsys.readouterr().err
+    assert names(tmp_path) == []
+
+
+def test_lef_is_written_as_lef(tmp_path, capsys):
+    out = tmp_path / "lcosc_core.gds"
+    assert cli.main(["layout", "--kit", KIT, "--out", str(out), "--lef", str(tmp_path / "lcosc_core.txt")]) == 2
+    assert "written as a .lef file" in capsys.readouterr().err
     assert names(tmp_path) == []

@@ -94,8 +94,8 @@ def startup_kick(noise, end_s):
     return dict(drawn, f0_hz=noise["f0_hz"], end_s=end_s, pwl=kicks.pwl(drawn["times"], drawn["values"]))
 
 
-def render_benches(design, design_path, out_folder, noise, cell_path=None, solver=None,
-                   steps_per_cycle=STEPS_PER_CYCLE):
+def bench_values(design, design_path, out_folder, cell_path=None, solver=None, steps_per_cycle=STEPS_PER_CYCLE):
+    """What the bench templates read from a design, all but the start-up kick."""
     kit = load_kit(design["design"]["kit"])
     if solver is None:
         solver = transient_solver(kit)
@@ -130,9 +130,15 @@ def render_benches(design, design_path, out_folder, noise, cell_path=None, solve
         "drain_current": op_names(kit)[1],
         "saturation_voltage": op_names(kit)[2],
     }
+    return values
 
+
+def render_benches(design, design_path, out_folder, noise, cell_path=None, solver=None,
+                   steps_per_cycle=STEPS_PER_CYCLE):
+    values = bench_values(design, design_path, out_folder, cell_path, solver, steps_per_cycle)
     values["kick"] = startup_kick(noise, values["timing"]["kick_end_s"])
 
+    out = Path(out_folder)
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for bench in BENCHES:

@@ -21,6 +21,7 @@ from .compare import CompareError
 from .layoutcheck import LayoutCheckError
 from .rules import RulesError
 from .drawing import DrawError
+from .views import ViewError
 from .staging import place_file, place_folder, staging, write_text
 
 
@@ -292,11 +293,16 @@ def command_gmid(options):
 def command_layout(options):
     from . import drawing
 
-    _, _, path = load_inputs(options)
+    kit, _, path = load_inputs(options)
     out = Path(options.out) if options.out else build_folder(options.kit) / "gds" / "lcosc_core.gds"
-    gds, record, size = drawing.draw(path, out)
+    if options.lef:
+        lef = Path(options.lef)
+    else:
+        lef = out.with_suffix(".lef") if options.out else build_folder(options.kit) / "lef" / "lcosc_core.lef"
+    gds, record, size, lef, abstract = drawing.draw(path, out, kit, lef)
     print(f"wrote {shown(gds)}" + (f": {size}" if size else ""))
     print(f"wrote {shown(record)}")
+    print(f"wrote {shown(lef)}: {abstract}")
 
 
 def command_check_layout(options):
@@ -330,6 +336,28 @@ def command_check_rules(options):
         raise rules.RulesError("a rule failed")
 
 
+def command_views(options):
+    from . import views
+
+    if options.design:
+        raise ViewError("the views are drawn from the committed designs, not from --design")
+    load_kit(options.kit)
+    for path in views.write_views():
+        print(f"wrote {shown(path)}")
+
+
+def command_check_symbol(options):
+    from . import views
+
+    if options.design:
+        raise ViewError("check-symbol reads the netlists built from the committed design, not --design")
+    lines, missed = views.check(options.kit)
+    print("\n".join(lines))
+    if missed:
+        raise ViewError(f"the testbench is more than {100 * views.AGREEMENT:g} % off the steady bench: " +
+                        "; ".join(missed))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="howlsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -343,7 +371,10 @@ def main(argv=None):
                                  ("compare", command_compare, "hold the predictions against ngspice"),
                                  ("layout", command_layout, "draw the layout under KLayout"),
                                  ("check-layout", command_check_layout, "check the guard rings, wells, centroids and dummies"),
-                                 ("check-rules", command_check_rules, "check LU.b and the wide-metal spaces")):
+                                 ("check-rules", command_check_rules, "check LU.b and the wide-metal spaces"),
+                                 ("views", command_views, "draw the xschem symbol and its testbench into views/"),
+                                 ("check-symbol", command_check_symbol,
+                                  "netlist the testbench with xschem and run it beside the steady bench")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--kit", default="sky130")
         sub.add_argument("--design", help="design file (default designs/lcosc_KIT.toml)")
@@ -379,6 +410,8 @@ def main(argv=None):
         if name == "layout":
             sub.add_argument("--out", metavar="GDS",
                              help="GDS to write, its record beside it (default build/KIT/gds/lcosc_core.gds)")
+            sub.add_argument("--lef", metavar="LEF",
+                             help="LEF to write (default build/KIT/lef/lcosc_core.lef, or beside the GDS of --out)")
         if name == "check-layout":
             sub.add_argument("--gds", help="GDS to check (default build/KIT/gds/lcosc_core.gds)")
             sub.add_argument("--record", help="the layout's record (default beside the GDS, .fingers.json)")
@@ -392,7 +425,7 @@ def main(argv=None):
     try:
         options.function(options)
     except (KitError, DesignError, BenchError, KickError, SpiceError, TankError, GmidError, CoreError, SizeError,
-            CompareError, LayoutCheckError, RulesError, DrawError) as error:
+            CompareError, LayoutCheckError, RulesError, DrawError, ViewError) as error:
         print(f"howlsize: {error}", file=sys.stderr)
         return 2
     return 0

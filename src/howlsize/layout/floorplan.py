@@ -6,6 +6,8 @@ import math
 
 import importlib
 
+import klayout.db as db
+
 from howlsize.layout.geometry import DBU, LayoutError, Sheet, grow, nm
 from howlsize.layout.router import GridRouter, RoutingError
 
@@ -347,18 +349,67 @@ def build(design, kit):
     extent = wire(sheet, (tail_low, middle, nmos_high, pmos_low, pmos_high), spine_x, centre, route_x, bars, (left, right))
 
     # ports and boundary
+    # Each port's metal is run out to a side of the outline, so the next release reaches every pin from
+    # outside. The tank spines leave as a mirrored pair on the top or bottom side and keep their labels
+    # on the bars, because a pin on the top metal put its via stack in series with the tank and cost
+    # 3 % of the extracted amplitude on SKY130 and 1.7 % on SG13G2.
+    outline = sheet.bbox()
+    runs = {net: reach_edge(sheet, "met3", piece(sheet, "met3", bars[net]), net, outline, ("bottom", "top"))
+            for net in TANKS}
+    if runs["tankp"] is None or runs["tankn"] is None or \
+            [nm(value) for value in (2 * centre - runs["tankp"][2], runs["tankp"][1], 2 * centre - runs["tankp"][0],
+                                     runs["tankp"][3])] != [nm(value) for value in runs["tankn"]]:
+        raise LayoutError(f"the tank spines leave the cell at {runs['tankp']} and {runs['tankn']}, not as mirror images")
+    for net, layer, box in (("ibias", "met3", extent["ibias"]), ("en", "met3", extent["en"]),
+                            ("vdd", "met1", n_bars["top"]), ("vss", "met1", p_bars["bottom"])):
+        reach_edge(sheet, layer, box, net, outline)
     for net in ("tankp", "tankn", "ibias", "en"):
         x0, y0, x1, y1 = extent[net]
         sheet.label("met3", net, sheet.snap((x0 + x1) / 2), sheet.snap((y0 + y1) / 2))
+    for net, bar in (("vdd", n_bars["top"]), ("vss", p_bars["bottom"])):
+        sheet.label("met1", net, sheet.snap((bar[0] + bar[2]) / 2), sheet.snap((bar[1] + bar[3]) / 2))
     # inner nets that testbenches probe, named so a faulty layout still shows them
     x0, y0, x1, y1 = extent["tail"]
     sheet.label("met2", "tail", sheet.snap((x0 + x1) / 2), sheet.snap((y0 + y1) / 2))
-    for net, bar in (("vdd", n_bars["top"]), ("vss", p_bars["bottom"])):
-        sheet.label("met1", net, sheet.snap((bar[0] + bar[2]) / 2), sheet.snap((bar[1] + bar[3]) / 2))
-    sheet.box("boundary", *sheet.bbox())
+    if sheet.bbox() != outline:
+        raise LayoutError(f"the pins moved the outline from {outline} to {sheet.bbox()}")
+    sheet.box("boundary", *outline)
     sheet.plan.update({"rows": groups, "rings": {"p": p_outer, "n": n_outer}, "mims": (left, right), "axis": centre,
                        "spines": extent, "rows_drawn": {"tail": tail_box, "nmos": nmos_box, "pmos": pmos_box}})
     return sheet
+
+
+def piece(sheet, layer, box):
+    """The bounding box of the merged metal on layer that box lies on."""
+    found = sheet.region(layer).merged().interacting(db.Region(db.Box(*(nm(value) for value in box))))
+    if found.is_empty():
+        raise LayoutError(f"no {layer} at {box}")
+    bound = found.bbox()
+    return (bound.left * DBU, bound.bottom * DBU, bound.right * DBU, bound.top * DBU)
+
+
+def reach_edge(sheet, layer, box, net, outline, sides=("bottom", "top", "left", "right")):
+    """Runs box on layer straight out to the nearest of the given sides of outline that it can reach
+    without coming within the layer's space of another net's metal. Returns the run, or None for a box
+    on one of those sides already."""
+    rules = sheet.rules
+    space = rules.get(f"{layer}_space_wide", rules.get(f"{layer}_space"))
+    if space is None:
+        raise LayoutError(f"kit {sheet.kit['name']}: [rules] gives no {layer}_space_wide or {layer}_space")
+    x0, y0, x1, y1 = box
+    runs = {"bottom": (y0 - outline[1], (x0, outline[1], x1, y0)), "top": (outline[3] - y1, (x0, y1, x1, outline[3])),
+            "left": (x0 - outline[0], (outline[0], y0, x0, y1)), "right": (outline[2] - x1, (x1, y0, outline[2], y1))}
+    runs = [runs[side] for side in sides]
+    if any(length < 1e-9 for length, _ in runs):
+        return None
+    metal = sheet.region(layer).merged()
+    own = db.Region(db.Box(*(nm(value) for value in box)))
+    others = metal - metal.interacting(own)
+    for length, run in sorted(runs, key=lambda entry: entry[0]):
+        halo = db.Region(db.Box(*(nm(value) for value in grow(run, space))))
+        if (halo & others).is_empty():
+            return sheet.box(layer, *run)
+    raise LayoutError(f"{net} on {layer} at {box} can reach no side of the cell clear of other nets")
 
 
 def layout_record(sheet, design):

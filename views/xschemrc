@@ -1,0 +1,7 @@
+# ------------------------------------------------------------------------------
+# xschemrc : library path of the lcosc_core views
+# ------------------------------------------------------------------------------
+
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]

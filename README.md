@@ -254,7 +254,39 @@ at its DC point. The new build replaces the committed design's in `build/sky130/
 layout KIT=sky130` draws the committed core again. A signed-off core needs its own
 configuration with the layout, the limits and the faults, run by `signoff run`.
 
-## 10. Tools
+## 10. Hand-over views
+
+The LEF of each kit's cell is written by `make layout` into
+`build/KIT/lef/lcosc_core.lef`, with the cell's boundary as its size, each port
+as a PIN on the metal under its label and every other metal as an obstruction, on
+the kit's LEF layer names (li1 and met1 to met5 on SKY130, Metal1 to Metal5 and
+TopMetal1 and 2 on SG13G2). Every pin meets a side of the cell. The committed
+`views/KIT/lcosc_core.lef` is held to the built one by sign-off's rebuilt check
+and judged by its lef check.
+
+The xschem symbol `views/lcosc_core.sym` serves both kits, with its pins in the
+cell's port order (tankp tankn en ibias vdd vss). It netlists as a plain
+subcircuit call, so the schematic that places it includes the cell netlist
+itself. To place it in a schematic of one's own, add the views folder to xschem's
+library path in an xschemrc,
+
+    append XSCHEM_LIBRARY_PATH :/path/to/howlsize/views
+
+place `lcosc_core.sym`, and put the kit's models and the cell netlist built by
+`make netlist KIT=...` into a code block, for SKY130 at tt:
+
+    .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+    .include /path/to/howlsize/build/sky130/netlist/lcosc_core.spice
+
+`views/tb_lcosc_core.sch` places the symbol with the reference tank and runs the
+steady transient. It includes the cell by the relative path
+`../netlist/lcosc_core.spice`, so it is netlisted into `build/sky130/symbol`.
+`howlsize views` redraws the symbol and the testbench from the committed designs,
+and `make check-symbol` netlists the testbench with xschem in batch and runs it
+beside the steady bench in CI. The views and their figures are set out in the
+note *Hand-over views of lcosc_core*.
+
+## 11. Tools
 
 The flow needs the tools below on PATH, and the kits under `PDK_ROOT`.
 
@@ -276,15 +308,16 @@ plants the same six faults in a copy of the project (the two tail faults, the
 tank-loss fault, an open gate, a spacing cut and the guard ring left out), each
 patch kept in `tests/faults/`, and the run fails unless every one is caught.
 
-## 11. Layout of the repository
+## 12. Layout of the repository
 
 The folders are listed below.
 
 | folder | contents |
 |---|---|
 | kits | process data of each kit |
-| tank | the reference tank, read by every bench |
-| designs | the design files |
+| tank | the reference tank, from which the sizer takes its default tank |
+| designs | the design files, each with the tank, supply and rows it was sized for |
+| views | the hand-over views: each kit's LEF, the xschem symbol and its testbench |
 | src/howlsize | the tool, its templates and the layout generator |
 | signoff | sign-off configuration, the crossing runs' configuration, the locked limits and the open items |
 | tests | pytest tests, own cases, fixtures and fault patches |

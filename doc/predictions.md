@@ -481,6 +481,10 @@ between 1.9 and 2.1.
 | `tests/test_compare_runs.py` | two SKY130 kick draws (seeds 4150 and 4151, start levels 0.035 and 0.017 mV) judged alike, t90 errors -44.2% and -43.0% |
 | `doc/prediction_study/run_all.py --kit sky130 --jobs 4` and `--kit sg13g2 --jobs 4` | the factors of sections 3 and 5 |
 
+The pins run to the cell's edge for the LEF (the note *Hand-over views of
+lcosc_core*) moved the extracted errors by up to 0.8 percentage points after these
+runs, with the same rows missing; `signoff/pending` carries the current figures.
+
 The comparison does not run at sf, fs or the crossings, and the leakage is held
 against the standby bench only in pytest, where it is a listed miss
 (`howlsize:tests:core/leakage_against_standby`).
