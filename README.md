@@ -191,9 +191,10 @@ Two commands build and test the project from a clean clone.
     make test      # builds both kits' gm/ID tables, prints the SKY130 tank and
                    # predictions, sizes the SKY130 core, checks its layout,
                    # runs the comparison's schematic benches, signs the core
-                   # off with its planted faults and holds the predictions
-                   # against ngspice, then does the same for SG13G2 from its
-                   # predictions on, prints the open items and runs pytest
+                   # off with its planted faults, holds the predictions
+                   # against ngspice and checks the xschem symbol, then does
+                   # the same for SG13G2 from its predictions on, with its own
+                   # rules before sign-off, prints the open items and runs pytest
 
 Both make their own Python venv in `.venv` with numpy, scipy, jinja2, matplotlib,
 klayout and pytest from PyPI. Every package named in the specification is served
