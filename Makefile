@@ -28,7 +28,8 @@ $(error make $(filter $(COMMITTED_ONLY),$(MAKECMDGOALS)) reads $(COMMITTED) alon
 endif
 endif
 
-.PHONY: venv gmid size design predict tank netlist layout check-layout check-rules compare-sim compare compare-corners signoff demo \
+.PHONY: venv gmid size design predict tank netlist layout check-layout check-rules check-symbol compare-sim compare \
+        compare-corners signoff demo \
         test pytest clean
 
 # ---------------------------------------------------------------- venv -------
@@ -77,7 +78,6 @@ check-rules: venv
 	@bash -c 'TIMEFORMAT="check-rules $(KIT) time: %R s wall, %U s user, %S s system"; time $(TOOL) check-rules --kit $(KIT)'
 
 # the symbol's testbench, netlisted by xschem and run at tt beside the steady bench
-.PHONY: check-symbol
 check-symbol: venv
 	@bash -c 'TIMEFORMAT="check-symbol time: %R s wall, %U s user, %S s system"; time $(TOOL) check-symbol --kit sky130'
 

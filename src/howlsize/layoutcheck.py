@@ -9,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .gds import read_top
 from .kits import KitError
 
 # layers every kit's check reads; the conductors and cuts above licon come from the kit's
@@ -142,17 +143,7 @@ class Geometry:
 
     def __init__(self, gds_path, kit):
         path = Path(gds_path)
-        if not path.is_file():
-            raise LayoutCheckError(f"no GDS {path}")
-        self.layout = db.Layout()
-        try:
-            self.layout.read(str(path))
-        except RuntimeError as error:
-            raise LayoutCheckError(f"{path.name}: KLayout can't read it: {str(error).splitlines()[0]}") from None
-        tops = self.layout.top_cells()
-        if len(tops) != 1:
-            raise LayoutCheckError(f"{path.name}: {len(tops)} top cells, not one")
-        self.cell = tops[0]
+        self.layout, self.cell = read_top(path, LayoutCheckError)
         self.dbu = self.layout.dbu
         self.kit = kit
         self.settings = settings(kit)

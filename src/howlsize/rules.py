@@ -8,6 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .gds import read_top
 from .kits import KitError
 
 ROLES = ("activ", "psd", "nsd_block", "nwell", "pwell_block", "digisub")
@@ -82,17 +83,7 @@ def settings(kit):
 def read_regions(gds_path, kit, names):
     """The merged layers of the top cell, flattened, and the database unit in um."""
     path = Path(gds_path)
-    if not path.is_file():
-        raise RulesError(f"no GDS {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RulesError(f"{path.name}: KLayout can't read it: {str(error).splitlines()[0]}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RulesError(f"{path.name}: {len(tops)} top cells, not one")
-    cell = tops[0]
+    layout, cell = read_top(path, RulesError)
     regions = {name: db.Region(cell.begin_shapes_rec(layout.layer(*kit["layers"][name]))).merged()
                for name in names}
     if all(region.is_empty() for region in regions.values()):

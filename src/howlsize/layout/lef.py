@@ -8,6 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from howlsize.gds import read_top
 from howlsize.kits import KitError, expanded
 from howlsize.layout.geometry import LayoutError
 from howlsize.layout.vias import stack_of
@@ -97,22 +98,7 @@ def tech_routing_layers(kit):
     return found
 
 
-# ------------------------------------------------------------------ read --------
-
-def read_top(gds):
-    path = Path(gds)
-    if not path.is_file():
-        raise LefError(f"no GDS {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"{path.name}: KLayout can't read it: {str(error).splitlines()[0]}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise LefError(f"{path.name}: {len(tops)} top cells, not one")
-    return layout, tops[0]
-
+# -------------------------------------------------------------- abstract --------
 
 def abstract(gds, kit, pins=PINS):
     """The cell's outline, its ports' metal and all other metal, from the flattened top cell.
@@ -120,7 +106,7 @@ def abstract(gds, kit, pins=PINS):
     A port's pin is every piece of metal under one of its labels, on the metal the label is on.
     """
     metals = metals_of(kit)
-    layout, top = read_top(gds)
+    layout, top = read_top(gds, LefError)
     name = Path(gds).name
 
     boundary_layer = tuple(kit.get("layers", {}).get("boundary", ()))
