@@ -110,7 +110,8 @@ def test_table_width_scales_only_an_unlisted_width():
 def test_corners_of_the_specification_and_the_crossings():
     kit = load_kit("sky130")
     found = core.corners(kit, core.read_limits("sky130"))
-    assert [corner.name for corner in found] == ["tt", "ss_hot", "ff_cold", "sf", "fs", "ss_cold", "ff_hot"]
+    assert [corner.name for corner in found] == ["tt", "ss_hot", "ff_cold", "sf", "fs", "ss_cold_high_rc", "ss_cold",
+                                                 "ff_hot"]
     assert [corner.crossing for corner in found].count(True) == 2
     assert next(corner for corner in found if corner.name == "ss_cold").temp == -40
 
