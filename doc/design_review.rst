@@ -47,7 +47,7 @@ names the open item in ``signoff/pending`` that holds it.
      - Extracted start-up transients exceed the CI budget because a 10 ps noise
        step forces some 67,000 time points.
      - high
-     - Amplitude and current moved to the steady bench (20 ns, one pulse kick),
+     - Amplitude and current moved to the steady bench (30 ns, one pulse kick),
        the startup bench runs only at the corners and its kick stops 10 ns after
        en, and both transient benches run under KLU after it matched the default
        solver on the extracted deck. The step is bounded from f0 and the design
@@ -204,7 +204,7 @@ names the open item in ``signoff/pending`` that holds it.
        exceed its budget.
      - medium
      - KLU is written into the startup and steady decks only, the steady run is
-       20 ns with its window from 12 to 20 ns, and the kick's ``.noise`` deck
+       30 ns with its window from 22 to 30 ns, and the kick's ``.noise`` deck
        never selects KLU.
      - The kick's ``.noise`` run in every ``make netlist``; the spec stage's
        processor time in the stage-time note and in every CI log. KLU was held
@@ -410,3 +410,10 @@ names the open item in ``signoff/pending`` that holds it.
      - ``tests/test_inputs.py`` (compare-sim's command and figures at 1.1 V,
        the refusal of compare, the sizer at 1.1 V) and the README's worked
        example.
+   * - 34
+     - Start margin 1.958 at ss, -40 C with R and C high: the equations took the
+       typical MIM.
+     - low
+     - The equations take each corner's MIM, and the sizer judges
+       ss_cold_high_rc, which sets I_ref at 303 uA.
+     - Sign-off's start_margin at ss_cold_high_rc; ``tests/test_mim_runs.py``.

@@ -111,11 +111,11 @@ def test_startup_kick_repeats(tmp_path):
 
 
 def test_steady_deck(rendered):
-    # one 2 mA pulse of 100 ps at 1 ns, en high from the start, 20 ns run
+    # one 2 mA pulse of 100 ps at 1 ns, en high from the start, 30 ns run
     text = (rendered / "steady.sp").read_text()
     assert "Ikick tankn tankp dc 0 pulse(0 2m 1n 10p 10p 80p 1)\n" in text
     assert "Ven     en  0 {vdd}\n" in text
-    assert "\n.tran 15.0602p 20n 0 15.0602p\n" in text
+    assert "\n.tran 15.0602p 30n 0 15.0602p\n" in text
     assert "wrdata steady.dat v(tankp) v(tankn) i(vsupply)" in text
     assert "echo 3.1 5.2 > steady.band" in text
     assert "\n.options klu\n" in text
@@ -126,7 +126,7 @@ def test_default_solver_and_half_step(tmp_path):
                            steps_per_cycle=2 * benches.STEPS_PER_CYCLE)
     for bench in ("startup", "steady", "smallsignal", "standby", "opinfo"):
         assert ".options" not in (tmp_path / f"{bench}.sp").read_text()
-    assert "\n.tran 7.53012p 20n 0 7.53012p\n" in (tmp_path / "steady.sp").read_text()
+    assert "\n.tran 7.53012p 30n 0 7.53012p\n" in (tmp_path / "steady.sp").read_text()
 
 
 @pytest.mark.parametrize("f0_hz", [0.0, -3.5e9])

@@ -114,6 +114,9 @@ def test_corners_of_the_specification_and_the_crossings():
                                                  "ff_hot"]
     assert [corner.crossing for corner in found].count(True) == 2
     assert next(corner for corner in found if corner.name == "ss_cold").temp == -40
+    caps = {corner.name: corner.cap for corner in found}
+    assert caps == {"tt": "typ", "ss_hot": "high", "ff_cold": "low", "sf": "typ", "fs": "typ", "ss_cold_high_rc": "high",
+                    "ss_cold": "typ", "ff_hot": "typ"}
 
 
 def test_missing_and_garbled_limits_fail(tmp_path):
@@ -184,6 +187,23 @@ def test_prediction_holds_the_intended_mode_and_its_sense(model):
     assert figures["growth"]["upper"]["rate_per_s"] > 0 > figures["growth"]["lower"]["rate_per_s"]
     assert figures["t90_ns"] > figures["t_bias_ns"] > 0
     assert figures["amplitude_v"] == min(figures["amplitude_current_v"], figures["amplitude_voltage_v"])
+
+
+@pytest.mark.parametrize("cap, sense", [("high", -1), ("low", 1)])
+def test_the_mim_corner_moves_f0_and_the_margin_in_its_sense(model, cap, sense):
+    typical, moved = core.Corner("ss_cold", "ss", -40.0, 1.8), core.Corner("ss_cold", "ss", -40.0, 1.8, cap=cap)
+    point = model.dc(typical)
+    assert model.dc(moved) == point
+    before, after = (model.predict(corner, 5.838e-12, point) for corner in (typical, moved))
+    assert sense * (after["f0_extracted_ghz"] - before["f0_extracted_ghz"]) > 0
+    assert sense * (after["g_tank_extracted_ms"] - before["g_tank_extracted_ms"]) < 0
+    assert sense * (after["margin_extracted"] - before["margin_extracted"]) > 0
+    assert after["f0_typical_mim_ghz"] == before["f0_extracted_ghz"] == before["f0_typical_mim_ghz"]
+
+
+def test_a_passive_corner_the_kit_does_not_list_fails(model):
+    with pytest.raises(CoreError, match="no entry for the passive corner 'wcs'"):
+        model.predict(core.Corner("ss_hot", "ss", 85.0, 1.8, cap="wcs"), 5.838e-12)
 
 
 def test_binding_rows_pick_the_worst_corner_and_mark_a_miss(model):

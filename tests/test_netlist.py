@@ -342,6 +342,33 @@ def test_cfix_needs_the_area_density(sg13g2):
         cfix_pf(sg13g2, kit)
 
 
+# 14 um a side: high 2 x 14.245^2 um2 x 2.23 fF/um2 = 905.02 fF, low 2 x 14.055^2 um2 x 1.78 fF/um2 = 703.25 fF
+@pytest.mark.parametrize("cap, cfix_ff", [("high", 905.0234), ("low", 703.2532), ("typ", 800.89)])
+def test_cfix_of_sky130_at_its_passive_corners_by_hand(design, cap, cfix_ff):
+    assert cfix_pf(design, load_kit("sky130"), cap) == pytest.approx(cfix_ff / 1000, rel=1e-6)
+
+
+def test_cfix_of_a_kit_without_passive_corners_is_typical_at_each(sg13g2):
+    kit = load_kit("sg13g2")
+    assert "corners" not in kit["capacitor"]
+    for cap in ("wcs", "bcs"):
+        assert cfix_pf(sg13g2, kit, cap) == cfix_pf(sg13g2, kit)
+
+
+def test_cfix_refuses_a_passive_corner_its_kit_does_not_list(design):
+    with pytest.raises(DesignError, match="no entry for the passive corner 'wcs'"):
+        cfix_pf(design, load_kit("sky130"), "wcs")
+
+
+@pytest.mark.parametrize("value", ["2.23", -2.23, 0.0])
+def test_cfix_refuses_a_garbled_corner_density(design, value):
+    kit = copy.deepcopy(load_kit("sky130"))
+    kit["capacitor"]["corners"]["high"]["ff_per_um2"] = value
+    with pytest.raises(DesignError, match="ff_per_um2"):
+        cfix_pf(design, kit, "high")
+    assert cfix_pf(design, kit, "low") == pytest.approx(0.7032532, rel=1e-6)
+
+
 @pytest.mark.parametrize("key, value", [("ff_per_um2", "1.5"), ("ff_per_um2", -1.5), ("ff_per_um", "0.04")])
 def test_cfix_refuses_a_garbled_density(sg13g2, key, value):
     kit = copy.deepcopy(load_kit("sg13g2"))

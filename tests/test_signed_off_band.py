@@ -2,9 +2,9 @@
 # test_signed_off_band.py : the extracted upper mode of each sign-off against the plan's band
 # ------------------------------------------------------------------------------
 # The sizer holds the extracted view's f0 in the band of kits/KIT.toml [size]
-# f0_band_ghz at every corner, but its equations take the typical MIM, so the bcs
-# MIM of the ff_cold corner is not in that judgement. These tests read the f0 of
-# each smallsignal run of the last sign-off, which `make test` runs first.
+# f0_band_ghz at every corner with the typical MIM, so the low MIM of the ff_cold
+# corner is not in that judgement. These tests read the f0 of each smallsignal
+# run of the last sign-off, which `make test` runs first.
 
 import re
 from pathlib import Path

@@ -178,6 +178,28 @@ def test_the_committed_reference_current_is_the_least_that_holds(sizer, sg13g2_s
     assert not below.holds and below.failed[0] in ("start_margin", "tank_amplitude", "startup_time")
 
 
+def test_the_band_reads_f0_at_the_typical_mim(sizer):
+    design = load_design(DESIGN)
+    verdict, found = sizer.judge(sizer.design(committed_sizes(design), design["bias"]["iref_ua"]), full=True)
+    assert verdict.holds
+    ff_cold = [entry for entry in found if entry.get("corner") == "ff_cold"]
+    assert max(entry["f0_extracted_ghz"] for entry in ff_cold) > sizer.band[1]
+    assert max(entry["f0_typical_mim_ghz"] for entry in ff_cold) <= sizer.band[1]
+
+
+@pytest.mark.parametrize("offset, holds", [(1e-6, True), (-1e-6, False)])
+def test_a_band_edge_just_past_the_greatest_typical_mim_f0_misses(monkeypatch, sizer, offset, holds):
+    design = load_design(DESIGN)
+    candidate = sizer.design(committed_sizes(design), design["bias"]["iref_ua"])
+    _, found = sizer.judge(candidate, full=True)
+    greatest = max(entry["f0_typical_mim_ghz"] for entry in found if "f0_typical_mim_ghz" in entry)
+    monkeypatch.setattr(sizer, "band", (sizer.band[0], greatest + offset))
+    verdict, _ = sizer.judge(candidate, full=True)
+    assert verdict.holds == holds
+    if not holds:
+        assert verdict.failed[0] == "band"
+
+
 def test_a_limit_out_of_reach_names_the_row_and_writes_no_file(tmp_path, limits, kit, monkeypatch):
     # 0.6 V of amplitude asked with at most 1 mA of supply current, which cannot give it
     tight = copy.deepcopy(limits)

@@ -285,8 +285,8 @@ def test_the_testbench_is_the_steady_bench(decks):
     ("Cs sensp", "Rextra tankp tankn 1k m=1\nCs sensp", "rextra is in the testbench alone"),
     ("Vss vss GND 0", "Vss vss GND 0.1", "xdut is on"),
     ("Ikick tankn tankp", "Ikick tankp tankn", "ikick is on tankp tankn"),
-    (".tran 14.0766p 20n", ".tran 14.0766p 30n", "commands differ"),
-    (".param iref=258u", ".param iref=259u", "commands differ"),
+    (".tran 14.0829p 30n", ".tran 14.0829p 40n", "commands differ"),
+    (".param iref=303u", ".param iref=304u", "commands differ"),
     ("wrdata steady.dat v(tankp) v(tankn) i(vsupply)", "wrdata steady.dat v(tankp) v(tankn)", "control differ"),
 ])
 def test_a_testbench_off_the_bench_is_found(decks, old, new, message):
@@ -377,7 +377,7 @@ def test_the_whole_check_on_a_fresh_build(tmp_path):
 def test_a_deck_that_fails_to_run_fails(tmp_path):
     cell, bench = build_tree(tmp_path)
     bench.write_text(re.sub(r"(?m)^\.tran .*$", ".tran 1p 2n", bench.read_text()))
-    with pytest.raises(ViewError, match="before the 20 ns"):
+    with pytest.raises(ViewError, match="before the 30 ns"):
         views.run_steady(bench, tmp_path / "run", load_kit("sky130"))
     cell.unlink()
     with pytest.raises(SpiceError):

@@ -24,7 +24,7 @@ STEADY_KICK_MA   = 2.0
 STEADY_KICK_NS   = 1.0
 STEADY_EDGE_PS   = 10.0
 STEADY_WIDTH_PS  = 100.0
-STEADY_STOP_NS   = 20.0
+STEADY_STOP_NS   = 30.0
 
 # The transient decks' solver is the kit's [netlist] transient_solver ("klu" or
 # "" for ngspice's default), each held against the default solver in the

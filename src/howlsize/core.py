@@ -12,7 +12,7 @@ from scipy.optimize import brentq
 
 from . import ROOT
 from . import tank as tanks
-from .design import cfix_pf
+from .design import DesignError, cfix_pf
 from .gmid import GmidError, Tables
 from .gmid import lagrange_weights as lagrange
 from .kits import load_kit
@@ -53,6 +53,8 @@ class Corner:
     temp: float
     vdd: float
     crossing: bool = False
+    # the passive corner of the MIM, as the specification names it
+    cap: str = "typ"
 
 
 def limits_path(kit_name):
@@ -76,7 +78,8 @@ def corners(kit, limits, crossings=True, vdd=None):
     found = []
     for entry in limits["corner"]:
         try:
-            found.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(vdd or entry["vdd"])))
+            found.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(vdd or entry["vdd"]),
+                                cap=str(entry.get("cap", "typ"))))
         except (KeyError, TypeError, ValueError):
             raise CoreError(f"corner {entry.get('name', '?')}: needs name, process, temp and vdd") from None
     if crossings:
@@ -132,10 +135,20 @@ class Core:
         self.mode = design["design"]["mode"]
         self.iref = design["bias"]["iref_ua"] * 1e-6
         self.cfix_f = cfix_pf(design, self.kit) * 1e-12
+        self.cfix_corners = {}
         self.devices = {role: Device(self.tables, self.kit, design, role) for role in design["devices"]}
         self.gate_r = gate_r if gate_r is not None else gate_resistance(self.kit, design)
         self.port_cap_f = port_cap_f if port_cap_f is not None else port_capacitance(self.kit)
         self.curves = curves if curves is not None else {}
+
+    def cfix_at(self, corner):
+        """Cfix at the corner's passive corner, which moves the MIM's density and edge growth."""
+        if corner.cap not in self.cfix_corners:
+            try:
+                self.cfix_corners[corner.cap] = cfix_pf(self.design, self.kit, corner.cap) * 1e-12
+            except DesignError as error:
+                raise CoreError(str(error)) from None
+        return self.cfix_corners[corner.cap]
 
     def scaled(self):
         return [device for device in self.devices.values() if device.scale != 1.0]
@@ -262,13 +275,17 @@ class Core:
         The schematic view has no gate resistance and only Cfix and the devices across
         the port. The extracted view, whose keys end in _extracted, adds the layout's
         capacitance across the port and the pair's gate resistance, as the sign-off sees them.
+        Cfix is taken at the corner's passive corner; f0_typical_mim_ghz is the extracted
+        view's f0 with the typical MIM, which the sizer's band rule reads.
         """
         point = point or self.dc(corner)
         # the small-signal values depend on the DC point alone, so both sensor ends may share them
         values = values or self.small_signal(corner, point)
-        parallel = self.cfix_f + values["c_core_f"]
+        parallel = self.cfix_at(corner) + values["c_core_f"]
         schematic = self.modes(cs_f, parallel)
         extracted = self.modes(cs_f, parallel + self.port_cap_f)
+        typical = extracted if self.cfix_at(corner) == self.cfix_f else \
+            self.modes(cs_f, self.cfix_f + values["c_core_f"] + self.port_cap_f)
         zero = {"nmos": 0.0, "pmos": 0.0}
 
         growth = {}
@@ -294,6 +311,7 @@ class Core:
             "margin": self.ratio(values, mode.f0_hz, zero, mode.g_tank_s),
             "amplitude_v": amplitude, "amplitude_current_v": current_limit, "amplitude_voltage_v": voltage_limit,
             "f0_extracted_ghz": mode_x.f0_hz / 1e9, "g_tank_extracted_ms": mode_x.g_tank_s * 1e3,
+            "f0_typical_mim_ghz": typical[self.mode].f0_hz / 1e9,
             "rp_extracted_ohm": mode_x.rp_ohm, "gneg_extracted_ms": g_neg_x * 1e3,
             "margin_extracted": self.ratio(values, mode_x.f0_hz, self.gate_r, mode_x.g_tank_s),
             "amplitude_extracted_v": amplitude_x, "amplitude_current_extracted_v": current_limit_x,
@@ -307,7 +325,7 @@ class Core:
 
     def port_capacitance_for(self, corner, cs_f, f0_hz):
         """The capacitance across the port that puts the intended mode at a measured f0, for the calibration."""
-        parallel = self.cfix_f + self.small_signal(corner, self.dc(corner))["c_core_f"]
+        parallel = self.cfix_at(corner) + self.small_signal(corner, self.dc(corner))["c_core_f"]
 
         def error(extra_pf):
             return self.modes(cs_f, parallel + extra_pf * 1e-12)[self.mode].f0_hz - f0_hz
@@ -472,7 +490,7 @@ def binding(limits, rows, leakage_a):
 def design_corners(design, crossings=True):
     """The corners a design was sized at, each at the design's own supply."""
     vdd = float(design["supply"]["vdd_v"])
-    found = [Corner(name, entry["process"], float(entry["temp_c"]), vdd, entry["crossing"])
+    found = [Corner(name, entry["process"], float(entry["temp_c"]), vdd, entry["crossing"], entry["cap"])
              for name, entry in design["corners"].items()]
     return found if crossings else [corner for corner in found if not corner.crossing]
 

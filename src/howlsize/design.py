@@ -151,6 +151,8 @@ def check_corners(corners, name):
         temp = entry.get("temp_c")
         if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not math.isfinite(temp):
             raise DesignError(f"{where} temp_c must be a number, not {temp!r}")
+        if not isinstance(entry.get("cap"), str) or not entry["cap"]:
+            raise DesignError(f"{where} has no cap, the MIM's passive corner")
         if not isinstance(entry.get("crossing"), bool):
             raise DesignError(f"{where} crossing must be true or false")
 
@@ -262,12 +264,21 @@ def drawn_fingers(design, kit):
     return finger_count(design) + kit["layout"]["dummy_fingers"]
 
 
-def cfix_pf(design, kit):
+def cfix_pf(design, kit, cap="typ"):
     """Cfix, the two MIMs together, from the kit's [capacitor]: an area density on the side
-    grown by grow_um (SKY130's model), plus a density per um of edge (SG13G2's CJSW)."""
+    grown by grow_um (SKY130's model), plus a density per um of edge (SG13G2's CJSW).
+
+    A passive corner other than typ takes its entries from [capacitor.corners.CAP]. A kit
+    without that table holds the typical MIM at every corner.
+    """
     capacitor = kit.get("capacitor", {})
     if "ff_per_um2" not in capacitor:
         raise DesignError(f"kit {kit['name']} has no [capacitor] ff_per_um2, so Cfix can't be known")
+    table = capacitor.get("corners")
+    if cap != "typ" and table is not None:
+        if not isinstance(table, dict) or not isinstance(table.get(cap), dict):
+            raise DesignError(f"kit {kit['name']}: [capacitor.corners] has no entry for the passive corner {cap!r}")
+        capacitor = dict(capacitor, **table[cap])
     for key, least in (("ff_per_um2", "above 0"), ("ff_per_um", "of 0 or more"), ("grow_um", "of 0 or more")):
         value = capacitor.get(key, 0.0)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0 \

@@ -23,9 +23,9 @@ HALF_MIN_PEAKS    = 4
 END_TOLERANCE_NS  = 0.001
 
 # ------------------------------------------------------------- steady run -----
-STEADY_START_NS   = 12.0
-STEADY_SPLIT_NS   = 16.0
-STEADY_END_NS     = 20.0
+STEADY_START_NS   = 22.0
+STEADY_SPLIT_NS   = 26.0
+STEADY_END_NS     = 30.0
 STEADY_LIMIT      = 0.01
 
 STARTUP_COLUMNS     = ("time", "v(tankp)", "v(tankn)", "i(vsupply)", "v(en)")

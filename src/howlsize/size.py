@@ -25,7 +25,7 @@ from dataclasses import dataclass, field, replace
 
 from . import tank as tanks
 from .core import FIGURES, Core, CoreError, corners as spec_corners, read_limits, worst
-from .design import ROLES, TANK, check as check_design, check_supply, drawn_fingers
+from .design import ROLES, TANK, cfix_pf, check as check_design, check_supply, drawn_fingers
 from .gmid import Tables
 from .kits import load_kit
 
@@ -267,8 +267,8 @@ class Sizer:
 
     def recorded(self):
         """What the design is sized for: the supply, the tank's elements, the corners and the judged rows."""
-        corners = {corner.name: {"process": corner.process, "temp_c": corner.temp, "crossing": corner.crossing}
-                   for corner in self.corners}
+        corners = {corner.name: {"process": corner.process, "temp_c": corner.temp, "cap": corner.cap,
+                                 "crossing": corner.crossing} for corner in self.corners}
         rows = {}
         for spec in self.limits["spec"]:
             if spec.get("stretch") or spec.get("figure") not in FIGURES:
@@ -429,7 +429,7 @@ class Sizer:
                 if figure["dominant"] != self.mode:
                     miss("mode", corner, cs_f * 1e12, math.nan, math.nan, math.inf)
                 low, high = self.band
-                f0 = figure["f0_extracted_ghz"]
+                f0 = figure["f0_typical_mim_ghz"]
                 if not low <= f0 <= high:
                     miss("band", corner, cs_f * 1e12, f0, high if f0 > high else low,
                          f0 / high - 1 if f0 > high else low / f0 - 1)
@@ -727,7 +727,8 @@ def design_text(sizer, result, command):
     lines += table("supply", design["supply"], 6) + [""]
     for section in TANK:
         lines += table(f"tank.{section}", design["tank"][section], 10) + [""]
-    lines += ["# a crossing is the slow process at the coldest corner or the fast one at the hottest"]
+    lines += ["# cap is the MIM's passive corner; a crossing is the slow process at the coldest",
+              "# corner or the fast one at the hottest"]
     for name, entry in design["corners"].items():
         lines += table(f"corners.{name}", entry, 9) + [""]
     for name, entry in design["rows"].items():
@@ -747,7 +748,7 @@ def design_text(sizer, result, command):
             entries[name] = round_figure(max(values) if sense == "greatest" else min(values))
         point = found[0]["point"]
         entries.update(i_tail_ma=round_figure(point["i_tail_a"] * 1e3), vtail_v=round_figure(point["vtail_v"]),
-                       mt_region=point["region"])
+                       mt_region=point["region"], cfix_pf=round_figure(cfix_pf(design, kit, corner.cap)))
         lines += table(f"predicted.{corner.name}", entries, 17) + [""]
     leak = [row for row in result.rows if "ileak_ua" in row]
     if leak:

@@ -100,7 +100,7 @@ def write_startup(folder, **changes):
 
 # ------------------------------------------------------------- steady run -----
 # One pulse at 1 ns, growth with tau and a flat amplitude from 8 ns on; the
-# second half of the 12 to 20 ns window can be scaled to break settling.
+# second half of the 22 to 30 ns window can be scaled to break settling.
 STEADY = {
     "tau_ns":      0.8,
     "final_v":     0.95,
@@ -109,7 +109,7 @@ STEADY = {
     "f_ghz":       3.85,
     "idd_ma":      2.25,
     "ripple_ma":   1.2,
-    "stop_ns":     20.0,
+    "stop_ns":     30.0,
     "step_ps":     15.0,
     "band_ghz":    (3.1, 5.2),
     "seed":        11,
@@ -139,7 +139,7 @@ def steady_rows(case):
     for moment in times:
         half_cycle = math.floor(2 * frequency * moment)
         centre = (half_cycle + 0.5) / (2 * frequency)
-        scale = case.get("second_half_scale", 1.0) if centre >= 16e-9 else 1.0
+        scale = case.get("second_half_scale", 1.0) if centre >= 26e-9 else 1.0
         vdiff = scale * steady_envelope(moment, case) * math.sin(2 * math.pi * frequency * moment)
         supply = (case["idd_ma"] + case["ripple_ma"] * math.sin(2 * math.pi * frequency * moment + 0.3)) * 1e-3
         rows.append((moment, 0.9 + vdiff / 2, 0.9 - vdiff / 2, -supply))

@@ -40,7 +40,7 @@ attached. The benches and the figures they print are listed below.
 |---|---|---|
 | smallsignal | `.op` and `.ac` with en high | start margin, f0, the other mode's ratio |
 | startup | en rises at 5 ns, run to 110 ns after en | t90, growth time constant, start level |
-| steady | en high from the start, one 2 mA, 100 ps pulse at 1 ns, run to 20 ns | amplitude, supply current, frequency |
+| steady | en high from the start, one 2 mA, 100 ps pulse at 1 ns, run to 30 ns | amplitude, supply current, frequency |
 | standby | `.op` with en low and the reference off | disabled leakage |
 
 The startup bench is kicked only by a noise current across the tank, sized from a
