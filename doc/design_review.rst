@@ -33,7 +33,7 @@ names the open item in ``signoff/pending`` that holds it.
      - high
      - The tail is switched at its gate with no switch in the current path, and
        MT and MD share vss. The sized SKY130 core keeps MT in saturation at
-       every corner of the specification (36 mV to spare at ss_hot, 38 mV at
+       five corners of the specification (6 mV to spare at ss_hot, 12 mV at
        sf), and at ss, -40 C, where it is in triode, every row still holds.
      - The opinfo bench (an ``.op`` of the schematic) at ss_hot and ff_cold,
        which prints v(tail), MT's current and its saturation voltage, and the
@@ -193,11 +193,11 @@ names the open item in ``signoff/pending`` that holds it.
        in saturation or triode, and every binding row must hold at the
        crossings instead of a saturation rule.
      - The crossing runs in the note *lcosc_core on SKY130: runs at the
-       crossings*. On the sized core the extracted margin at ss_cold is 2.03,
-       the row that bound the sizer, and every crossing meets every row. On
-       SG13G2 MT is in triode at four of the five corners and at ss, -40 C, and
-       every crossing meets every row on the schematic (the note *lcosc_core on
-       SG13G2: runs at the crossings*).
+       crossings*. On the sized core the extracted margin at ss_cold is 2.12,
+       and every crossing meets every row. On SG13G2 MT is in triode at four
+       of the five corners and at ss, -40 C, and every crossing meets every
+       row on the schematic (the note *lcosc_core on SG13G2: runs at the
+       crossings*).
    * - 17
      - ngspice 45 refuses ``.noise`` under KLU, and ``[spice] options`` reach
        every deck, so a noise deck would void. The spec stage's own run counts

@@ -19,7 +19,7 @@ def tool():
     found = {"cfix_pf": model.cfix_f * 1e12, "mode": model.mode}
     for name in study.CORNERS:
         point = model.dc(chosen[name])
-        found[name] = {"dc": point}
+        found[name] = {"dc": point, "cfix_pf": model.cfix_at(chosen[name]) * 1e12}
         for sensor in study.SENSORS:
             found[name][sensor] = model.predict(chosen[name], float(sensor[:-1]) * 1e-12, point)
     return found
@@ -31,11 +31,11 @@ def main():
     found = tool()
     for name in study.CORNERS:
         figures = found[name]
-        print(name, {key: round(value, 5) if isinstance(value, float) else value
-                     for key, value in figures["dc"].items()})
+        point = {key: round(value, 5) if isinstance(value, float) else value for key, value in figures["dc"].items()}
+        print(name, f"Cfix {figures['cfix_pf']:.5g} pF", point)
         for sensor in study.SENSORS:
             print(f"  cs={sensor}", " ".join(f"{key}={figures[sensor][key]:.5g}" for key in KEYS))
-    print(f"Cfix {found['cfix_pf']:.5g} pF, {found['mode']} mode")
+    print(f"typical Cfix {found['cfix_pf']:.5g} pF, {found['mode']} mode")
     study.save("predict", found)
 
 

@@ -12,7 +12,7 @@ from howlsize.compare import spice_number
 
 
 def at_mim(tool, cfix_pf, mode, cs_f, mim_ratio):
-    # the tool's own mode with Cfix at the corner's MIM value
+    # the tool's own mode with its Cfix at the corner scaled to the measured MIM
     parallel = (cfix_pf * mim_ratio + tool["c_core_pf"]) * 1e-12
     return study.tanks.mode(study.tanks.load_tank(), cs_f, parallel, mode)
 
@@ -110,10 +110,17 @@ def main():
     table = {}
     for corner in study.CORNERS:
         curve = np.loadtxt(study.WORK / "runs" / f"mt_{corner}" / "mt.dat", ndmin=2)
+
+        # The measured MIM over tt scales the typical Cfix. The tool's own Cfix at the corner
+        # may already hold the passive corner, so the factor is taken against that.
+        measured_pf = tool["cfix_pf"] * small["mim_pf"][corner] / small["mim_pf"]["tt"]
+        mim_ratio = measured_pf / tool[corner]["cfix_pf"]
+        print(f"{corner}: Cfix {tool[corner]['cfix_pf']:.4f} pF in the tool, {measured_pf:.4f} pF from the MIM run, "
+              f"ratio {mim_ratio:.4f}")
         for sensor in study.SENSORS:
             case = f"{corner}_csens_{sensor}"
-            mim = at_mim(tool[corner][sensor], tool["cfix_pf"], tool["mode"], study.sensor_farad(case),
-                         small["mim_pf"][corner] / small["mim_pf"]["tt"])
+            mim = at_mim(tool[corner][sensor], tool[corner]["cfix_pf"], tool["mode"], study.sensor_farad(case),
+                         mim_ratio)
             table[case] = split(case, tool[corner][sensor], tool[corner]["dc"], iref_ma, steady, startup,
                                 ac[case], curve, started[case], mim)
 

@@ -50,7 +50,7 @@ FAILED = re.compile(r"^(error|.*fatal|.*aborted|.*timestep too small)", re.I | r
 # The reference currents, the ripple period, the bracket of the driven common
 # mode and the printed points of the MT sweep are the study's own choices per kit.
 KITS = {
-    "sky130": {"irefs": ("200u", "320u"), "period_ns": 0.23, "vcm_v": (0.9, 1.3),
+    "sky130": {"irefs": ("242u", "364u"), "period_ns": 0.23, "vcm_v": (0.9, 1.3),
                "sweep_at": (0.15, 0.182, 0.213, 0.229, 0.3, 0.4, 0.47, 0.49, 0.5, 0.6)},
     "sg13g2": {"irefs": ("54u", "87u"), "period_ns": 0.25, "vcm_v": (0.45, 0.85),
                "sweep_at": (0.1, 0.142, 0.168, 0.182, 0.199, 0.212, 0.242, 0.3, 0.4, 0.5)},
@@ -110,8 +110,16 @@ def sensor_farad(case):
 
 # ------------------------------------------------------------ files -----------
 
+def supply():
+    # compare-sim names every run folder after the supply it ran at
+    record = json.loads(read(RUNS.parents[1] / "figures.json"))
+    if not isinstance(record.get("vdd_v"), (int, float)):
+        fail(f"{RUNS.parents[1] / 'figures.json'} holds no vdd_v")
+    return record["vdd_v"]
+
+
 def source(bench, case):
-    folder = RUNS / bench / case
+    folder = RUNS / bench / f"{case}_vdd_{supply():g}"
     if not folder.is_dir():
         fail(f"no run folder {folder}, so `make compare-sim KIT={KIT}` must run first")
     return folder

@@ -205,55 +205,60 @@ schematic view (`f0 sch`) and of the extracted view (`f0 ext`).
 ## 9. Sizing a core for another tank
 
 The commands below size, predict, draw, check and simulate a SKY130 core for a
-2.5 nH, 2 ohm inductor in place of the reference tank's 3.8 nH, 2.8 ohm. They
-were run as written, in this order, in a clean clone of commit 507961c with an
+3.0 nH, 2 ohm inductor in place of the reference tank's 3.8 nH, 2.8 ohm. They
+were run as written, in this order, in a clean clone of commit ab2767c with an
 empty HOME, and the figures quoted are the ones they printed.
 
     make venv
     make gmid KIT=sky130
     mkdir -p my
-    sed -e 's/^ls_nh .*/ls_nh   = 2.5/' -e 's/^rs_ohm .*/rs_ohm  = 2.0/' tank/reference_tank.toml > my/tank_2n5.toml
-    .venv/bin/howlsize size --kit sky130 --tank my/tank_2n5.toml --out my/core_2n5.toml
-    .venv/bin/howlsize predict --kit sky130 --design my/core_2n5.toml
-    make netlist layout check-layout KIT=sky130 DESIGN=my/core_2n5.toml
-    sed '/^\[\[rebuilt\]\]/,$d' signoff/lcosc_sky130.toml > my/signoff_2n5.toml
-    signoff sim my/signoff_2n5.toml smallsignal steady --corner tt --schematic --samples 0
+    sed -e 's/^ls_nh .*/ls_nh   = 3.0/' -e 's/^rs_ohm .*/rs_ohm  = 2.0/' tank/reference_tank.toml > my/tank_3n0.toml
+    .venv/bin/howlsize size --kit sky130 --tank my/tank_3n0.toml --out my/core_3n0.toml
+    .venv/bin/howlsize predict --kit sky130 --design my/core_3n0.toml
+    make netlist layout check-layout KIT=sky130 DESIGN=my/core_3n0.toml
+    sed '/^\[\[rebuilt\]\]/,$d' signoff/lcosc_sky130.toml > my/signoff_3n0.toml
+    signoff sim my/signoff_3n0.toml smallsignal steady --corner tt --schematic --samples 0
 
-The sizer judged 77 designs in two passes and wrote `my/core_2n5.toml` with the
+The sizer judged 145 designs in two passes and wrote `my/core_3n0.toml` with the
 tank, the supply of 1.8 V and the locked rows recorded in it. Its figures are
 listed below beside the committed core's (its design file). The smaller coil's
-tank has a lower Rp at tt (453 against 494 ohm, Cs = 5.838 pF) and a larger
-C_eff (1.341 against 1.145 pF), so the sizer reaches the same start margin with
+tank has a lower Rp at tt (478 against 493 ohm, Cs = 5.838 pF) and a larger
+C_eff (1.269 against 1.146 pF), so the sizer reaches the same start margin with
 more current.
 
-| figure | 2.5 nH core | committed core (3.8 nH) |
+| figure | 3.0 nH core | committed core (3.8 nH) |
 |---|---|---|
-| Cfix, each MIM | 15.5 x 15.5 um | 14 x 14 um |
-| MN, MP, MT fingers of 8 um | 20, 16, 8 | 16, 20, 8 |
-| reference current | 399 uA | 258 uA |
-| least start margin, extracted view | 2.401 at ss_cold | 2.402 at ss_cold |
-| greatest supply current, extracted view | 3.064 mA at ff_hot | 2.054 mA at ff_hot |
+| Cfix, each MIM | 15 x 15 um | 14 x 14 um |
+| MN, MP, MT fingers of 8 um | 16, 20, 8 | 16, 20, 8 |
+| reference current | 335 uA | 303 uA |
+| least start margin, extracted view | 2.401 at ss_cold_high_rc | 2.402 at ss_cold_high_rc |
+| greatest supply current, extracted view | 2.623 mA at ff_hot | 2.389 mA at ff_hot |
 
 `predict` ended with `verdict: the prediction meets every binding row (7 rows)`,
-with an extracted f0 of 3.993 GHz at tt (Cs = 5.838 pF). `make netlist` sized the
-kick at 4.3404 GHz, the f0 of the schematic's `.noise` run, the layout came out
-48.750 x 85.145 um, and `make check-layout` passed 26 of 26 items. The
-configuration `my/signoff_2n5.toml` is the committed one without its rebuilt
+with an extracted f0 of 3.955 GHz at tt (Cs = 5.838 pF). `make netlist` sized the
+kick at 4.3127 GHz, the f0 of the schematic's `.noise` run, the layout came out
+47.750 x 84.645 um, and `make check-layout` passed 26 of 26 items. The
+configuration `my/signoff_3n0.toml` is the committed one without its rebuilt
 check and its faults, which hold the committed design, and `signoff sim` ran the
 schematic at tt:
 
 | figure | Cs = 5.838 pF | Cs = 6.206 pF | predicted, schematic view |
 |---|---|---|---|
-| f0 | 4.349 GHz | 4.340 GHz | 4.411 and 4.402 GHz |
-| start margin | 5.008 | 5.023 | 5.17 and 5.19 |
-| steady amplitude | 1.508 V | 1.510 V | |
-| supply current | 3.145 mA | 3.143 mA | 2.679 mA |
+| f0 | 4.322 GHz | 4.313 GHz | 4.390 and 4.380 GHz |
+| start margin | 4.919 | 4.935 | 5.09 and 5.10 |
+| steady amplitude | 1.435 V | 1.437 V | |
+| supply current | 2.729 mA | 2.728 mA | 2.299 mA |
 
-The current is predicted 15% low and the margin 3% high, as the comparison of
+The current is predicted 16% low and the margin 3% high, as the comparison of
 section 6 finds on the committed core, where MT carries more in oscillation than
 at its DC point. The new build replaces the committed design's in `build/sky130/`; `make netlist
 layout KIT=sky130` draws the committed core again. A signed-off core needs its own
 configuration with the layout, the limits and the faults, run by `signoff run`.
+
+A 2.5 nH, 2 ohm coil is refused: no design up to 400 uA of reference current
+holds the start margin at ss_cold_high_rc inside the band (at Cfix 15.5 um the
+extracted view reaches 2.30 against 2.4, and every smaller Cfix puts f0 above
+4 GHz), and the sizer ends with `no design keeps f0 within 2.5 to 4 GHz`.
 
 ## 10. Hand-over views
 

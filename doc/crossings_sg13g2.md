@@ -124,24 +124,32 @@ taskset -c 7 signoff sim signoff/crossings_sg13g2.toml opinfo --corner ss_cold,f
 ```
 
 The opinfo runs of the first command failed on the extracted netlist, which has
-no device of the probed names; the third command stands in for them. The figures
-below are at Cs = 5.838 pF; at 6.206 pF each lies within 1.1% of these (t90 at
-ff_hot moves most, from 9.53 to 9.43 ns).
+no device of the probed names; the third command stands in for them. The amplitude
+and the current in the table below are of the steady bench alone, run on the
+extracted cell of the tree of commit ab2767c, whose sizes are those of 58c4e65,
+with the command below.
+
+```
+taskset -c 4,5,6,7 signoff sim signoff/crossings_sg13g2.toml steady --corner ss_cold,ff_hot,ss_cold_bcs,ff_hot_wcs --samples 0 --out build/crossings -j 4
+```
+
+The figures below are at Cs = 5.838 pF; at 6.206 pF each lies within 1.1% of
+these (t90 at ff_hot moves most, from 9.53 to 9.43 ns).
 
 | corner | margin | t90 (ns) | amplitude (V) | idd (mA) | f0 (GHz) | v(tail) (V), schematic | MT spare (mV), schematic |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 2.59 | 12.0 | 0.713 | 1.283 | 3.98 | 0.069 | -114 |
-| ff_hot | 2.77 | 9.5 | 0.673 | 1.454 | 3.97 | 0.300 | 59 |
-| ss_cold_bcs | 2.72 | 11.4 | 0.735 | 1.273 | 4.11 | | |
-| ff_hot_wcs | 2.64 | 10.4 | 0.651 | 1.458 | 3.86 | | |
+| ss_cold | 2.59 | 12.0 | 0.704 | 1.263 | 3.98 | 0.069 | -114 |
+| ff_hot | 2.77 | 9.5 | 0.673 | 1.450 | 3.97 | 0.300 | 59 |
+| ss_cold_bcs | 2.72 | 11.4 | 0.726 | 1.251 | 4.11 | | |
+| ff_hot_wcs | 2.64 | 10.4 | 0.651 | 1.455 | 3.86 | | |
 
 Every crossing meets every row that these benches measure on the extracted
 layout: the least margin is 2.59 at ss_cold, the longest t90 12.0 ns at ss_cold
 (12.04 ns at 6.206 pF), the least amplitude 0.651 V at ff_hot_wcs and the largest
-current 1.458 mA at ff_hot_wcs. The amplitude has 8.5% of room at ff_hot_wcs,
+current 1.455 mA at ff_hot_wcs. The amplitude has 8.5% of room at ff_hot_wcs,
 against 10% at the specification's own ss_hot corner. The bcs MIM at ss_cold puts
 f0 at 4.11 GHz, above the plan's 4 GHz band, as at ff_cold (the note *lcosc_core
 on SG13G2: layout and sign-off*, section 4). The design file's extracted view
 gives, at ss_cold and ff_hot, a margin of 2.74 and 2.91 (+6% and +5% on the
-runs), an amplitude of 0.704 and 0.693 V (-1% and +3%), a current of 1.368 and
-1.422 mA (+7% and -2%) and f0 3.969 and 3.959 GHz (-0.3%).
+runs), an amplitude of 0.704 and 0.693 V (+0.1% and +3%), a current of 1.368 and
+1.422 mA (+8% and -2%) and f0 3.969 and 3.959 GHz (-0.3%).

@@ -25,7 +25,10 @@ the coil Rs + jwLs, the sensor Cs behind both bond wires (2 Lw and 2 Rw in
 series), half of one port's substrate shunt (Cox in series with Rsub parallel to
 Csub), because the two port shunts are in series across the port, and the
 capacitance Cp across the port. Cp is Cfix plus the core's differential
-capacitance.
+capacitance. Cfix is taken at the corner's passive corner where the kit file lists
+one (`[capacitor.corners]`, cap_mim_m3_1 at cap_high and cap_low on SKY130), so
+ss_hot and ss_cold_high_rc take the high MIM and ff_cold the low one. The SG13G2
+kit file lists none, and its equations take the typical MIM at every corner.
 
 The modes are the zeros of Im Y with a rising slope, bracketed on a logarithmic
 grid from 50 MHz to 50 GHz and found with brentq. At a mode f0 the tool reports
@@ -134,8 +137,8 @@ each.
 Each kind of figure was held once against a second simulation or a hand
 calculation. The tank checks run with 1.242 pF across the port (the SKY130 Cfix
 plus 0.25 pF), and all of them run in pytest (`tests/test_tank.py`,
-`tests/test_tank_runs.py`, `tests/test_core_runs.py`; `pytest -s` prints the
-figures).
+`tests/test_mim_runs.py`, `tests/test_tank_runs.py`, `tests/test_core_runs.py`;
+`pytest -s` prints the figures).
 
 | figure | held against | tool | reference | error | tolerance |
 |---|---|---|---|---|---|
@@ -146,6 +149,7 @@ figures).
 | df/dC, upper mode | two ngspice resonances at 5.838 and 5.839 pF | -32.441 kHz/fF | -32.436 kHz/fF | 1.8e-4 | 2%, same sign |
 | df/dC, lower mode | the same runs | -64.223 kHz/fF | -64.216 kHz/fF | 1.2e-4 | 2%, same sign |
 | counter | hand calculation, 4 GHz, -30 kHz/fF, 0.5 ms | 1/15 fF a count | 1/15 fF a count | exact | 1e-12 |
+| one Cfix MIM, 14 um a side, typical, high and low | ngspice `.ac` of the kit's cap_mim_m3_1 in its tt, hh and ll sections (`tests/test_mim_runs.py`) | 400.445, 452.512, 351.627 fF | the same | below 1e-6 | 0.1% |
 | tail current, sf | ngspice `.op` of the SKY130 schematic | 1.8040 mA | 1.8011 mA | +0.16% | 5% |
 | v(tail), sf | the same run | 0.1452 V | 0.1452 V | 0 mV | 10 mV |
 | tail current, ss at -40 C | the same, MT in triode | 0.8333 mA | 0.8294 mA | +0.47% | 5% |

@@ -5,19 +5,19 @@
 The sized SKY130 core (the note *Sizing lcosc_core on SKY130*) was signed off from
 a clean build with `make signoff KIT=sky130`, which sizes the design file again
 before `signoff run signoff/lcosc_sky130.toml`, on the extracted layout of this
-release (Magic, parasitics "rc"). DRC, LVS, extraction and the rebuilt check of
-the design file passed, every binding row of the specification was met at the
-five corners and over 30 mismatch samples at tt, and both tail faults were
-caught. The worst figures of that run are listed below.
+release (Magic, parasitics "rc"), on the tree of commit ab2767c. DRC, LVS,
+extraction and the rebuilt check of the design file passed, every binding row of
+the specification was met at the six corners and over 30 mismatch samples at tt,
+and both tail faults were caught. The worst figures of that run are listed below.
 
 | row | bench | limit | worst | where |
 |---|---|---|---|---|
-| start_margin | smallsignal | at least 2 | 2.90 | ss_hot, Cs = 5.838 pF |
-| start_margin_mc | smallsignal | at least 2 | 2.91 | tt, Cs = 5.838 pF, sample 23 |
-| startup_time | startup | at most 100 ns | 9.4 ns | ss_hot, Cs = 5.838 pF |
-| core_current | steady | at most 4 mA | 2.16 mA | ss_hot, Cs = 6.206 pF |
-| tank_amplitude | steady | at least 0.6 V | 0.896 V | sf, Cs = 5.838 pF |
-| tank_amplitude_mc | steady | at least 0.6 V | 0.863 V | tt, Cs = 5.838 pF, sample 23 |
+| start_margin | smallsignal | at least 2 | 2.04 | ss_cold_high_rc, Cs = 5.838 pF |
+| start_margin_mc | smallsignal | at least 2 | 3.27 | tt, Cs = 5.838 pF, sample 15 |
+| startup_time | startup | at most 100 ns | 14.3 ns | ss_cold_high_rc, Cs = 5.838 pF |
+| core_current | steady | at most 4 mA | 2.51 mA | ss_hot, Cs = 6.206 pF |
+| tank_amplitude | steady | at least 0.6 V | 1.005 V | ss_hot, Cs = 5.838 pF |
+| tank_amplitude_mc | steady | at least 0.6 V | 0.988 V | tt, Cs = 5.838 pF, sample 15 |
 | disabled_leakage | standby | at most 1 uA | 0.14 nA | tt |
 
 The phase-noise and supply-pushing rows are stretch rows with no bench yet. The
@@ -25,8 +25,8 @@ cell measures 45.75 um by 83.65 um. The first, hand-sized core had 2.79 as its
 least margin, 14.7 ns as its longest t90 and drew 2.27 mA at most.
 
 The two tail faults halve MT's fingers and rebuild the netlist and the layout. On
-that copy the extracted margin falls to 1.71 (ss_hot, 5.838 pF) and the steady
-amplitude to 0.370 V (sf, 5.838 pF), so start_margin and tank_amplitude both
+that copy the extracted margin falls to 1.50 and the steady amplitude to 0.402 V
+(both at ss_cold_high_rc, 5.838 pF), so start_margin and tank_amplitude both
 fail, as the faults require (sign-off's fault check of the same run).
 
 ## 2. Stage times

@@ -80,7 +80,7 @@ below.
 | 6 | vss | inout | bottom |
 
 `views/tb_lcosc_core.sch`, drawn by the same command, places the symbol with the
-reference tank at Cs = 6.206 pF, the 1.8 V supply, the 258 uA reference current,
+reference tank at Cs = 6.206 pF, the 1.8 V supply, the 303 uA reference current,
 en tied to the supply and the steady bench's kick, every value from
 `designs/lcosc_sky130.toml` through the data of the steady bench. vss is tied to
 ground by a 0 V source, so each port keeps a net of its own name.
@@ -98,12 +98,12 @@ The figures are listed below.
 
 | figure | testbench | steady bench | apart |
 |---|---|---|---|
-| vdiff_pk_v | 1.27964 V | 1.27964 V | 0.000% |
-| idd_ma | 2.17527 mA | 2.17527 mA | 0.000% |
+| vdiff_pk_v | 1.38734 V | 1.38734 V | 0.000% |
+| idd_ma | 2.49938 mA | 2.49938 mA | 0.000% |
 
 `signoff sim signoff/lcosc_sky130.toml steady --corner tt --schematic --samples 0`
-gave the same 1.27964 V and 2.17527 mA on the tree of commit 47a32fe. The check
-took 0.05 s of processor time in xschem and about 4 s in ngspice for each deck.
+gave the same 1.3873 V and 2.4994 mA at Cs = 6.206 pF on the tree of commit
+ab2767c. The check took 0.07 s of processor time in xschem and about 6.5 s in ngspice for each deck.
 `tests/test_symbol.py` fails a symbol with two pins swapped, a missing or garbled
 symbol, a changed tank value in the testbench, and figures just past 1% apart in
 either order.
