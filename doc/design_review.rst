@@ -417,3 +417,9 @@ names the open item in ``signoff/pending`` that holds it.
      - The equations take each corner's MIM, and the sizer judges
        ss_cold_high_rc, which sets I_ref at 303 uA.
      - Sign-off's start_margin at ss_cold_high_rc; ``tests/test_mim_runs.py``.
+   * - 35
+     - The documents gave no tolerance for the supply or the reference current,
+       on which every figure depends.
+     - low
+     - README section 1 states both conditions and their values.
+     - README section 1.

@@ -22,6 +22,11 @@ below.
 | vdd | supply | 1.8 V on SKY130, 1.2 V on SG13G2 |
 | vss | supply | ground and the only substrate tie |
 
+Every figure holds at the nominal supply (1.8 V on SKY130, 1.2 V on SG13G2) and at
+exactly the reference current of the design file (303 uA on SKY130, 70 uA on
+SG13G2). Neither has a tolerance. On SKY130 at ss and -40 C the core fails to
+start at 1.62 V, and a reference 20% low misses the start margin.
+
 Every size comes from the design file `designs/lcosc_KIT.toml`. The netlist, the
 testbenches and the layout are generated from it, and nothing is typed into them.
 Both kits' design files are written by the sizer (section 5); the first,
