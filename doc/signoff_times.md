@@ -289,3 +289,22 @@ which took 1.4 s wall and 1.6 s of processor time in the clean-clone CI of commi
 processor-minutes, the SG13G2 sign-off 279 s wall and 9.0 processor-minutes, both
 SIGNOFF PASS with six of six faults, and pytest's 838 tests 832 passed and 6
 expected failures of the listed misses.
+
+The SKY130 specification now holds a sixth corner, ss_cold_high_rc, and the
+steady bench runs to 30 ns on both kits. The clean-clone CI of commit 3f7d897 on
+two cores (`taskset -c 0,1`, an empty HOME) took 38 min 29 s and 65.8
+processor-minutes (3,814 s user, 136 s system). The SKY130 sign-off passed in
+976 s wall and 32.0 processor-minutes (1,865 s user, 53 s system; spec 836 s,
+faults 139 s wall), the SG13G2 sign-off in 549 s wall and 18.0 processor-minutes
+(1,036 s user, 41 s system; spec 457 s, faults 91 s), both with six of six faults
+caught, and pytest's 1,118 tests gave 1,112 passed and 6 expected failures of the
+listed misses. The SKY130 spec stage ran 12 startup, 72 steady and 72
+smallsignal runs, whose deck-to-output times add up to 460 s, 767 s and 414 s,
+about 27 processor-minutes against the plan's 32.
+
+The machine ran slower than in the earlier runs of this note: the gm/ID tables,
+which this change did not touch, took 2.41 processor-minutes on SKY130 and 2.03 on
+SG13G2, against 1.55 and 1.38 in the CI of commit 327c54f, both above the plan's
+2. On one core, outside CI, the extracted steady deck at tt took 7.7 s of
+processor time in its 20 ns form (the tree of commit 9d3112f) and 11.2 s in its
+30 ns form, and the smallsignal deck 4.6 s and 4.8 s on the two trees.
