@@ -7,9 +7,9 @@ import numpy as np
 import study
 from study import NS, fourier, mean
 
-START_NS = 22.0
-END_NS   = 30.0
-FINE     = ".tran 1p 30n 0 1p"
+START_NS = study.measure.STEADY_START_NS
+END_NS   = study.measure.STEADY_END_NS
+FINE     = f".tran 1p {END_NS:g}n 0 1p"
 STEPS    = {"bench": None, "fine": FINE}
 
 SWEEP = """

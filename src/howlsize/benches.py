@@ -7,15 +7,16 @@ from pathlib import Path
 
 from . import kick as kicks
 from .kits import load_kit, model_lines
+from .measure import RUN_AFTER_EN_NS, STEADY_END_NS
 from .netlist import environment, number
 from .spice import engineering as spice
 
 BENCHES = ("smallsignal", "startup", "steady", "standby", "opinfo")
 
 # ----------------------------------------------------------- start-up run -----
+# each run ends where its measure's final window ends (RUN_AFTER_EN_NS after en)
 EN_DELAY_NS     = 5.0
 EN_RISE_NS      = 0.05
-RUN_AFTER_EN_NS = 110.0
 KICK_AFTER_EN_NS = 10.0
 STEPS_PER_CYCLE = 16
 
@@ -24,7 +25,8 @@ STEADY_KICK_MA   = 2.0
 STEADY_KICK_NS   = 1.0
 STEADY_EDGE_PS   = 10.0
 STEADY_WIDTH_PS  = 100.0
-STEADY_STOP_NS   = 30.0
+# the run ends where the steady measure's window ends
+STEADY_STOP_NS   = STEADY_END_NS
 
 # The transient decks' solver is the kit's [netlist] transient_solver ("klu" or
 # "" for ngspice's default), each held against the default solver in the
